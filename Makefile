@@ -1,0 +1,49 @@
+SHELL := bash
+.SHELLFLAGS := -euo pipefail -c
+
+PYTHON ?= python3
+CORNER ?= typ_1p20V_27C
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+BUILD := build
+
+.PHONY: all rtl generated test pytest signoff pattern clean
+
+all: rtl generated
+
+# CONTROLLER COSIMULATION IMAGE
+# -l loads the kit's Verilog as a library, so that only sg13g2_lgcp_1 is
+# elaborated. Its specify blocks print 68 "sorry: ifnone" lines, which are harmless.
+rtl: $(BUILD)/rtl/tk_ctrl.vvp
+
+$(BUILD)/rtl/tk_ctrl.vvp: rtl/tk_ctrl.sv rtl/tk_ctrl_cosim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s tk_ctrl_cosim rtl/tk_ctrl_cosim.sv rtl/tk_ctrl.sv \
+	  -l $(KIT_VERILOG)/sg13g2_udp.v -l $(KIT_VERILOG)/sg13g2_stdcell.v 2> $(@D)/iverilog.log
+	! grep -v "sorry: ifnone with an edge-sensitive path" $(@D)/iverilog.log
+
+# GENERATED SOURCES
+# Rebuilt under build/generated; signoff's rebuilt check compares them with the committed copies.
+generated:
+	$(PYTHON) cells/levels.py $(BUILD)/generated/cells
+	$(PYTHON) benches/decks.py $(BUILD)/generated/benches
+	$(PYTHON) sizing/sweep.py --run-dir $(BUILD)/sizing --tables $(BUILD)/generated/sizing --jobs 2
+
+# MAIN JOB
+# The whole macro's checkerboard and inverse at one corner; prints its errors.
+pattern: rtl
+	signoff sim signoff/tomkeep.toml macro_pattern --corner $(CORNER)
+
+# TESTS
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config; \
+	done
+
+test: pytest signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,226 @@
+"""Replica calibration against an open-loop sweep of the keeper code.
+
+At three REP_WL levels (flip at no code, at some codes, at every code) the
+replica is first run open loop over the eight codes, which gives the code
+that the controller should commit, and then closed loop with tk_ctrl
+through d_cosim from reset. The middle level is found by bisection on the
+open-loop result, since the leakage that it needs moves with the corner.
+"""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tomkeep import raw, schedule  # noqa: E402
+from tomkeep.post import check_cosim, logic_level, report  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+from decks import clock_source  # noqa: E402
+
+OPEN_CYCLES = 9           # code k is applied in cycle k, cycle 8 closes the sweep
+CLOSED_CYCLES = 16
+BISECTION_STEPS = 12
+EDGE_STEPS = 5
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"replica_cal: {', '.join(missing)} not set")
+    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+
+
+def ns(seconds):
+    return f"{seconds * 1e9:.4g}n"
+
+
+def clock_and_replica(header, netlist, rep_wl):
+    return f"""* replica calibration bench
+.include {header}
+.include {netlist}
+.include {ROOT}/cells/tk_replica.spice
+.include {ROOT}/cells/tk_clock.spice
+
+Vdd vdd 0 {{vdd}}
+{clock_source()}
+Rclk clks clk 100
+Vrep_wl rep_wls 0 {rep_wl:.6f}
+Rrep_wl rep_wls rep_wl 1k
+
+* No access runs, so the read and write enables stay low.
+XCLK clk 0 0 pchb rd_ph wr_ph sense_le le_rep vdd 0 tk_clock
+XREP rep_wl pchb tkb2 tkb1 tkb0 le_rep rep_q vdd 0 tk_replica
+XDT0 trial0 tkb0 vdd 0 tk_code_driver
+XDT1 trial1 tkb1 vdd 0 tk_code_driver
+XDT2 trial2 tkb2 vdd 0 tk_code_driver
+XLREP repl rep_q vdd 0 sg13g2_inv_1
+"""
+
+
+def code_sources():
+    """Trial bits stepping through the codes, 0.13 ns after each rising edge, as the controller would."""
+    lines = []
+    for bit in range(3):
+        points = ["0 0"]
+        current = 0
+        for code in range(8):
+            value = (code >> bit) & 1
+            if value != current:
+                start = schedule.rise(code) + 0.13e-9
+                points += [f"{ns(start)} {'{vdd}' if current else 0}",
+                           f"{ns(start + 20e-12)} {'{vdd}' if value else 0}"]
+                current = value
+        lines.append(f"Vtrial{bit} trial{bit} 0 pwl({' '.join(points)})")
+    return "\n".join(lines)
+
+
+def control(raw_name, cycles, vectors):
+    return f""".option method=gear reltol=1e-4 klu
+
+.control
+set xtrtol=7
+save {' '.join(vectors)}
+tran 20p {ns(schedule.rise(cycles))}
+write {raw_name} {' '.join(vectors)}
+quit
+.endc
+.end
+"""
+
+
+def simulate(folder, name, deck):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "Error" in text or "error:" in text:
+        raise SystemExit(f"replica_cal: ngspice failed on {name}, see {log}")
+    check_cosim(log)
+    return raw.read(folder / f"{name}.raw").plot
+
+
+def open_loop(header, netlist, folder, rep_wl, vdd, tag):
+    """Flip (1) or not (0) for each code, sampled after the replica latch closes."""
+    deck = clock_and_replica(header, netlist, rep_wl) + code_sources() + "\n\n" + control(
+        f"open_{tag}.raw", OPEN_CYCLES, ["v(rep_q)"])
+    plot = simulate(folder, f"open_{tag}", deck)
+    return [logic_level(plot, "rep_q", schedule.rise(code + 1) + 1e-9, vdd) for code in range(8)]
+
+
+def expected(flips):
+    """Code and CAL_FAIL that the search must commit for an open-loop result."""
+    first = next((code for code, flip in enumerate(flips) if not flip), None)
+    if first is None or first == 7:
+        return 7, 1
+    return first + 1, 0
+
+
+def closed_loop(header, netlist, folder, rep_wl, vdd, tag):
+    release = schedule.rise(schedule.RESET_RELEASE_CYCLE) - schedule.SETUP
+    deck = clock_and_replica(header, netlist, rep_wl) + f"""
+.include {ROOT}/benches/lib/tk_ctrl_bridge.spice
+.model tk_ctrl_vlog d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/tk_ctrl.vvp"] delay=0.13n
+XCTRL clk rst_n 0 0 0 0 0 0 0 {' '.join(['0'] * 16)} rep_q
++ row_a0 row_a1 row_a2 row_a3 rd wr {' '.join(f'wd{bit}' for bit in range(16))}
++ code0 code1 code2 trial0 trial1 trial2 ready cal_fail vdd 0 tk_ctrl_bridge
+Vrst_n rst_ns 0 pwl(0 0 {ns(release)} 0 {ns(release + schedule.EDGE)} {{vdd}})
+Rrst_n rst_ns rst_n 100
+
+""" + control(f"closed_{tag}.raw", CLOSED_CYCLES,
+              ["v(rep_q)", "v(code0)", "v(code1)", "v(code2)", "v(ready)", "v(cal_fail)"])
+    plot = simulate(folder, f"closed_{tag}", deck)
+    end = schedule.rise(CLOSED_CYCLES) - 1e-9
+    if not logic_level(plot, "ready", end, vdd):
+        return None, None
+    code = sum(logic_level(plot, f"code{bit}", end, vdd) << bit for bit in range(3))
+    return code, logic_level(plot, "cal_fail", end, vdd)
+
+
+def first_no_flip(flips):
+    return next((code for code, flip in enumerate(flips) if not flip), 8)
+
+
+def middle_level(header, netlist, folder, vdd):
+    """A REP_WL level in the middle of the range over which the first code
+    with no flip stays at one value between 2 and 5.
+
+    A level near the edge of that range leaves the replica's last flip a few
+    millivolts from the sense trip at the end of the window, where the open
+    and closed loops can fairly disagree, so both edges are found and the
+    midpoint is used.
+    """
+    def first_at(level, tag):
+        flips = open_loop(header, netlist, folder, level, vdd, tag)
+        return first_no_flip(flips), flips
+
+    low, high = 0.0, vdd
+    for step in range(BISECTION_STEPS):
+        level = (low + high) / 2
+        first, flips = first_at(level, f"search{step}")
+        if 2 <= first <= 5:
+            break
+        if first < 2:
+            low = level
+        else:
+            high = level
+    else:
+        raise SystemExit(f"replica_cal: no REP_WL level between 0 and {vdd} V stops the flips at codes 2 to 5")
+
+    target = first
+    edges = []
+    for name, outside in (("lower", low), ("upper", high)):
+        inside = level
+        for step in range(EDGE_STEPS):
+            probe = (outside + inside) / 2
+            if first_at(probe, f"{name}{step}")[0] == target:
+                inside = probe
+            else:
+                outside = probe
+        edges.append(inside)
+    middle = sum(edges) / 2
+    first, flips = first_at(middle, "middle")
+    if first != target:
+        raise SystemExit(f"replica_cal: the first code with no flip is {first} at {middle:.4f} V, "
+                         f"between levels that gave {target}")
+    return middle, flips
+
+
+def main():
+    header, netlist, folder, vdd = environment()
+    folder.mkdir(parents=True, exist_ok=True)
+    none = open_loop(header, netlist, folder, 0.0, vdd, "none")
+    every = open_loop(header, netlist, folder, vdd, vdd, "all")
+    if any(none) or not all(every):
+        raise SystemExit(f"replica_cal: REP_WL at 0 flips at {none} and at VDD at {every}, "
+                         "not at no code and at every code")
+    level, some = middle_level(header, netlist, folder, vdd)
+    levels = [("none", 0.0, none), ("some", level, some), ("all", vdd, every)]
+
+    code_error = calfail_error = 0
+    for tag, rep_wl, flips in levels:
+        want_code, want_fail = expected(flips)
+        code, fail = closed_loop(header, netlist, folder, rep_wl, vdd, tag)
+        print(f"{tag}: REP_WL {rep_wl:.4f} V, flips {flips}, expected code {want_code} "
+              f"cal_fail {want_fail}, committed {code} cal_fail {fail}", file=sys.stderr)
+        if code is None:
+            code_error += 8
+            calfail_error += 1
+            continue
+        code_error += abs(code - want_code)
+        calfail_error += abs(fail - want_fail)
+        report(f"code_{tag}", code)
+        report(f"rep_wl_{tag}_mv", rep_wl * 1e3)
+
+    report("code_error", code_error)
+    report("calfail_error", calfail_error)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,78 @@
+"""Draw the datasheet's plots from the raw files of signoff sim runs.
+
+Usage: python3 doc/plots.py [build/signoff]
+"""
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tomkeep import raw, schedule  # noqa: E402
+
+OUT = ROOT / "doc" / "img"
+
+
+def run_folder(base, bench, corner):
+    folder = base / f"tomkeep.sim.{bench}" / "spec" / bench / corner
+    if not folder.is_dir():
+        raise SystemExit(f"no run of {bench} at {corner} under {base}")
+    return folder
+
+
+def save(figure, name):
+    OUT.mkdir(parents=True, exist_ok=True)
+    figure.tight_layout()
+    figure.savefig(OUT / name, dpi=90)
+    plt.close(figure)
+
+
+# HOLD BUTTERFLY
+
+def butterfly(base):
+    folder = run_folder(base, "hold_snm", "typ_1p20V_27C_temp_85_vdd_1.0_sample_1")
+    first, second = raw.read(folder / "hold_snm.raw").plots
+    figure, axes = plt.subplots(figsize=(4, 4))
+    axes.plot(first.trace("q"), first.trace("qb"), label="QB against forced Q")
+    axes.plot(second.trace("q"), second.trace("qb"), label="Q against forced QB")
+    axes.set_xlabel("Q (V)")
+    axes.set_ylabel("QB (V)")
+    axes.set_aspect("equal")
+    axes.legend(fontsize=7)
+    axes.set_title("Hold butterfly, tt, 1.0 V, 85 C, sample 1", fontsize=9)
+    save(figure, "hold_butterfly.png")
+
+
+# COLUMN READ
+
+def column_read(base, corner):
+    folder = run_folder(base, "column_read", corner)
+    plot = raw.read(folder / "column_read.raw").plot
+    time = plot.trace("time")
+    start, end = schedule.rise(schedule.FIRST_ACCESS_CYCLE) - 1e-9, schedule.rise(schedule.FIRST_ACCESS_CYCLE + 8)
+    inside = (time >= start) & (time <= end)
+    figure, rows = plt.subplots(3, 1, figsize=(7, 5), sharex=True)
+    for axes, names in zip(rows, (("clk", "sense_le"), ("xcol0.rbl", "xcol1.rbl"), ("q0", "q1"))):
+        for name in names:
+            axes.plot(time[inside] * 1e9, plot.trace(name)[inside], label=name)
+        axes.legend(fontsize=7, loc="right")
+        axes.set_ylabel("V")
+    rows[-1].set_xlabel("time (ns)")
+    rows[0].set_title(f"column_read at {corner}: column 0 holds 0 among ones, column 1 holds 1 among zeros",
+                      fontsize=9)
+    save(figure, f"column_read_{corner}.png")
+
+
+def main(argv):
+    base = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff"
+    butterfly(base)
+    column_read(base, "slow_1p00V_m20C")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

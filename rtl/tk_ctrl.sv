@@ -1,0 +1,106 @@
+// Access registers and keeper calibration for the Tomkeep macro.
+module tk_ctrl (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        recal,
+  input  logic        ce,
+  input  logic        we,
+  input  logic [3:0]  a,
+  input  logic [15:0] d,
+  input  logic        rep_q,
+  output logic [3:0]  row_a,
+  output logic        rd,
+  output logic        wr,
+  output logic [15:0] wd,
+  output logic [2:0]  code,
+  output logic [2:0]  trial,
+  output logic        ready,
+  output logic        cal_fail
+);
+
+  localparam logic [2:0] TRIAL_LAST = 3'd7;
+
+  // RESET SYNCHRONISER
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // RECAL SYNCHRONISER AND EDGE DETECT
+  logic [2:0] recal_sync;
+  logic       recal_rise;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) recal_sync <= 3'b000;
+    else          recal_sync <= {recal_sync[1:0], recal};
+
+  assign recal_rise = recal_sync[1] & ~recal_sync[2];
+
+  // ACCESS REGISTERS
+  logic read_accept;
+  logic write_accept;
+
+  assign read_accept  = ce & ~we & ready;
+  assign write_accept = ce & we & ready;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      row_a <= 4'd0;
+      rd    <= 1'b0;
+      wr    <= 1'b0;
+    end else begin
+      row_a <= a;
+      rd    <= read_accept;
+      wr    <= write_accept;
+    end
+
+  // WRITE DATA
+  logic data_clk;
+
+  sg13g2_lgcp_1 data_gate (.GCLK(data_clk), .CLK(clk), .GATE(write_accept));
+
+  always_ff @(posedge data_clk or negedge reset_n)
+    if (!reset_n) wd <= 16'd0;
+    else          wd <= d;
+
+  // CALIBRATION SEARCH
+  logic boot;      // first search after reset still to start
+  logic busy;
+  logic cal_start;
+  logic cal_clk;
+
+  assign cal_start = boot | recal_rise;
+
+  sg13g2_lgcp_1 cal_gate (.GCLK(cal_clk), .CLK(clk), .GATE(cal_start | busy));
+
+  // rep_q at each edge of a search is the replica result for the trial
+  // applied in the low half just ended. A start always wins, so a RECAL
+  // during a search restarts it from trial 0.
+  always_ff @(posedge cal_clk or negedge reset_n)
+    if (!reset_n) begin
+      boot     <= 1'b1;
+      busy     <= 1'b0;
+      trial    <= 3'd0;
+      code     <= 3'd0;
+      ready    <= 1'b0;
+      cal_fail <= 1'b0;
+    end else if (cal_start) begin
+      boot  <= 1'b0;
+      busy  <= 1'b1;
+      trial <= 3'd0;
+    end else if (busy) begin
+      if (rep_q && trial != TRIAL_LAST) begin
+        trial <= trial + 3'd1;
+      end else begin
+        busy     <= 1'b0;
+        ready    <= 1'b1;
+        code     <= (trial == TRIAL_LAST) ? TRIAL_LAST : trial + 3'd1;
+        cal_fail <= (trial == TRIAL_LAST);
+      end
+    end
+
+endmodule

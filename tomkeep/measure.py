@@ -1,0 +1,269 @@
+import math
+
+import numpy as np
+
+LOW_NODE_LIMIT = 0.25  # of vdd, low node at the start of a write ramp
+RAIL_BAND = 0.1  # of vdd, around a rail
+TOUCH = 1e-4  # of the sweep span, for the butterfly curves
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+class ReadError(MeasurementError):
+    pass
+
+
+def trip_point(bitline, q, qb, vdd, start):
+    """Bitline voltage at which the cell flips during one falling write ramp.
+
+    The arrays run from before the ramp to its end, and start is the index
+    where the ramp begins. A positive result means the cell writes while the
+    bitline is still above ground.
+    """
+    bitline, q, qb = _series(bitline=bitline, q=q, qb=qb)
+    vdd = _positive("vdd", vdd)
+    if not 0 <= start < len(q) - 1:
+        raise MeasurementError(f"ramp start {start} is outside the {len(q)} samples")
+
+    # The low node sits at the divider of pass gate and pull-down while the
+    # wordline is high with both bitlines at VDD (up to 0.14 V at 1.0 V), so it
+    # is held below a quarter of VDD rather than within the rail band.
+    if abs(q[start] - vdd) > RAIL_BAND * vdd or abs(qb[start]) > LOW_NODE_LIMIT * vdd:
+        raise MeasurementError(f"cell disturbed before the ramp: q = {q[start]:.4g} V, "
+                               f"qb = {qb[start]:.4g} V at sample {start}")
+
+    split = q - qb
+    flipped = np.flatnonzero(split[start + 1:] < 0)
+    if flipped.size == 0:
+        raise MeasurementError(f"cell never flips during the ramp (bitline reaches {bitline[-1]:.4g} V)")
+    index = start + 1 + int(flipped[0])
+
+    fraction = split[index - 1] / (split[index - 1] - split[index])
+    return float(bitline[index - 1] + fraction * (bitline[index] - bitline[index - 1]))
+
+
+def write_trip_margin(trip_a, trip_b):
+    """Write margin of a cell from the trip voltages of its two sides."""
+    for name, trip in (("trip_a", trip_a), ("trip_b", trip_b)):
+        if not math.isfinite(trip):
+            raise MeasurementError(f"{name} is {trip}")
+    return min(trip_a, trip_b)
+
+
+def hold_snm(x1, y1, x2, y2):
+    """Hold static noise margin, the side of the largest square in the smaller lobe.
+
+    Curve 1 is QB (y1) against forced Q (x1), curve 2 is Q (y2) against
+    forced QB (x2). Both are taken along the 45-degree direction, so that
+    for two falling curves the diagonal of the largest square in a lobe is
+    the largest distance between them along (1, 1). Differences below 1e-4
+    of the sweep span count as the curves touching. Raises MeasurementError
+    unless the curves cross exactly three times, so a monostable cell never
+    gets a margin of 0.
+    """
+    x1, y1 = _series(x1=x1, y1=y1)
+    x2, y2 = _series(x2=x2, y2=y2)
+    first = _rotated("curve 1", x1, x1, y1)
+    second = _rotated("curve 2", x2, y2, x2)
+
+    low = max(first[0][0], second[0][0])
+    high = min(first[0][-1], second[0][-1])
+    if low >= high:
+        raise MeasurementError("the two transfer curves do not overlap")
+    grid = np.union1d(first[0], second[0])
+    grid = grid[(grid >= low) & (grid <= high)]
+    gap = np.interp(grid, *first) - np.interp(grid, *second)
+
+    # RUNS OF ONE SIDE
+    tolerance = TOUCH * max(np.ptp(x1), np.ptp(x2))
+    side = np.where(np.abs(gap) <= tolerance, 0, np.sign(gap)).astype(int)
+    bounds = np.flatnonzero(np.diff(side)) + 1
+    runs = [(int(side[begin]), begin, stop)
+            for begin, stop in zip(np.r_[0, bounds], np.r_[bounds, side.size])]
+
+    # A crossing is a touching run or a direct change of side, and a lobe is a
+    # run with crossings on both sides, so the runs at the ends stay open.
+    crossings = sum(1 for sign, _, _ in runs if sign == 0)
+    crossings += sum(1 for left, right in zip(runs, runs[1:]) if left[0] * right[0] < 0)
+    if crossings != 3:
+        raise MeasurementError(f"the transfer curves cross {crossings} times, not 3, "
+                               f"so the cell is not bistable")
+    lobes = [(sign, gap[begin:stop]) for sign, begin, stop in runs[1:-1] if sign != 0]
+    if len(lobes) != 2 or lobes[0][0] == lobes[1][0]:
+        raise MeasurementError("the transfer curves touch without forming two lobes")
+    return float(min(np.abs(values).max() for _, values in lobes) / 2)
+
+
+def read_access(time, q, le, expected, vdd, t_edge, t_end):
+    """Access time of one read, from the falling clock edge to the last crossing of q.
+
+    Returns None when q never crosses vdd/2 in [t_edge, t_end] and holds the
+    expected rail throughout, because the output already held the value.
+    After the last crossing q must reach the expected rail, within 10% of
+    vdd, and stay there until le falls. Otherwise ReadError is raised.
+    """
+    time, q, le = _series(time=time, q=q, le=le)
+    vdd = _positive("vdd", vdd)
+    if expected not in (0, 1):
+        raise MeasurementError(f"expected bit is {expected!r}, not 0 or 1")
+    _check_window(time, t_edge, t_end)
+    half = vdd / 2
+    rail = expected * vdd
+
+    crossings = _crossings(time, q, half, t_edge, t_end)
+    le_falls = [moment for moment, rising in _crossings(time, le, half, t_edge, time[-1]) if not rising]
+    if not le_falls:
+        raise MeasurementError(f"le never falls after the edge at {t_edge:.4g} s")
+    t_latch = le_falls[0]
+
+    if crossings:
+        t_settle = crossings[-1][0]
+        if t_settle >= t_latch:
+            raise ReadError(f"read unsettled: q crosses vdd/2 at {t_settle:.4g} s, "
+                            f"after le falls at {t_latch:.4g} s")
+        _, values = _window(time, q, t_settle, t_latch)
+        inside = np.abs(values - rail) <= RAIL_BAND * vdd
+        if not inside.any():
+            raise ReadError(f"read wrong or unsettled: q never reaches the {expected} rail "
+                            f"before le falls at {t_latch:.4g} s")
+        if not inside[np.argmax(inside):].all():
+            raise ReadError(f"read unsettled: q leaves the {expected} rail before le falls "
+                            f"at {t_latch:.4g} s")
+        return t_settle - t_edge
+
+    _, values = _window(time, q, t_edge, t_latch)
+    outside = np.abs(values - rail) > RAIL_BAND * vdd
+    if outside.any():
+        raise ReadError(f"read wrong or unsettled: q makes no crossing and is {values[outside][0]:.4g} V "
+                        f"against the {expected} rail before le falls at {t_latch:.4g} s")
+    return None
+
+
+def rbl_droop(time, rbl, t_start, t_end):
+    """Fall of the read bitline from its value at t_start to its minimum in the window."""
+    time, rbl = _series(time=time, rbl=rbl)
+    _check_window(time, t_start, t_end)
+    if not np.any((time >= t_start) & (time <= t_end)):
+        raise MeasurementError(f"no sample in the window {t_start:.4g} s to {t_end:.4g} s")
+    _, values = _window(time, rbl, t_start, t_end)
+    return float(values[0] - values.min())
+
+
+def launch_gap(time, wordlines, launched, vdd, t_edge, t_end):
+    """Time from the last wordline falling below 10% of vdd after a rising
+    edge to the first move of the array's latched address or data.
+
+    wordlines and launched are lists of arrays on the time base. Only
+    wordlines that are above 10% of vdd at t_edge count. A launched signal
+    moves when it leaves its value at t_edge by more than 10% of vdd. Returns
+    None when no wordline was high or nothing moves before t_end; a negative
+    result is a race.
+    """
+    time = _series(time=time)[0]
+    vdd = _positive("vdd", vdd)
+    _check_window(time, t_edge, t_end)
+    threshold = RAIL_BAND * vdd
+
+    falls = []
+    for index, line in enumerate(wordlines):
+        line = _series(time=time, wordline=line)[1]
+        if np.interp(t_edge, time, line) <= threshold:
+            continue
+        crossings = [moment for moment, rising in _crossings(time, line, threshold, t_edge, t_end) if not rising]
+        if not crossings:
+            raise MeasurementError(f"wordline {index} is still high at {t_end:.4g} s")
+        falls.append(crossings[-1])
+    if not falls:
+        return None
+
+    moves = []
+    for signal in launched:
+        signal = _series(time=time, signal=signal)[1]
+        start = float(np.interp(t_edge, time, signal))
+        for level in (start - threshold, start + threshold):
+            moves += [moment for moment, _ in _crossings(time, signal, level, t_edge, t_end)]
+    if not moves:
+        return None
+    return min(moves) - max(falls)
+
+
+def count_bit_errors(expected_bits, measured):
+    """Count the bits that were read wrong or unsettled (None)."""
+    if len(expected_bits) != len(measured):
+        raise MeasurementError(f"{len(expected_bits)} expected bits against {len(measured)} measured")
+    errors = 0
+    for index, (bit, reading) in enumerate(zip(expected_bits, measured)):
+        if bit not in (0, 1):
+            raise MeasurementError(f"expected bit {index} is {bit!r}")
+        if reading is not None and reading not in (0, 1):
+            raise MeasurementError(f"measured bit {index} is {reading!r}")
+        if reading is None or reading != bit:
+            errors += 1
+    return errors
+
+
+# HELPERS
+
+def _series(**arrays):
+    converted = []
+    length = None
+    for name, values in arrays.items():
+        values = np.asarray(values, dtype=float)
+        if values.ndim != 1 or values.size < 2:
+            raise MeasurementError(f"{name} must be a 1-D array of at least 2 samples")
+        if not np.all(np.isfinite(values)):
+            raise MeasurementError(f"{name} holds a value that is not finite")
+        if length is not None and values.size != length:
+            raise MeasurementError(f"{name} has {values.size} samples, not {length}")
+        if name == "time" and np.any(np.diff(values) <= 0):
+            raise MeasurementError("time is not strictly increasing")
+        length = values.size
+        converted.append(values)
+    return converted
+
+
+def _positive(name, value):
+    if not (math.isfinite(value) and value > 0):
+        raise MeasurementError(f"{name} must be positive, not {value}")
+    return float(value)
+
+
+def _check_window(time, t_start, t_end):
+    if not time[0] <= t_start < t_end <= time[-1]:
+        raise MeasurementError(f"window {t_start:.4g} s to {t_end:.4g} s is empty or outside "
+                               f"the data ({time[0]:.4g} s to {time[-1]:.4g} s)")
+
+
+def _window(time, values, t_start, t_end):
+    inner = (time > t_start) & (time < t_end)
+    window_time = np.concatenate(([t_start], time[inner], [t_end]))
+    return window_time, np.interp(window_time, time, values)
+
+
+def _crossings(time, values, level, t_start, t_end):
+    """Interpolated (time, rising) pairs where values pass level inside the window."""
+    window_time, window_values = _window(time, values, t_start, t_end)
+    above = window_values >= level
+    result = []
+    for index in np.flatnonzero(above[1:] != above[:-1]) + 1:
+        before, after = window_values[index - 1], window_values[index]
+        fraction = (level - before) / (after - before)
+        moment = window_time[index - 1] + fraction * (window_time[index] - window_time[index - 1])
+        result.append((float(moment), bool(above[index])))
+    return result
+
+
+def _rotated(name, forced, q, qb):
+    # Coordinates along (1, -1) and (1, 1) in the (Q, QB) plane, left
+    # unscaled, so a square side is half the gap along (1, 1).
+    if not (np.all(np.diff(forced) > 0) or np.all(np.diff(forced) < 0)):
+        raise MeasurementError(f"{name} is not a sweep, its forced voltage is not monotonic")
+    across = q - qb
+    along = q + qb
+    if across[-1] < across[0]:
+        across, along = across[::-1], along[::-1]
+    if not np.all(np.diff(across) > 0):
+        raise MeasurementError(f"{name} is not a falling transfer curve")
+    return across, along

@@ -1,0 +1,192 @@
+"""Figures of each bench from the raw files that its deck wrote in SIGNOFF_DIR."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tomkeep import measure, raw, schedule
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# BITCELL
+
+def write_trip(folder):
+    plot = raw.read(folder / "write_trip.raw").plot
+    time = plot.trace("time")
+    vdd = plot.trace("vdd")[0]
+    trips = []
+    for bitline, high, low in (("wbl", "q", "qb"), ("wblb", "qb", "q")):
+        line = plot.trace(bitline)
+        start = int(np.argmax((line < 0.99 * vdd) & (time > 2e-9)))
+        if start == 0:
+            raise measure.MeasurementError(f"no ramp found on {bitline}")
+        trips.append(measure.trip_point(line, plot.trace(high), plot.trace(low), vdd, start - 1))
+    report("trip_a_mv", trips[0] * 1e3)
+    report("trip_b_mv", trips[1] * 1e3)
+    report("trip_mv", measure.write_trip_margin(*trips) * 1e3)
+
+
+def hold_snm(folder):
+    first, second = raw.read(folder / "hold_snm.raw").plots
+    margin = measure.hold_snm(first.trace("q"), first.trace("qb"),
+                              second.trace("qb"), second.trace("q"))
+    report("snm_mv", margin * 1e3)
+
+
+# READ PATH AND MACRO
+
+COSIM_FAILURES = ("Unable to open input file", "mismatched XSPICE/co-simulator")
+
+
+def check_cosim(log):
+    """d_cosim reports a missing image or a port mismatch only in the log, and the run goes on."""
+    text = Path(log).read_text(errors="replace")
+    for message in COSIM_FAILURES:
+        if message in text:
+            raise SystemExit(f"{log}: the controller did not run under d_cosim ({message})")
+
+def logic_level(plot, name, moment, vdd):
+    """Logic value of a controller output at a moment, failing between the levels."""
+    value = float(np.interp(moment, plot.trace("time"), plot.trace(name)))
+    if abs(value - vdd) <= measure.RAIL_BAND * vdd:
+        return 1
+    if abs(value) <= measure.RAIL_BAND * vdd:
+        return 0
+    raise measure.MeasurementError(f"{name} is {value:.3g} V at {moment:.4g} s, between the logic levels")
+
+
+def committed_code(plot, moment, vdd):
+    return sum(logic_level(plot, f"code{bit}", moment, vdd) << bit for bit in range(3))
+
+
+def check_reads(plot, reads, bits, vdd, le_name):
+    """Access times and the number of wrong, unsettled or missing bits and reads."""
+    time = plot.trace("time")
+    le = plot.trace(le_name)
+    accesses, bit_errors, missing = [], 0, 0
+    for access, word in reads:
+        t_edge, t_end = schedule.fall(access.cycle), schedule.rise(access.cycle + 1)
+        if logic_level(plot, "rd", t_edge, vdd) != 1:
+            missing += 1
+        measured = []
+        for bit in bits:
+            expected = (word >> bit) & 1
+            try:
+                moment = measure.read_access(time, plot.trace(f"q{bit}"), le, expected, vdd, t_edge, t_end)
+            except measure.ReadError as error:
+                print(f"cycle {access.cycle} row {access.address} bit {bit}: {error}", file=sys.stderr)
+                measured.append(None)
+                continue
+            measured.append(expected)
+            if moment is not None:
+                accesses.append(moment)
+        bit_errors += measure.count_bit_errors([(word >> bit) & 1 for bit in bits], measured)
+    return accesses, bit_errors, missing
+
+
+def calibration_errors(plot, vdd):
+    """One error for a calibration unfinished at the first access, one for CAL_FAIL."""
+    first = schedule.rise(schedule.FIRST_ACCESS_CYCLE)
+    end = plot.trace("time")[-1]
+    errors = 1 - logic_level(plot, "ready", first, vdd)
+    errors += logic_level(plot, "cal_fail", end, vdd)
+    return errors
+
+
+def column_read(folder):
+    check_cosim(folder / "run.log")
+    plot = raw.read(folder / "column_read.raw").plot
+    time = plot.trace("time")
+    vdd = plot.trace("vdd")[0]
+    reads = schedule.expected_reads(schedule.column_read(), schedule.COLUMN_INITIAL)
+    accesses, bit_errors, missing = check_reads(plot, reads, (0, 1), vdd, "sense_le")
+    errors = bit_errors + missing + calibration_errors(plot, vdd)
+    if errors:
+        raise SystemExit(f"column_read: {errors} errors in reads or calibration, so no access time is taken")
+
+    droops = [measure.rbl_droop(time, plot.trace("xcol0.rbl"), schedule.fall(access.cycle),
+                                schedule.rise(access.cycle + 1))
+              for access, word in reads if word & 1 == 0]
+    replica = [measure.rbl_droop(time, plot.trace("xrep.rbl"), schedule.fall(access.cycle),
+                                 schedule.rise(access.cycle + 1))
+               for access, _ in reads]
+    report("access_ns", max(accesses) * 1e9)
+    report("droop_mv", max(droops) * 1e3)
+    report("replica_droop_mv", max(replica) * 1e3)
+    report("code", committed_code(plot, time[-1], vdd))
+
+
+def macro_pattern(folder):
+    check_cosim(folder / "run.log")
+    plot = raw.read(folder / "macro_pattern.raw").plot
+    time = plot.trace("time")
+    vdd = plot.trace("vdd")[0]
+    accesses = schedule.macro_pattern()
+    reads = schedule.expected_reads(accesses)
+    times, bit_errors, missing = check_reads(plot, reads, range(16), vdd, "xmacro.sense_le")
+    calibration = calibration_errors(plot, vdd)
+    report("bit_errors", bit_errors)
+    report("missing_reads", missing)
+    report("calibration_errors", calibration)
+    report("errors", bit_errors + missing + calibration)
+    report("code", committed_code(plot, time[-1], vdd))
+    if times:
+        report("access_ns", max(times) * 1e9)
+
+    wordlines = [plot.trace(f"xmacro.{kind}wl{row}") for kind in "rw" for row in range(16)]
+    launched = [plot.trace(f"xmacro.xdec.al{bit}") for bit in range(4)]
+    launched += [plot.trace(f"xmacro.xarr.xcol{column}.xwd.d") for column in range(16)]
+    launched.append(plot.trace("xmacro.xarr.xcol0.xwd.c"))
+    gaps = []
+    for access in accesses[1:] + [schedule.Access(schedule.last_cycle(accesses), False, 0)]:
+        gap = measure.launch_gap(time, wordlines, launched, vdd,
+                                 schedule.rise(access.cycle), schedule.fall(access.cycle))
+        if gap is not None:
+            gaps.append(gap)
+    if not gaps:
+        raise SystemExit("macro_pattern: no cycle launched new address or data after a wordline")
+    report("launch_gap_ns", min(gaps) * 1e9)
+
+
+def macro_power(folder):
+    check_cosim(folder / "run.log")
+    plot = raw.read(folder / "macro_power.raw").plot
+    time = plot.trace("time")
+    vdd = plot.trace("vdd")[0]
+    if calibration_errors(plot, vdd):
+        raise SystemExit("macro_power: calibration unfinished or failed")
+    start, end = schedule.power_window()
+    inside = (time > start) & (time < end)
+    window = np.concatenate(([start], time[inside], [end]))
+    current = -np.interp(window, time, plot.trace("i(vdd)"))
+    report("idd_ua", np.trapezoid(current, window) / (end - start) * 1e6)
+
+
+BENCHES = {
+    "write_trip": write_trip,
+    "hold_snm": hold_snm,
+    "column_read": column_read,
+    "macro_pattern": macro_pattern,
+    "macro_power": macro_power,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m tomkeep.post {{{','.join(BENCHES)}}}")
+    BENCHES[argv[1]](run_folder())
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,111 @@
+"""Cycle timing and access sequences shared by the bench generator and the posts."""
+from dataclasses import dataclass
+
+PERIOD = 10e-9
+FIRST_RISE = 5e-9
+EDGE = 100e-12            # bench input and clock edges
+SETUP = 3e-9              # inputs move this long before the rising edge that registers them
+RESET_RELEASE_CYCLE = 2   # RST_N rises SETUP before this edge
+FIRST_ACCESS_CYCLE = 16   # nine search cycles plus synchroniser latency, with room to spare
+
+CHECKERBOARD = 0x5555
+WORD_MASK = 0xFFFF
+
+
+def rise(cycle):
+    return FIRST_RISE + cycle * PERIOD
+
+
+def fall(cycle):
+    return rise(cycle) + PERIOD / 2
+
+
+@dataclass(frozen=True)
+class Access:
+    cycle: int   # the rising edge that registers it; the array acts in the low half after
+    write: bool
+    address: int
+    data: int = 0
+
+
+def _sequence(operations, first=FIRST_ACCESS_CYCLE):
+    return [Access(first + i, write, address, data)
+            for i, (write, address, data) in enumerate(operations)]
+
+
+def row_word(address, inverse):
+    word = CHECKERBOARD if address % 2 == 0 else CHECKERBOARD ^ WORD_MASK
+    return word ^ WORD_MASK if inverse else word
+
+
+def macro_pattern():
+    """Checkerboard, then its inverse, over all rows.
+
+    Writes run up the rows back to back, so that consecutive writes carry
+    opposite data, and reads run down from the row written last, so that
+    each pass starts with a read of the row just written.
+    """
+    operations = []
+    for inverse in (False, True):
+        operations += [(True, row, row_word(row, inverse)) for row in range(16)]
+        operations += [(False, row, row_word(row, inverse)) for row in reversed(range(16))]
+    return _sequence(operations)
+
+
+POWER_READ_ROW = 5
+POWER_WRITE_ROW = 10
+POWER_PAIRS = 10
+
+
+def macro_power():
+    """Reads of an all-ones row, which discharges every read bitline, between
+    writes of alternating all-zeros and all-ones words to another row."""
+    operations = [(True, POWER_READ_ROW, WORD_MASK)]
+    for pair in range(POWER_PAIRS):
+        operations.append((True, POWER_WRITE_ROW, WORD_MASK if pair % 2 else 0))
+        operations.append((False, POWER_READ_ROW, 0))
+    return _sequence(operations)
+
+
+def power_window():
+    """Whole cycles over which idd is averaged: from the first write of the
+    alternating stream to the end of the last read."""
+    accesses = macro_power()
+    return rise(accesses[1].cycle), rise(accesses[-1].cycle + 1)
+
+
+COLUMN_ROW = 15
+COLUMN_INITIAL = {COLUMN_ROW: 0b10}   # set by .ic in the deck
+
+
+def column_read():
+    """Row 15 of two columns read twice, rewritten with the opposite values,
+    read twice, and rewritten and read twice again.
+
+    Column 0 starts at 0 with ones in the other fifteen cells, and column 1
+    at 1 with zeros in the others, so each worst case is read after the
+    opposite value and twice in a row.
+    """
+    operations = []
+    for data in (0b10, 0b01, 0b10):
+        if operations:
+            operations.append((True, COLUMN_ROW, data))
+        operations += [(False, COLUMN_ROW, 0), (False, COLUMN_ROW, 0)]
+    return _sequence(operations)
+
+
+def expected_reads(accesses, initial=None):
+    """Pair each read with the word that the array should return (None where
+    the row was never written)."""
+    memory = dict(initial or {})
+    reads = []
+    for access in accesses:
+        if access.write:
+            memory[access.address] = access.data
+        else:
+            reads.append((access, memory.get(access.address)))
+    return reads
+
+
+def last_cycle(accesses):
+    return accesses[-1].cycle + 1

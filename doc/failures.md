@@ -1,0 +1,35 @@
+# Design failures
+
+Each entry is a failure met while building the first cut, with its cause and the fix that landed.
+
+## Read outputs stuck between the rails
+
+The first column_read run saw Q at 1.10 V and 0.09 V instead of the rails, and every read failed the 10% band. The load on Q was the kit's sg13g2_inv_1, whose port order is Y A VDD VSS, and it was instantiated as if A came first, so the kit inverter drove Q against the sense latch. The loads now name Y first, and the same slip was mended on REP_Q.
+
+## Preset data overwritten at power-up
+
+The worst-case data that column_read presets with .ic was gone by the first read. The operating point settled with the clock low, a write latch set and a write wordline high, so the cell was written at t = 0 from whatever state the write driver had taken. The benches now start with the clock high, so that no wordline can rise before the controller's reset values have passed the input latches. A macro's contents are undefined at power-up in any case; only the bench's preset data was at risk.
+
+## A node named le
+
+ngspice's `save` read `v(le)` as the operator le and stopped with a syntax error. The latch enable net at the bench and macro level is now sense_le; the block ports keep the name LE.
+
+## Both hold curves in one plot
+
+`write` with vectors of two DC plots wrote a single plot with mangled names, so the hold SNM post could not find Q and QB. The deck now writes each sweep as it ends, with `set appendwrite`, which gives two plots in one raw file.
+
+## Low node outside the rail band at the start of a write ramp
+
+With the wordline high and both write bitlines at VDD the low storage node sits at the divider of pass gate and pull-down, 0.09 to 0.14 V at 1.0 V across the corners, so the first trip-point check (both nodes within 10% of VDD) would have failed every healthy cell. The high node is still held within 10% of VDD, and the low node is now held below a quarter of VDD, which a cell on its way to a disturb flip passes.
+
+## Command bench missing its cells
+
+replica_cal first stopped with an unknown subcircuit tk_latch. A command bench receives only the cells that it lists, so it now lists every leaf block that its decks instantiate.
+
+## Mixed-signal runs at a tight truncation tolerance
+
+ngspice lowers trtol to 1 whenever an XSPICE device is present. A copy of the column_read deck cut to 80 ns took 107 s at the typical corner, and with the KLU solver and `set xtrtol=7` (the analog default) 67 s at the same 20 ps step limit. Both runs were made once each, outside the benches, while other runs shared the machine. The benches now set both.
+
+## Replica level on the edge of a code
+
+The first replica_cal run at fs and 85 C committed code 2 where its open-loop sweep asked for 3 (code_error = 1). The bisection had stopped at the first REP_WL level that gave a first no-flip code between 2 and 5, 312.5 mV, which left code 1 a few millivolts from the sense trip at the end of the window. The open and closed loops then fairly disagreed on a flip that either could show. The bench now finds both edges of the level range that gives the same first no-flip code and runs both loops at its middle.
