@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tomkeep import raw, schedule  # noqa: E402
+from tomkeep import measure, raw, schedule  # noqa: E402
 from tomkeep.post import check_cosim, logic_level, report  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
@@ -24,6 +24,7 @@ OPEN_CYCLES = 9           # code k is applied in cycle k, cycle 8 closes the swe
 CLOSED_CYCLES = 16
 BISECTION_STEPS = 12
 EDGE_STEPS = 5
+SAMPLE_LEAD = 100e-12     # open-loop sample ahead of the falling edge at which tk_ctrl registers REP_Q
 
 
 def environment():
@@ -106,12 +107,27 @@ def simulate(folder, name, deck):
     return raw.read(folder / f"{name}.raw").plot
 
 
-def open_loop(header, netlist, folder, rep_wl, vdd, tag):
-    """Flip (1) or not (0) for each code, sampled after the replica latch closes."""
+def open_loop(header, netlist, folder, rep_wl, vdd, tag, undecided_ok=False):
+    """Flip (1) or not (0) for each code, sampled as tk_ctrl registers it:
+    just before the falling edge after the replica latch has closed.
+
+    With undecided_ok, a REP_Q still between the logic levels gives None
+    instead of failing: the search below probes levels that leave the
+    replica's bitline at the sense trip as the latch closes, and the latch
+    then takes longer than the sample delay to resolve.
+    """
     deck = clock_and_replica(header, netlist, rep_wl) + code_sources() + "\n\n" + control(
         f"open_{tag}.raw", OPEN_CYCLES, ["v(rep_q)"])
     plot = simulate(folder, f"open_{tag}", deck)
-    return [logic_level(plot, "rep_q", schedule.rise(code + 1) + 1e-9, vdd) for code in range(8)]
+    flips = []
+    for code in range(8):
+        try:
+            flips.append(logic_level(plot, "rep_q", schedule.fall(code + 1) - SAMPLE_LEAD, vdd))
+        except measure.MeasurementError:
+            if not undecided_ok:
+                raise
+            flips.append(None)
+    return flips
 
 
 def expected(flips):
@@ -144,7 +160,13 @@ Rrst_n rst_ns rst_n 100
 
 
 def first_no_flip(flips):
-    return next((code for code, flip in enumerate(flips) if not flip), 8)
+    """First code with no flip, 8 if every code flips, None if undecided before it."""
+    for code, flip in enumerate(flips):
+        if flip is None:
+            return None
+        if not flip:
+            return code
+    return 8
 
 
 def middle_level(header, netlist, folder, vdd):
@@ -154,16 +176,27 @@ def middle_level(header, netlist, folder, vdd):
     A level near the edge of that range leaves the replica's last flip a few
     millivolts from the sense trip at the end of the window, where the open
     and closed loops can fairly disagree, so both edges are found and the
-    midpoint is used.
+    midpoint is used. A probe whose REP_Q is still undecided lies on an edge:
+    in the bisection it counts as below the range while the undecided code is
+    under 5 (the first code with no flip there is that code or the next),
+    and in the edge search it counts as outside.
     """
     def first_at(level, tag):
-        flips = open_loop(header, netlist, folder, level, vdd, tag)
-        return first_no_flip(flips), flips
+        flips = open_loop(header, netlist, folder, level, vdd, tag, undecided_ok=True)
+        first = first_no_flip(flips)
+        undecided = flips.index(None) if first is None else None
+        return first, undecided, flips
 
     low, high = 0.0, vdd
     for step in range(BISECTION_STEPS):
         level = (low + high) / 2
-        first, flips = first_at(level, f"search{step}")
+        first, undecided, flips = first_at(level, f"search{step}")
+        if first is None:
+            if undecided < 5:
+                low = level
+            else:
+                high = level
+            continue
         if 2 <= first <= 5:
             break
         if first < 2:
@@ -185,10 +218,12 @@ def middle_level(header, netlist, folder, vdd):
                 outside = probe
         edges.append(inside)
     middle = sum(edges) / 2
-    first, flips = first_at(middle, "middle")
+    first, undecided, flips = first_at(middle, "middle")
     if first != target:
         raise SystemExit(f"replica_cal: the first code with no flip is {first} at {middle:.4f} V, "
                          f"between levels that gave {target}")
+    if undecided is not None or None in flips:
+        raise SystemExit(f"replica_cal: REP_Q is undecided at {middle:.4f} V, flips {flips}")
     return middle, flips
 
 

@@ -20,7 +20,7 @@ The plan was reviewed for faults that could be shown with a concrete case before
    * - R2
      - At 16 rows the replica droops a few millivolts, so CODE = 1 whatever the loop does. An inverted REP_Q, swapped keeper polarity or a late replica latch would pass every locked row.
      - blocks the calibration
-     - tk_replica has a REP_WL port (ground in the macro). The replica latch closes on LE_REP before PCHB falls. CAL_FAIL counts as an error in macro_pattern.
+     - tk_replica has a REP_WL port (ground in the macro). The replica latch closes on LE_REP before PCHB falls, and tk_ctrl registers REP_Q at the falling edge after that, so it reads the held result (a search then takes ten cycles at most). CAL_FAIL counts as an error in macro_pattern.
      - replica_cal at three REP_WL levels, open-loop sweep against the committed code, with project rows calibration_code and calibration_flag at 0. Run at every corner by CI. The planted controller fault is not yet built.
    * - R3
      - A write-trip bench that ramps one bitline sees one side only, reads a disturbed cell as about 1 V of margin, and can print 0 for a cell that never flips.

@@ -68,38 +68,58 @@ module tk_ctrl (
     else          wd <= d;
 
   // CALIBRATION SEARCH
-  logic boot;      // first search after reset still to start
-  logic busy;
-  logic cal_start;
-  logic cal_clk;
+  // The replica evaluates the trial applied at a rising edge in the low half
+  // after it, and its latch closes on the next rising edge. REP_Q is
+  // registered at the falling edge after that, half a cycle after the latch
+  // closed, so the search reads the held result and never the latch while it
+  // is still transparent. Since a flip can only move the search up by one,
+  // the next trial is applied speculatively at the edge where the latch
+  // closes, and the result is judged one edge later: a no-flip commits the
+  // judged trial + 1, and the speculative trial is dropped. The search takes
+  // at most ten cycles from its start.
+  logic       boot;      // first search after reset still to start
+  logic       busy;
+  logic       judging;   // rep_held holds the result of trial judged
+  logic [2:0] judged;
+  logic       rep_held;
+  logic       cal_start;
+  logic       cal_clk;
 
   assign cal_start = boot | recal_rise;
 
   sg13g2_lgcp_1 cal_gate (.GCLK(cal_clk), .CLK(clk), .GATE(cal_start | busy));
 
-  // rep_q at each edge of a search is the replica result for the trial
-  // applied in the low half just ended. A start always wins, so a RECAL
-  // during a search restarts it from trial 0.
+  always_ff @(negedge cal_clk or negedge reset_n)
+    if (!reset_n) rep_held <= 1'b0;
+    else          rep_held <= rep_q;
+
+  // A start always wins, so a RECAL during a search restarts it from trial 0.
   always_ff @(posedge cal_clk or negedge reset_n)
     if (!reset_n) begin
       boot     <= 1'b1;
       busy     <= 1'b0;
+      judging  <= 1'b0;
+      judged   <= 3'd0;
       trial    <= 3'd0;
       code     <= 3'd0;
       ready    <= 1'b0;
       cal_fail <= 1'b0;
     end else if (cal_start) begin
-      boot  <= 1'b0;
-      busy  <= 1'b1;
-      trial <= 3'd0;
+      boot    <= 1'b0;
+      busy    <= 1'b1;
+      judging <= 1'b0;
+      trial   <= 3'd0;
     end else if (busy) begin
-      if (rep_q && trial != TRIAL_LAST) begin
-        trial <= trial + 3'd1;
-      end else begin
+      if (judging && (!rep_held || judged == TRIAL_LAST)) begin
         busy     <= 1'b0;
+        judging  <= 1'b0;
         ready    <= 1'b1;
-        code     <= (trial == TRIAL_LAST) ? TRIAL_LAST : trial + 3'd1;
-        cal_fail <= (trial == TRIAL_LAST);
+        code     <= (judged == TRIAL_LAST) ? TRIAL_LAST : judged + 3'd1;
+        cal_fail <= (judged == TRIAL_LAST);
+      end else begin
+        judging <= 1'b1;
+        judged  <= trial;
+        if (trial != TRIAL_LAST) trial <= trial + 3'd1;
       end
     end
 

@@ -6,7 +6,7 @@ FIRST_RISE = 5e-9
 EDGE = 100e-12            # bench input and clock edges
 SETUP = 3e-9              # inputs move this long before the rising edge that registers them
 RESET_RELEASE_CYCLE = 2   # RST_N rises SETUP before this edge
-FIRST_ACCESS_CYCLE = 16   # nine search cycles plus synchroniser latency, with room to spare
+FIRST_ACCESS_CYCLE = 16   # ten search cycles plus synchroniser latency, with room to spare
 
 CHECKERBOARD = 0x5555
 WORD_MASK = 0xFFFF

@@ -33,3 +33,11 @@ ngspice lowers trtol to 1 whenever an XSPICE device is present. A copy of the co
 ## Replica level on the edge of a code
 
 The first replica_cal run at fs and 85 C committed code 2 where its open-loop sweep asked for 3 (code_error = 1). The bisection had stopped at the first REP_WL level that gave a first no-flip code between 2 and 5, 312.5 mV, which left code 1 a few millivolts from the sense trip at the end of the window. The open and closed loops then fairly disagreed on a flip that either could show. The bench now finds both edges of the level range that gives the same first no-flip code and runs both loops at its middle.
+
+## Replica latch still resolving at the sample
+
+The first replica_cal run at slow, 1.0 V and -20 C stopped with REP_Q at 0.537 V, 1 ns after a rising edge. One probe of the edge search had put REP_WL within a millivolt of the level at which the replica's bitline reaches the sense trip just as LE_REP closes, and the latch took about 2 ns to resolve there. The bench stopped on the first undecided sample, though the probe only marks where the edge lies. The search now counts an undecided probe as lying on an edge, and the levels at which the loops are compared must still be decided at every code.
+
+## Controller reading the replica latch while it was still transparent
+
+With the edge search mended, replica_cal at slow, 1.0 V and -20 C committed code 2 where the open-loop sweep asked for 3 (code_error = 1), at the middle of the REP_WL range. The replica's bitline crossed the sense trip in the last few hundred picoseconds of the window, so REP_Q rose only as LE_REP closed, just after the rising edge, while tk_ctrl registered REP_Q at that same edge and saw no flip. The controller's window was therefore shorter than the latch's by the latch's delay, in the direction that commits too little keeper. tk_ctrl now registers REP_Q at the falling edge, half a cycle after the latch has closed, and applies the next trial one edge ahead, since the search only moves up by one. A search takes one cycle more, ten at most. The open-loop sweep samples REP_Q at the same moment.
