@@ -7,6 +7,7 @@ through d_cosim from reset. The middle level is found by bisection on the
 open-loop result, since the leakage that it needs moves with the corner.
 """
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -24,6 +25,7 @@ OPEN_CYCLES = 9           # code k is applied in cycle k, cycle 8 closes the swe
 CLOSED_CYCLES = 16
 BISECTION_STEPS = 12
 EDGE_STEPS = 5
+IMAGE = "tk_ctrl.vvp"      # controller image in the run folder
 SAMPLE_LEAD = 100e-12     # open-loop sample ahead of the falling edge at which tk_ctrl registers REP_Q
 
 
@@ -138,11 +140,25 @@ def expected(flips):
     return first + 1, 0
 
 
+def copy_image(folder):
+    """The controller image, copied into the run folder.
+
+    ngspice lowercases the d_cosim sim_args path, so an absolute path with a
+    capital letter in it names a file that does not exist: the controller
+    never runs, and one such run hung instead of ending. A lowercase name
+    beside the deck avoids it.
+    """
+    source = ROOT / "build" / "rtl" / "tk_ctrl.vvp"
+    if not source.is_file():
+        raise SystemExit(f"replica_cal: {source} is missing; run make rtl")
+    shutil.copyfile(source, folder / IMAGE)
+
+
 def closed_loop(header, netlist, folder, rep_wl, vdd, tag):
     release = schedule.rise(schedule.RESET_RELEASE_CYCLE) - schedule.SETUP
     deck = clock_and_replica(header, netlist, rep_wl) + f"""
 .include {ROOT}/benches/lib/tk_ctrl_bridge.spice
-.model tk_ctrl_vlog d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/tk_ctrl.vvp"] delay=0.13n
+.model tk_ctrl_vlog d_cosim simulation="ivlng" sim_args=["./{IMAGE}"] delay=0.13n
 XCTRL clk rst_n 0 0 0 0 0 0 0 {' '.join(['0'] * 16)} rep_q
 + row_a0 row_a1 row_a2 row_a3 rd wr {' '.join(f'wd{bit}' for bit in range(16))}
 + code0 code1 code2 trial0 trial1 trial2 ready cal_fail vdd 0 tk_ctrl_bridge
@@ -230,6 +246,7 @@ def middle_level(header, netlist, folder, vdd):
 def main():
     header, netlist, folder, vdd = environment()
     folder.mkdir(parents=True, exist_ok=True)
+    copy_image(folder)
     none = open_loop(header, netlist, folder, 0.0, vdd, "none")
     every = open_loop(header, netlist, folder, vdd, vdd, "all")
     if any(none) or not all(every):
