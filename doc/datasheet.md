@@ -39,25 +39,25 @@ At 16 rows the replica's leakage is far below one keeper unit, so the committed 
 
 ## Characteristics
 
-All figures are from the schematic on transistors (commit 540e714, `signoff sim signoff/tomkeep.toml BENCH --corner CORNER`, 2026-12-24). Bitcell figures are the worst of 40 fixed-seed mismatch samples at both ends of the temperature range.
+All figures are from the schematic on transistors (commit 540e714, `signoff sim signoff/tomkeep.toml BENCH --corner CORNER`, 2026-12-24), except the macro_pattern and column_read rows, which come from `signoff run signoff/tomkeep.toml` of commit 05eab32 in a fresh clone on the same day. Bitcell figures are the worst of 40 fixed-seed mismatch samples at both ends of the temperature range.
 
 | Figure | Bench | typ 1.2 V 27 C | slow 1.0 V -20 C | fast 1.32 V 85 C | sf 1.0 V -20 C | fs 1.0 V 85 C | Limit |
 |---|---|---|---|---|---|---|---|
 | read access, schematic column (ns) | column_read | 0.90 | 1.81 | 0.65 | 1.42 | 1.36 | 5 (extracted) |
-| read-bitline droop (mV) | column_read | 0.63 | 0.83 | 0.52 | 0.63 | 0.61 | 150 at fast (extracted) |
+| read-bitline droop (mV) | column_read | 0.62 | 0.83 | 0.52 | 0.63 | 0.61 | 150 at fast (extracted) |
 | committed keeper code | column_read | 1 | 1 | 1 | 1 | 1 | |
+| pattern errors over 256 bits, checkerboard and inverse | macro_pattern | 0 | 0 | 0 | 0 | 0 | 0 |
+| read access in the whole macro (ns) | macro_pattern | 1.00 | 2.03 | 0.72 | 1.50 | 1.52 | |
+| launch gap (ns) | macro_pattern | 0.35 | 0.75 | 0.24 | 0.57 | 0.53 | at least 0 |
 | write trip at 1.0 V (mV) | write_trip | 247.6 | 193.8 | 297.9 | 199.0 | 294.2 | at least 150 |
 | write trip at 0.9 V (mV) | write_trip | 186.8 | 132.0 | 236.8 | 137.6 | 233.9 | at least 0 (stretch) |
 | hold SNM at 1.0 V (mV) | hold_snm | 344.1 | 373.0 | 316.2 | 364.8 | 320.0 | at least 180 |
 
 | Figure | Bench | Corner | Value | Limit |
 |---|---|---|---|---|
-| pattern errors over 256 bits, checkerboard and inverse | macro_pattern | typ | 0 | 0 |
-| read access in the whole macro (ns) | macro_pattern | typ | 1.00 | |
-| launch gap (ns) | macro_pattern | typ | 0.35 | at least 0 |
 | array standby current (uA) | array_standby | fast | 0.86 | 3 |
 | supply current at 100 MHz, reads and writes alternating (uA) | macro_power | typ | 102.4 | 200 |
-| replica droop over one window (mV) | column_read | fast | 0.56 | |
+| replica droop over one window (mV), commit 05eab32 | column_read | fast | 0.53 | |
 
 The supply current covers the transistor blocks only. The controller runs as RTL under d_cosim and draws nothing in ngspice; its share waits for the controller's flow.
 

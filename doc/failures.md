@@ -41,3 +41,7 @@ The first replica_cal run at slow, 1.0 V and -20 C stopped with REP_Q at 0.537 V
 ## Controller reading the replica latch while it was still transparent
 
 With the edge search mended, replica_cal at slow, 1.0 V and -20 C committed code 2 where the open-loop sweep asked for 3 (code_error = 1), at the middle of the REP_WL range. The replica's bitline crossed the sense trip in the last few hundred picoseconds of the window, so REP_Q rose only as LE_REP closed, just after the rising edge, while tk_ctrl registered REP_Q at that same edge and saw no flip. The controller's window was therefore shorter than the latch's by the latch's delay, in the direction that commits too little keeper. tk_ctrl now registers REP_Q at the falling edge, half a cycle after the latch has closed, and applies the next trial one edge ahead, since the search only moves up by one. A search takes one cycle more, ten at most. The open-loop sweep samples REP_Q at the same moment.
+
+## Controller image path lowercased
+
+In the first CI run in a fresh clone, whose folder name held capital letters, every closed loop of replica_cal logged "Unable to open input file" for a lowercased copy of the image's path, and the run at slow hung with both of its threads waiting, so the controller never ran. ngspice lowercases the d_cosim sim_args path. The benches that `signoff` runs were not hit, since it copies the image into each run folder. replica_cal now does the same, under a lowercase name.
