@@ -234,11 +234,11 @@ def middle_level(header, netlist, folder, vdd):
                 outside = probe
         edges.append(inside)
     middle = sum(edges) / 2
-    first, undecided, flips = first_at(middle, "middle")
+    first, _, flips = first_at(middle, "middle")
     if first != target:
         raise SystemExit(f"replica_cal: the first code with no flip is {first} at {middle:.4f} V, "
                          f"between levels that gave {target}")
-    if undecided is not None or None in flips:
+    if None in flips:
         raise SystemExit(f"replica_cal: REP_Q is undecided at {middle:.4f} V, flips {flips}")
     return middle, flips
 

@@ -26,14 +26,14 @@ Tomkeep is a 16-word by 16-bit 8T SRAM macro on IHP SG13G2 (sg13_lv devices) for
 
 ## Results
 
-Figures at the typical corner (tt, 1.2 V, 27 C) unless the row names another corner. Rows of the bitcell are taken at 1.0 V at both ends of the temperature range, over 40 fixed-seed mismatch samples, as the specification asks. *Schematic* means the transistor blocks with estimated wire loads; nothing is extracted yet. The runs are `signoff sim signoff/tomkeep.toml BENCH --corner CORNER` of commit 540e714, made on 2026-12-24, except where the run names a later commit, after the controller began to register the replica's result at the falling edge. macro_pattern and column_read at every corner come from the run folders of a `signoff run signoff/tomkeep.toml` of commit 05eab32 in a fresh clone, started on 2026-12-24; that run was stopped after those benches had finished, once replica_cal had hung (see the design failures), so it gave no verdict. replica_cal comes from `signoff sim` of commit a066fea at each corner. The column *every corner* gives the worst of the five corners, from the same command at each corner.
+Figures at the typical corner (tt, 1.2 V, 27 C) unless the row names another corner. Rows of the bitcell are taken at 1.0 V at both ends of the temperature range, over 40 fixed-seed mismatch samples, as the specification asks. *Schematic* means the transistor blocks with estimated wire loads; nothing is extracted yet. Every figure comes from one run: CI's `signoff run signoff/tomkeep.toml` (`.ci/run` on a fresh clone of commit 94b5a15, 2026-12-25), read from its report and run folders. That run ended SIGNOFF FAIL only on two pending rows for read_access and rbl_droop under which nothing failed; they have since been removed from the pending list, and no figure changed. The column *every corner* gives the worst of the five corners, from the same run at each corner.
 
 | Row | Limit | Figure | From | Run | Every corner | State |
 |---|---|---|---|---|---|---|
-| pattern_typical: checkerboard and inverse over 256 bits, calibration through d_cosim | 0 errors at typical | 0 errors (code 1, access 1.00 ns) | schematic | macro_pattern, typ, commit 05eab32 | | met |
-| pattern_corners: the same at every corner | 0 errors | 0 errors at typical | schematic | macro_pattern, typ, commit 05eab32 | 0 errors at all five corners, code 1 at each; access 2.03 ns at slow (macro_pattern at each corner, commit 05eab32) | met |
-| read_access: clock edge to latched data | 5 ns, extracted column | 0.90 ns | schematic column | column_read, typ, commit 05eab32 | 1.81 ns at slow (column_read at each corner) | pending: column not drawn |
-| rbl_droop: one evaluation window after calibration, worst-case data | 150 mV at fast, extracted column | 0.52 mV at fast (0.62 mV at typical) | schematic column | column_read, fast and typ, commit 05eab32 | | pending: column not drawn |
+| pattern_typical: checkerboard and inverse over 256 bits, calibration through d_cosim | 0 errors at typical | 0 errors (code 1, access 1.00 ns) | schematic | macro_pattern, typ | | met |
+| pattern_corners: the same at every corner | 0 errors | 0 errors at typical | schematic | macro_pattern, typ | 0 errors at all five corners, code 1 at each; access 2.03 ns at slow (macro_pattern at each corner) | met |
+| read_access: clock edge to latched data | 5 ns, extracted column | 0.90 ns | schematic column | column_read, typ | 1.81 ns at slow (column_read at each corner) | met on the schematic column; the extracted column waits for the drawn column (pending item drawn_column) |
+| rbl_droop: one evaluation window after calibration, worst-case data | 150 mV at fast, extracted column | 0.52 mV at fast (0.62 mV at typical) | schematic column | column_read, fast and typ | | met on the schematic column; the extracted column waits for the drawn column (pending item drawn_column) |
 | write_trip_margin: worst of 40 at 1.0 V | at least 150 mV | 247.6 mV | schematic | write_trip, typ | 193.8 mV at slow, -20 C (write_trip at each corner) | met |
 | hold_snm: worst of 40 at 1.0 V | at least 180 mV | 344.1 mV | schematic | hold_snm, typ | 316.2 mV at fast, 85 C (hold_snm at each corner) | met |
 | write_at_0v9 (stretch): every sample writes at 0.9 V | at least 0 mV | 186.8 mV | schematic | write_trip, typ | 132.0 mV at slow, -20 C | printed, gates nothing |
@@ -42,15 +42,15 @@ Figures at the typical corner (tt, 1.2 V, 27 C) unless the row names another cor
 | model_access: model against the extracted column | 15% | none | | | | pending: model not built |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | none | | | | pending: not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0 markers, slack at least 0 | none | | | | pending: flow not built |
-| launch_gap (project): last wordline below 10% to the first move of latched address or data | at least 0 ns | 0.35 ns | schematic | macro_pattern, typ, commit 05eab32 | 0.24 ns at fast (macro_pattern at each corner, commit 05eab32) | met |
-| calibration_code (project): committed code against the open-loop sweep, three REP_WL levels | 0 codes | 0 (codes 1, 4 and 7) | schematic | replica_cal, typ, commit a066fea | 0 at every corner (replica_cal at each corner, commit a066fea) | met |
-| calibration_flag (project): CAL_FAIL against the open-loop sweep | 0 flags | 0 | schematic | replica_cal, typ, commit a066fea | 0 at every corner (replica_cal at each corner, commit a066fea) | met |
+| launch_gap (project): last wordline below 10% to the first move of latched address or data | at least 0 ns | 0.35 ns | schematic | macro_pattern, typ | 0.24 ns at fast (macro_pattern at each corner) | met |
+| calibration_code (project): committed code against the open-loop sweep, three REP_WL levels | 0 codes | 0 (codes 1, 4 and 7) | schematic | replica_cal, typ | 0 at every corner (replica_cal at each corner) | met |
+| calibration_flag (project): CAL_FAIL against the open-loop sweep | 0 flags | 0 | schematic | replica_cal, typ | 0 at every corner (replica_cal at each corner) | met |
 
 The figures above come from `signoff`, which runs the benches listed in `signoff/tomkeep.toml` at the corners of each row. Every row is judged on transistors: the macro and column benches run the schematic blocks with estimated wire loads, and no block is drawn yet. A row marked *pending* is listed, with its reason, in `signoff/pending`.
 
 ## Calibration at the corners
 
-At 16 rows the replica's leakage is far below one keeper unit, so the search stops at the first trial and commits code 1. column_read and macro_pattern committed code 1 at all five corners (commit 05eab32, the runs above), and the replica's bitline drooped 0.53 mV over one evaluation window at the fast corner (column_read, fast). replica_cal shows the loop moving. With REP_WL at 0, at a level found per corner and at VDD, the committed code and CAL_FAIL equalled the open-loop sweep at every corner, with CAL_FAIL only at VDD (schematic, `signoff sim signoff/tomkeep.toml replica_cal --corner CORNER` of commit a066fea, 2026-12-25):
+At 16 rows the replica's leakage is far below one keeper unit, so the search stops at the first trial and commits code 1. column_read and macro_pattern committed code 1 at all five corners, and the replica's bitline drooped 0.53 mV over one evaluation window at the fast corner (column_read, fast). replica_cal shows the loop moving. With REP_WL at 0, at a level found per corner and at VDD, the committed code and CAL_FAIL equalled the open-loop sweep at every corner, with CAL_FAIL only at VDD (schematic, replica_cal at each corner in the same CI run):
 
 | Corner | Codes at REP_WL 0, middle, VDD | Middle REP_WL | code_error | calfail_error |
 |---|---|---|---|---|
@@ -60,7 +60,7 @@ At 16 rows the replica's leakage is far below one keeper unit, so the search sto
 | sf 1.0 V -20 C | 1, 4, 7 | 481.7 mV | 0 | 0 |
 | fs 1.0 V 85 C | 1, 3, 7 | 313.5 mV | 0 | 0 |
 
-The slow run was made in a clone whose folder name holds capital letters, the case that once kept the controller from loading (see the design failures).
+The CI clone's folder name held capital letters, the case that once kept the controller from loading (see the design failures).
 
 ## Run times
 
@@ -69,6 +69,7 @@ The slow run was made in a clone whose folder name holds capital letters, the ca
 | macro_pattern at slow (`signoff sim signoff/tomkeep.toml macro_pattern --corner slow_1p00V_m20C`, 2026-12-24) | 2210 s | as soon as the deck existed, with the LE timing before the sense delay was added, and up to six other ngspice runs sharing the 8 cores |
 | macro_pattern at typical (same command, commit 540e714) | 2292 s | two to four other runs sharing the cores |
 | macro_power at typical (same command, commit 540e714) | 1002 s | two other runs sharing the cores |
+| whole CI (`.ci/run` on a fresh clone of commit 94b5a15, 2026-12-25) | 2406 s | nothing else running; the five macro_pattern runs, one a corner in parallel, set the wall time |
 
 Each whole-macro run is one ngspice thread over 3,658 MOS devices (plus the controller in d_cosim), over 81 cycles for macro_pattern and 38 for macro_power, at a 50 ps print step, so the slowest corner sets CI's wall time.
 

@@ -39,7 +39,7 @@ At 16 rows the replica's leakage is far below one keeper unit, so the committed 
 
 ## Characteristics
 
-All figures are from the schematic on transistors (commit 540e714, `signoff sim signoff/tomkeep.toml BENCH --corner CORNER`, 2026-12-24), except the macro_pattern and column_read rows, which come from `signoff run signoff/tomkeep.toml` of commit 05eab32 in a fresh clone on the same day. Bitcell figures are the worst of 40 fixed-seed mismatch samples at both ends of the temperature range.
+All figures are from the schematic on transistors, from CI's `signoff run signoff/tomkeep.toml` (`.ci/run` on a fresh clone of commit 94b5a15, 2026-12-25), read from its report and run folders. Bitcell figures are the worst of 40 fixed-seed mismatch samples at both ends of the temperature range.
 
 | Figure | Bench | typ 1.2 V 27 C | slow 1.0 V -20 C | fast 1.32 V 85 C | sf 1.0 V -20 C | fs 1.0 V 85 C | Limit |
 |---|---|---|---|---|---|---|---|
@@ -57,7 +57,7 @@ All figures are from the schematic on transistors (commit 540e714, `signoff sim 
 |---|---|---|---|---|
 | array standby current (uA) | array_standby | fast | 0.86 | 3 |
 | supply current at 100 MHz, reads and writes alternating (uA) | macro_power | typ | 102.4 | 200 |
-| replica droop over one window (mV), commit 05eab32 | column_read | fast | 0.53 | |
+| replica droop over one window (mV) | column_read | fast | 0.53 | |
 
 The supply current covers the transistor blocks only. The controller runs as RTL under d_cosim and draws nothing in ngspice; its share waits for the controller's flow.
 
