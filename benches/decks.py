@@ -86,11 +86,17 @@ def sources(accesses, recal_cycle=None):
     return "\n".join(lines)
 
 
-def controller():
+ACCESS_INPUTS = f"clk rst_n recal ce we a0 a1 a2 a3 {bus('d', range(16))} rep_q"
+
+
+def controller(image="$ROOT/build/rtl/tk_ctrl.vvp", inputs=ACCESS_INPUTS):
+    """tk_ctrl through d_cosim. ngspice lowercases the image path, so a
+    path that is not known to be lowercase must be a lowercase copy beside
+    the deck (signoff makes one for the decks that it runs)."""
     return f"""* CONTROLLER
 * Bridges switch 0.13 ns after the clock edge, the kit's fastest flip-flop.
-.model tk_ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tk_ctrl.vvp"] delay=0.13n
-XCTRL clk rst_n recal ce we a0 a1 a2 a3 {bus('d', range(16))} rep_q
+.model tk_ctrl_vlog d_cosim simulation="ivlng" sim_args=["{image}"] delay=0.13n
+XCTRL {inputs}
 + row_a0 row_a1 row_a2 row_a3 rd wr {bus('wd', range(16))}
 + code0 code1 code2 trial0 trial1 trial2 ready cal_fail vdd 0 tk_ctrl_bridge"""
 

@@ -19,13 +19,16 @@ from tomkeep import measure, raw, schedule  # noqa: E402
 from tomkeep.post import check_cosim, logic_level, report  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
-from decks import clock_source  # noqa: E402
+from decks import clock_source, control, controller, ns  # noqa: E402
 
 OPEN_CYCLES = 9           # code k is applied in cycle k, cycle 8 closes the sweep
 CLOSED_CYCLES = 16
 BISECTION_STEPS = 12
 EDGE_STEPS = 5
 IMAGE = "tk_ctrl.vvp"      # controller image in the run folder
+STEP = "20p"
+# No access runs: enables, address and data are tied low.
+CLOSED_INPUTS = f"clk rst_n 0 0 0 0 0 0 0 {' '.join(['0'] * 16)} rep_q"
 SAMPLE_LEAD = 100e-12     # open-loop sample ahead of the falling edge at which tk_ctrl registers REP_Q
 
 
@@ -36,10 +39,6 @@ def environment():
         raise SystemExit(f"replica_cal: {', '.join(missing)} not set")
     return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
             Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
-
-
-def ns(seconds):
-    return f"{seconds * 1e9:.4g}n"
 
 
 def clock_and_replica(header, netlist, rep_wl):
@@ -82,20 +81,6 @@ def code_sources():
     return "\n".join(lines)
 
 
-def control(raw_name, cycles, vectors):
-    return f""".option method=gear reltol=1e-4 klu
-
-.control
-set xtrtol=7
-save {' '.join(vectors)}
-tran 20p {ns(schedule.rise(cycles))}
-write {raw_name} {' '.join(vectors)}
-quit
-.endc
-.end
-"""
-
-
 def simulate(folder, name, deck):
     path = folder / f"{name}.sp"
     path.write_text(deck)
@@ -114,12 +99,12 @@ def open_loop(header, netlist, folder, rep_wl, vdd, tag, undecided_ok=False):
     just before the falling edge after the replica latch has closed.
 
     With undecided_ok, a REP_Q still between the logic levels gives None
-    instead of failing: the search below probes levels that leave the
+    instead of failing: the search below probes levels that can leave the
     replica's bitline at the sense trip as the latch closes, and the latch
-    then takes longer than the sample delay to resolve.
+    may then still be resolving at the sample.
     """
     deck = clock_and_replica(header, netlist, rep_wl) + code_sources() + "\n\n" + control(
-        f"open_{tag}.raw", OPEN_CYCLES, ["v(rep_q)"])
+        f"open_{tag}.raw", schedule.rise(OPEN_CYCLES), STEP, ["v(rep_q)"])
     plot = simulate(folder, f"open_{tag}", deck)
     flips = []
     for code in range(8):
@@ -158,14 +143,11 @@ def closed_loop(header, netlist, folder, rep_wl, vdd, tag):
     release = schedule.rise(schedule.RESET_RELEASE_CYCLE) - schedule.SETUP
     deck = clock_and_replica(header, netlist, rep_wl) + f"""
 .include {ROOT}/benches/lib/tk_ctrl_bridge.spice
-.model tk_ctrl_vlog d_cosim simulation="ivlng" sim_args=["./{IMAGE}"] delay=0.13n
-XCTRL clk rst_n 0 0 0 0 0 0 0 {' '.join(['0'] * 16)} rep_q
-+ row_a0 row_a1 row_a2 row_a3 rd wr {' '.join(f'wd{bit}' for bit in range(16))}
-+ code0 code1 code2 trial0 trial1 trial2 ready cal_fail vdd 0 tk_ctrl_bridge
+{controller(f"./{IMAGE}", CLOSED_INPUTS)}
 Vrst_n rst_ns 0 pwl(0 0 {ns(release)} 0 {ns(release + schedule.EDGE)} {{vdd}})
 Rrst_n rst_ns rst_n 100
 
-""" + control(f"closed_{tag}.raw", CLOSED_CYCLES,
+""" + control(f"closed_{tag}.raw", schedule.rise(CLOSED_CYCLES), STEP,
               ["v(rep_q)", "v(code0)", "v(code1)", "v(code2)", "v(ready)", "v(cal_fail)"])
     plot = simulate(folder, f"closed_{tag}", deck)
     end = schedule.rise(CLOSED_CYCLES) - 1e-9
@@ -199,16 +181,14 @@ def middle_level(header, netlist, folder, vdd):
     """
     def first_at(level, tag):
         flips = open_loop(header, netlist, folder, level, vdd, tag, undecided_ok=True)
-        first = first_no_flip(flips)
-        undecided = flips.index(None) if first is None else None
-        return first, undecided, flips
+        return first_no_flip(flips), flips
 
     low, high = 0.0, vdd
     for step in range(BISECTION_STEPS):
         level = (low + high) / 2
-        first, undecided, flips = first_at(level, f"search{step}")
+        first, flips = first_at(level, f"search{step}")
         if first is None:
-            if undecided < 5:
+            if flips.index(None) < 5:
                 low = level
             else:
                 high = level
@@ -234,7 +214,7 @@ def middle_level(header, netlist, folder, vdd):
                 outside = probe
         edges.append(inside)
     middle = sum(edges) / 2
-    first, _, flips = first_at(middle, "middle")
+    first, flips = first_at(middle, "middle")
     if first != target:
         raise SystemExit(f"replica_cal: the first code with no flip is {first} at {middle:.4f} V, "
                          f"between levels that gave {target}")

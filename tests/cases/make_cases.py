@@ -1,4 +1,10 @@
 #!/usr/bin/env python3
+"""Writes the raw-file cases of the reader tests from rc.cir.
+
+rc.raw is ngspice's own output (two DC plots and a transient); the others
+are cut or corrupted copies of it. They are committed, so that the tests
+judge the reader against fixed bytes; rerun this script to rebuild them.
+"""
 import math
 import shutil
 import struct
