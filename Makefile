@@ -6,9 +6,16 @@ CORNER ?= typ_1p20V_27C
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 BUILD := build
 
-.PHONY: all rtl generated test pytest signoff pattern clean
+.PHONY: all setup rtl generated test pytest signoff pattern clean
 
 all: rtl generated
+
+# PYTHON PACKAGES
+# Installed by name from the registry; the posts and tests read raw files with spicelib.
+PACKAGES := numpy spicelib==1.6.4 pytest
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 
 # CONTROLLER COSIMULATION IMAGE
 # -l loads the kit's Verilog as a library, so that only sg13g2_lgcp_1 is
@@ -30,14 +37,14 @@ generated:
 
 # MAIN JOB
 # The whole macro's checkerboard and inverse at one corner; prints its errors.
-pattern: rtl
+pattern: setup rtl
 	signoff sim signoff/tomkeep.toml macro_pattern --corner $(CORNER)
 
 # TESTS
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: setup all
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config; \
