@@ -101,16 +101,24 @@ XCTRL {inputs}
 + code0 code1 code2 trial0 trial1 trial2 ready cal_fail vdd 0 tk_ctrl_bridge"""
 
 
-def control(raw, stop, step, vectors):
+# SOLVER
+# reltol 1e-3 with a 100 ps largest step ran the column bench 2.9 times faster
+# than 1e-4 and 20 ps, with the access time within 6 ps; the comparison at every
+# corner is in the design failures.
+RELTOL = "1e-3"
+STEP = "100p"
+
+
+def control(raw, stop, vectors):
     saves = " ".join(vectors)
-    return f""".option method=gear reltol=1e-4 klu
+    return f""".option method=gear reltol={RELTOL} klu
 
 .control
 * XSPICE lowers trtol to 1 once an A device is present, which slows the
 * analog part about 1.5 times for no gain in accuracy here; keep the default 7.
 set xtrtol=7
 save {saves}
-tran {step} {ns(stop)}
+tran {STEP} {ns(stop)}
 write {raw} {saves}
 quit
 .endc
@@ -148,7 +156,7 @@ XLREP repl rep_q vdd 0 sg13g2_inv_1
 {extra}
 {sources(accesses)}
 
-{control(raw, stop, '50p', vectors)}"""
+{control(raw, stop, vectors)}"""
 
 
 def macro_pattern():
@@ -234,7 +242,7 @@ XLREP repl rep_q vdd 0 sg13g2_inv_1
 
 {sources(accesses)}
 
-{control('column_read.raw', stop, '20p', vectors)}"""
+{control('column_read.raw', stop, vectors)}"""
 
 
 # ARRAY STANDBY

@@ -26,7 +26,6 @@ CLOSED_CYCLES = 16
 BISECTION_STEPS = 12
 EDGE_STEPS = 5
 IMAGE = "tk_ctrl.vvp"      # controller image in the run folder
-STEP = "20p"
 # No access runs: enables, address and data are tied low.
 CLOSED_INPUTS = f"clk rst_n 0 0 0 0 0 0 0 {' '.join(['0'] * 16)} rep_q"
 SAMPLE_LEAD = 100e-12     # open-loop sample ahead of the falling edge at which tk_ctrl registers REP_Q
@@ -104,7 +103,7 @@ def open_loop(header, netlist, folder, rep_wl, vdd, tag, undecided_ok=False):
     may then still be resolving at the sample.
     """
     deck = clock_and_replica(header, netlist, rep_wl) + code_sources() + "\n\n" + control(
-        f"open_{tag}.raw", schedule.rise(OPEN_CYCLES), STEP, ["v(rep_q)"])
+        f"open_{tag}.raw", schedule.rise(OPEN_CYCLES), ["v(rep_q)"])
     plot = simulate(folder, f"open_{tag}", deck)
     flips = []
     for code in range(8):
@@ -147,7 +146,7 @@ def closed_loop(header, netlist, folder, rep_wl, vdd, tag):
 Vrst_n rst_ns 0 pwl(0 0 {ns(release)} 0 {ns(release + schedule.EDGE)} {{vdd}})
 Rrst_n rst_ns rst_n 100
 
-""" + control(f"closed_{tag}.raw", schedule.rise(CLOSED_CYCLES), STEP,
+""" + control(f"closed_{tag}.raw", schedule.rise(CLOSED_CYCLES),
               ["v(rep_q)", "v(code0)", "v(code1)", "v(code2)", "v(ready)", "v(cal_fail)"])
     plot = simulate(folder, f"closed_{tag}", deck)
     end = schedule.rise(CLOSED_CYCLES) - 1e-9
