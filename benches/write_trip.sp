@@ -1,7 +1,9 @@
 tomkeep write trip of one bitcell
-* Side A ramps WBL with WBLB high while the cell holds Q high. The cell is then
-* left with the wordline low and both bitlines high, and side B ramps WBLB
-* with WBL high while it holds QB high.
+* One DC sweep with the wordline high. Its first point holds WBLB below ground,
+* which writes Q high. WBLB then returns to VDD and WBL falls from VDD to
+* -0.3 V (side A), WBL returns, and WBLB falls the same way (side B). Each
+* point starts from the one before, so the cell stays on its branch until the
+* branch ends, and both sides see the same mismatch sample.
 
 XCELL wwl 0 wbl wblb rbl q qb vdd 0 tk_bitcell
 
@@ -9,23 +11,26 @@ XCELL wwl 0 wbl wblb rbl q qb vdd 0 tk_bitcell
 Vdd vdd 0 {vdd}
 Vrbl rbls 0 {vdd}
 Rrbl rbls rbl 1k
-
-* WORDLINE AND RAMPS
-* 100 ohm drivers with 100 ps edges; each ramp falls 1.3 V in 50 ns.
-Vwwl wwls 0 pwl(0 0 1n 0 1.1n {vdd} 57n {vdd} 57.1n 0 61n 0 61.1n {vdd} 117n {vdd})
+Vwwl wwls 0 {vdd}
 Rwwl wwls wwl 100
-Vwbl wbls 0 pwl(0 {vdd} 5n {vdd} 55n -0.3 56n -0.3 56.1n {vdd} 117n {vdd})
+
+* BITLINE DRIVERS
+* The sweep runs in volts of bitline. pwl() extrapolates past its last point,
+* so each driver ends on a flat segment.
+.param low=-0.3 gap=0.1 span={vdd - low}
+.csparam stop={2 * (gap + span)}
+Vsweep sweep 0 0
+Bwbl wbls 0 v=pwl(v(sweep), 0, {vdd}, {gap}, {vdd}, {gap + span}, {low}, {2 * gap + span}, {vdd}, {2 * (gap + span)}, {vdd})
 Rwbl wbls wbl 100
-Vwblb wblbs 0 pwl(0 {vdd} 65n {vdd} 115n -0.3 117n -0.3)
+Bwblb wblbs 0 v=pwl(v(sweep), 0, {low}, {gap}, {vdd}, {2 * gap + span}, {vdd}, {2 * (gap + span)}, {low})
 Rwblb wblbs wblb 100
 
-.ic v(q)={vdd} v(qb)=0
 .option method=gear reltol=1e-4
 
 .control
-save v(vdd) v(wbl) v(wblb) v(q) v(qb)
-tran 20p 117n uic
-write write_trip.raw v(vdd) v(wbl) v(wblb) v(q) v(qb)
+save v(vdd) v(wbls) v(wblbs) v(wbl) v(wblb) v(q) v(qb)
+dc vsweep 0 $&stop 1m
+write write_trip.raw v(vdd) v(wbls) v(wblbs) v(wbl) v(wblb) v(q) v(qb)
 quit
 .endc
 .end

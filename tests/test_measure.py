@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from tomkeep.measure import (MeasurementError, ReadError, count_bit_errors, hold_snm, launch_gap,
-                             rbl_droop, read_access, trip_point, write_trip_margin)
+                             rbl_droop, read_access, sweep_span, trip_point, write_trip_margin)
 
 VDD = 1.2
 NS = 1e-9
@@ -10,34 +10,79 @@ NS = 1e-9
 
 # WRITE TRIP
 
-def write_ramp(trip, q_start=VDD, qb_start=0.0):
-    bitline = np.concatenate((np.full(50, VDD), np.linspace(VDD, -0.2, 151)))
-    q = np.clip(VDD / 2 + 5 * (bitline - trip), 0, VDD)
-    qb = VDD - q
-    q[:51] = q_start
-    qb[:51] = qb_start
-    return bitline, q, qb
+def write_sweep(trip, high_start=VDD, low_start=0.08, step=1e-3):
+    """One side's DC sweep from VDD to -0.3 V: the high node sags as the
+    bitline falls and drops to the low level at the first point below trip."""
+    bitline = np.arange(VDD, -0.3 - step / 2, -step)
+    high = high_start - 0.2 * (VDD - bitline) / VDD
+    low = np.full(bitline.size, low_start)
+    flipped = bitline < trip
+    high[flipped], low[flipped] = 0.06, VDD
+    return bitline, high, low
 
 
-@pytest.mark.parametrize("trip", [0.23, -0.05])
+@pytest.mark.parametrize("trip", [0.2775, -0.0515])
 def test_trip_point(trip):
-    assert trip_point(*write_ramp(trip), VDD, 50) == pytest.approx(trip, abs=1e-9)
+    # the last point that still holds lies within one 1 mV step above the trip
+    result = trip_point(*write_sweep(trip), VDD)
+    assert trip <= result < trip + 1e-3
+    assert result == pytest.approx(trip, abs=1e-3)
+
+
+def test_trip_point_exact_step():
+    bitline = np.array([1.2, 0.9, 0.6, 0.3, 0.0])
+    high = np.array([1.2, 1.1, 0.9, 0.1, 0.05])
+    low = np.array([0.1, 0.12, 0.2, 1.1, 1.2])
+    assert trip_point(bitline, high, low, VDD) == 0.6
 
 
 def test_write_trip_margin():
     assert write_trip_margin(0.31, 0.18) == 0.18
     assert write_trip_margin(0.18, 0.31) == 0.18
+    assert write_trip_margin(-0.02, 0.31) == -0.02
 
 
-@pytest.mark.parametrize("q_start, qb_start", [(1.0, 0.0), (VDD, 0.4)])
-def test_trip_disturbed(q_start, qb_start):
-    with pytest.raises(MeasurementError, match="disturbed before the ramp"):
-        trip_point(*write_ramp(0.23, q_start, qb_start), VDD, 50)
+@pytest.mark.parametrize("high_start, low_start", [(1.0, 0.08), (VDD, 0.4)])
+def test_trip_disturbed(high_start, low_start):
+    with pytest.raises(MeasurementError, match="disturbed before the sweep"):
+        trip_point(*write_sweep(0.23, high_start, low_start), VDD)
 
 
 def test_trip_never_flips():
     with pytest.raises(MeasurementError, match="never flips"):
-        trip_point(*write_ramp(-0.5), VDD, 50)
+        trip_point(*write_sweep(-0.5), VDD)
+
+
+def two_sided_sources(gap=0.1, low=-0.3, step=1e-3):
+    """The write_trip deck's two bitline sources along its sweep."""
+    span = VDD - low
+    sweep = np.arange(0, 2 * (gap + span) + step / 2, step)
+    wbl = np.interp(sweep, [0, gap, gap + span, 2 * gap + span, 2 * (gap + span)], [VDD, VDD, low, VDD, VDD])
+    wblb = np.interp(sweep, [0, gap, 2 * gap + span, 2 * (gap + span)], [low, VDD, VDD, low])
+    return sweep, wbl, wblb
+
+
+def test_sweep_span():
+    sweep, wbl, wblb = two_sided_sources()
+    first, last = sweep_span(wbl, wblb, VDD)
+    assert sweep[first] == pytest.approx(0.1) and sweep[last] == pytest.approx(1.6)
+    first, last = sweep_span(wblb, wbl, VDD)
+    assert sweep[first] == pytest.approx(1.7) and last == sweep.size - 1
+
+
+def test_sweep_span_other_side_moves():
+    _, wbl, wblb = two_sided_sources()
+    wbl[-10:] = 10.0    # a driver extrapolated past its last point
+    with pytest.raises(MeasurementError, match="leaves vdd"):
+        sweep_span(wblb, wbl, VDD)
+
+
+def test_sweep_span_two_runs():
+    _, wbl, _ = two_sided_sources()
+    with pytest.raises(MeasurementError, match="2 runs"):
+        sweep_span(np.concatenate((wbl, wbl)), np.full(2 * wbl.size, VDD), VDD)
+    with pytest.raises(MeasurementError, match="0 runs"):
+        sweep_span(np.full(10, VDD), np.full(10, VDD), VDD)
 
 
 # HOLD SNM

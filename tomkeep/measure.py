@@ -2,9 +2,10 @@ import math
 
 import numpy as np
 
-LOW_NODE_LIMIT = 0.25  # of vdd, low node at the start of a write ramp
+LOW_NODE_LIMIT = 0.25  # of vdd, low node at the start of a write sweep
 RAIL_BAND = 0.1  # of vdd, around a rail
 TOUCH = 1e-4  # of the sweep span, for the butterfly curves
+SWEEP_FLOOR = 1e-6  # of vdd, least fall that counts as a sweep step
 
 
 class MeasurementError(ValueError):
@@ -15,33 +16,49 @@ class ReadError(MeasurementError):
     pass
 
 
-def trip_point(bitline, q, qb, vdd, start):
-    """Bitline voltage at which the cell flips during one falling write ramp.
+def sweep_span(driven, other, vdd):
+    """First and last index of the one falling run of a swept bitline source.
 
-    The arrays run from before the ramp to its end, and start is the index
-    where the ramp begins. A positive result means the cell writes while the
-    bitline is still above ground.
+    The other bitline's source must sit at vdd, within the rail band, over
+    the whole run, so the sweep writes one side of the cell at a time.
     """
-    bitline, q, qb = _series(bitline=bitline, q=q, qb=qb)
+    driven, other = _series(driven=driven, other=other)
     vdd = _positive("vdd", vdd)
-    if not 0 <= start < len(q) - 1:
-        raise MeasurementError(f"ramp start {start} is outside the {len(q)} samples")
+    falling = np.diff(driven) < -SWEEP_FLOOR * vdd
+    starts = np.flatnonzero(falling & ~np.r_[False, falling[:-1]])
+    if starts.size != 1:
+        raise MeasurementError(f"the swept source falls in {starts.size} runs, not 1")
+    first = int(starts[0])
+    last = first + int(np.argmin(falling[first:])) if not falling[first:].all() else falling.size
+    held = np.abs(other[first:last + 1] - vdd) > RAIL_BAND * vdd
+    if held.any():
+        raise MeasurementError(f"the other bitline source leaves vdd during the sweep "
+                               f"({other[first:last + 1][held][0]:.4g} V)")
+    return first, last
+
+
+def trip_point(bitline, high, low, vdd):
+    """Bitline voltage at which the cell flips during one falling sweep.
+
+    The arrays hold the sweep alone, from its first point, with high the
+    storage node that starts at vdd. The trip is the bitline at the last
+    point where high still lies above low, so its resolution is one sweep
+    step. A negative result means the cell writes only below ground.
+    """
+    bitline, high, low = _series(bitline=bitline, high=high, low=low)
+    vdd = _positive("vdd", vdd)
 
     # The low node sits at the divider of pass gate and pull-down while the
     # wordline is high with both bitlines at VDD (up to 0.14 V at 1.0 V), so it
     # is held below a quarter of VDD rather than within the rail band.
-    if abs(q[start] - vdd) > RAIL_BAND * vdd or abs(qb[start]) > LOW_NODE_LIMIT * vdd:
-        raise MeasurementError(f"cell disturbed before the ramp: q = {q[start]:.4g} V, "
-                               f"qb = {qb[start]:.4g} V at sample {start}")
+    if abs(high[0] - vdd) > RAIL_BAND * vdd or abs(low[0]) > LOW_NODE_LIMIT * vdd:
+        raise MeasurementError(f"cell disturbed before the sweep: high node {high[0]:.4g} V, "
+                               f"low node {low[0]:.4g} V")
 
-    split = q - qb
-    flipped = np.flatnonzero(split[start + 1:] < 0)
+    flipped = np.flatnonzero(high < low)
     if flipped.size == 0:
-        raise MeasurementError(f"cell never flips during the ramp (bitline reaches {bitline[-1]:.4g} V)")
-    index = start + 1 + int(flipped[0])
-
-    fraction = split[index - 1] / (split[index - 1] - split[index])
-    return float(bitline[index - 1] + fraction * (bitline[index] - bitline[index - 1]))
+        raise MeasurementError(f"cell never flips during the sweep (bitline reaches {bitline[-1]:.4g} V)")
+    return float(bitline[int(flipped[0]) - 1])
 
 
 def write_trip_margin(trip_a, trip_b):

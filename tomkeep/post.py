@@ -23,15 +23,13 @@ def report(name, value):
 
 def write_trip(folder):
     plot = raw.read(folder / "write_trip.raw").plot
-    time = plot.trace("time")
     vdd = plot.trace("vdd")[0]
     trips = []
-    for bitline, high, low in (("wbl", "q", "qb"), ("wblb", "qb", "q")):
-        line = plot.trace(bitline)
-        start = int(np.argmax((line < 0.99 * vdd) & (time > 2e-9)))
-        if start == 0:
-            raise measure.MeasurementError(f"no ramp found on {bitline}")
-        trips.append(measure.trip_point(line, plot.trace(high), plot.trace(low), vdd, start - 1))
+    for bitline, other, high, low in (("wbl", "wblb", "q", "qb"), ("wblb", "wbl", "qb", "q")):
+        first, last = measure.sweep_span(plot.trace(f"{bitline}s"), plot.trace(f"{other}s"), vdd)
+        sweep = slice(first, last + 1)
+        trips.append(measure.trip_point(plot.trace(bitline)[sweep], plot.trace(high)[sweep],
+                                        plot.trace(low)[sweep], vdd))
     report("trip_a_mv", trips[0] * 1e3)
     report("trip_b_mv", trips[1] * 1e3)
     report("trip_mv", measure.write_trip_margin(*trips) * 1e3)

@@ -45,3 +45,17 @@ With the edge search mended, replica_cal at slow, 1.0 V and -20 C committed code
 ## Controller image path lowercased
 
 In the first CI run in a fresh clone, whose folder name held capital letters, every closed loop of replica_cal logged "Unable to open input file" for a lowercased copy of the image's path, and the run at slow hung with both of its threads waiting, so the controller never ran. ngspice lowercases the d_cosim sim_args path. The benches that `signoff` runs were not hit, since it copies the image into each run folder. replica_cal now does the same, under a lowercase name.
+
+## Write trip taken on a ramp that was too fast
+
+The first write_trip bench ramped each write bitline 1.3 V in 50 ns, and the cell's flip lagged the ramp, so every trip read low. With no mismatch at slow, 1.0 V and -20 C (`signoff sim signoff/tomkeep.toml write_trip --corner slow_1p00V_m20C --samples 0`), side A tripped at 250.7 mV on that ramp, and copies of the deck with slower ramps gave 271.2 mV at 0.5 us, 275.6 mV at 5 us and 276.8 mV at both 50 us and 500 us.
+
+The bench is now one DC sweep with the wordline high, in which each point starts from the one before, so the cell stays on its branch until the branch ends. The trip is the bitline at the last point that still holds, so it can read up to one step high. The same command gives 277.4 mV on both sides at the bench's 1 mV step, and a copy of the deck at a 0.1 mV step gives 276.8 mV. On the 80 samples of the slow corner at 1.0 V, the sweep stayed within -0.04 to +1.3 mV of a 50 us ramp on both sides. A sample costs about 0.55 CPU-s in ngspice, against 0.85 CPU-s for the 50 ns ramp.
+
+## Second sweep started from the wrong state
+
+A sweep of side B after `alterparam` and `reset` started with Q high, as side A had, and not from its new `.nodeset` values, so the cell was already on the wrong side at the first point. The sweep now writes its own start state: its first point holds WBLB below ground with the wordline high, which leaves one operating point, and both sides follow in one sweep.
+
+## Bitline driver extrapolated past its last point
+
+In the first two-sided sweep side B tripped at 300 mV where side A gave 277 mV on a cell without mismatch. The B source's `pwl()` extrapolates the last segment past its last point, and WBL rose to 10 V while WBLB was swept. Each driver now ends on a flat segment, and the post fails a sweep in which the other bitline's source leaves VDD.
