@@ -189,7 +189,7 @@ def column_read():
             bit = (initial >> column) & 1 if r == row else 1 - ((initial >> column) & 1)
             states.append(f".ic v(xcol{column}.s{r})={level(bit)} v(xcol{column}.sb{r})={level(1 - bit)}")
     vectors = ["v(vdd)", "v(clk)", "v(sense_le)", "v(ready)", "v(cal_fail)", "v(rd)", "v(code0)", "v(code1)", "v(code2)",
-               "v(q0)", "v(q1)", "v(xcol0.rbl)", "v(xcol1.rbl)", "v(xrep.rbl)"]
+               "v(q0)", "v(q1)", "v(xcol0.rbl)", "v(xcol1.rbl)", "v(xrep.rbl)", "v(pchb)", "v(le_rep)"]
     address = "\n".join(f"XDA{i} row_a{i} ai{i} vdd 0 tk_ctrl_driver" for i in range(4))
     data = "\n".join(f"XDWD{i} wd{i} wdi{i} vdd 0 tk_ctrl_driver" for i in range(2))
     code = "\n".join(f"XDK{i} code{i} kb{i} vdd 0 tk_code_driver" for i in range(3))

@@ -1,8 +1,10 @@
 import numpy as np
 import pytest
 
-from tomkeep.measure import (MeasurementError, ReadError, count_bit_errors, hold_snm, launch_gap,
-                             rbl_droop, read_access, sweep_span, trip_point, write_trip_margin)
+from tomkeep.measure import (MeasurementError, ReadError, count_bit_errors, evaluation_window,
+                             first_crossing, hold_snm, latch_window, launch_gap, rbl_droop, rbl_low, read_access,
+                             sweep_span, trip_point, worst_access, worst_droop, worst_launch_gap,
+                             write_trip_margin)
 
 VDD = 1.2
 NS = 1e-9
@@ -116,7 +118,7 @@ def test_snm_monostable():
 # READ ACCESS
 
 TIME = np.linspace(0, 10 * NS, 10001)
-LE = np.interp(TIME, [6.0 * NS, 6.1 * NS], [VDD, 0])
+LE = np.interp(TIME, [2.5 * NS, 2.6 * NS, 7.2 * NS, 7.3 * NS], [0, VDD, VDD, 0])
 EDGE, END = 2 * NS, 7 * NS
 
 
@@ -159,6 +161,40 @@ def test_read_dip_after_settling():
         read_access(TIME, q, LE, 1, VDD, EDGE, END)
 
 
+def test_read_latch_never_opened():
+    q = waveform((3.0, 0), (3.2, VDD))
+    open_early = np.interp(TIME, [7.2 * NS, 7.3 * NS], [VDD, 0])
+    for le in (np.zeros(TIME.size), open_early, np.interp(TIME, [7.1 * NS, 7.2 * NS], [0, VDD])):
+        with pytest.raises(ReadError, match="never opened"):
+            read_access(TIME, q, le, 1, VDD, EDGE, END)
+        with pytest.raises(ReadError, match="never opened"):
+            read_access(TIME, np.full(TIME.size, VDD), le, 1, VDD, EDGE, END)
+
+
+def test_latch_window():
+    opened, closed = latch_window(TIME, LE, VDD, EDGE, END)
+    assert opened == pytest.approx(2.55 * NS, abs=1e-15)
+    assert closed == pytest.approx(7.25 * NS, abs=1e-15)
+
+
+def test_read_latch_closes_late():
+    # q settles at 7.1 ns, after the window but while the latch is still open
+    le = np.interp(TIME, [2.5 * NS, 2.6 * NS], [0, VDD])
+    with pytest.raises(MeasurementError, match="never falls"):
+        read_access(TIME, waveform((3.0, 0), (3.2, VDD)), le, 1, VDD, EDGE, END)
+
+
+def test_access_from_clock_at_half_swing():
+    # the source's edge starts at 1.95 ns and the pin crosses 50% at 2.0 ns
+    clock = np.interp(TIME, [1.95 * NS, 2.05 * NS], [VDD, 0])
+    edge = first_crossing(TIME, clock, VDD / 2, False, 1.95 * NS, END)
+    assert edge == pytest.approx(2.0 * NS, abs=1e-15)
+    q = waveform((3.0, 0), (3.2, VDD))
+    assert read_access(TIME, q, LE, 1, VDD, edge, END) == pytest.approx(1.1 * NS, abs=1e-15)
+    with pytest.raises(MeasurementError, match="nothing rises"):
+        first_crossing(TIME, clock, VDD / 2, True, 1.95 * NS, END)
+
+
 def test_read_wrong_value():
     with pytest.raises(ReadError, match="wrong"):
         read_access(TIME, waveform((3.0, 0), (3.2, VDD)), LE, 0, VDD, EDGE, END)
@@ -175,12 +211,85 @@ def test_rbl_droop():
     assert rbl_droop(TIME, rbl, 1 * NS, 2.2 * NS) == pytest.approx(0.04, abs=1e-12)
 
 
+def test_rbl_droop_after_kick():
+    # a 28 mV kick above VDD, then a 21 mV fall from its top
+    rbl = waveform((2.0, VDD), (2.2, VDD + 0.028), (4.0, VDD + 0.007))
+    assert rbl_droop(TIME, rbl, 2.0 * NS, 5 * NS) == pytest.approx(0.021, abs=1e-12)
+    assert rbl_low(TIME, rbl, VDD, 2.0 * NS, 5 * NS) == pytest.approx(0, abs=1e-12)
+    assert rbl_low(TIME, rbl, VDD, 2.1 * NS, 5 * NS) == pytest.approx(-0.007, abs=1e-12)
+
+
+def test_rbl_droop_largest_fall():
+    # falls of 30 mV and then 50 mV from a higher level, in both orders
+    first = waveform((2.0, VDD), (2.5, VDD - 0.03), (3.0, VDD + 0.02), (3.5, VDD - 0.03))
+    second = waveform((2.0, VDD + 0.02), (2.5, VDD - 0.03), (3.0, VDD), (3.5, VDD - 0.03))
+    assert rbl_droop(TIME, first, 1 * NS, 5 * NS) == pytest.approx(0.05, abs=1e-12)
+    assert rbl_droop(TIME, second, 1 * NS, 5 * NS) == pytest.approx(0.05, abs=1e-12)
+    assert rbl_low(TIME, first, VDD, 1 * NS, 5 * NS) == pytest.approx(0.03, abs=1e-12)
+
+
+def test_rbl_low_both_orders():
+    deep_first = waveform((2.0, VDD - 0.03), (2.5, VDD), (3.0, VDD - 0.01), (3.5, VDD))
+    deep_last = waveform((2.0, VDD - 0.01), (2.5, VDD), (3.0, VDD - 0.03), (3.5, VDD))
+    for rbl in (deep_first, deep_last):
+        assert rbl_low(TIME, rbl, VDD, 1 * NS, 5 * NS) == pytest.approx(0.03, abs=1e-12)
+
+
 def test_rbl_droop_empty_window():
     rbl = np.full(TIME.size, VDD)
     with pytest.raises(MeasurementError):
         rbl_droop(TIME, rbl, 3 * NS, 3 * NS)
     with pytest.raises(MeasurementError, match="no sample"):
         rbl_droop(TIME, rbl, 3.0001 * NS, 3.0002 * NS)
+    with pytest.raises(MeasurementError, match="no sample"):
+        rbl_low(TIME, rbl, VDD, 3.0001 * NS, 3.0002 * NS)
+
+
+PCHB = np.interp(TIME, [2.1 * NS, 2.3 * NS], [0, VDD])
+
+
+def test_evaluation_window():
+    start, stop = evaluation_window(TIME, PCHB, LE, VDD, EDGE, END)
+    assert start == pytest.approx(2.28 * NS, abs=1e-15)
+    assert stop == pytest.approx(7.25 * NS, abs=1e-15)
+
+
+def test_evaluation_window_swapped_edges():
+    # PCHB falling instead of rising, and le closing before precharge ends
+    with pytest.raises(MeasurementError, match="nothing rises"):
+        evaluation_window(TIME, VDD - PCHB, LE, VDD, EDGE, END)
+    late = np.interp(TIME, [6.0 * NS, 6.2 * NS], [0, VDD])
+    short = np.interp(TIME, [2.5 * NS, 2.6 * NS, 3.0 * NS, 3.1 * NS], [0, VDD, VDD, 0])
+    with pytest.raises(MeasurementError, match="before precharge ends"):
+        evaluation_window(TIME, late, short, VDD, EDGE, END)
+
+
+def test_evaluation_window_latch_never_opened():
+    with pytest.raises(ReadError, match="never opened"):
+        evaluation_window(TIME, PCHB, np.zeros(TIME.size), VDD, EDGE, END)
+
+
+# WORST PICKS
+
+def test_worst_picks_both_orders():
+    for values in ([1.1e-9, 2.3e-9, 0.4e-9], [2.3e-9, 0.4e-9, 1.1e-9], [0.4e-9, 1.1e-9, 2.3e-9]):
+        assert worst_access(values) == 2.3e-9
+        assert worst_droop(values) == 2.3e-9
+        assert worst_launch_gap(values) == 0.4e-9
+    assert worst_launch_gap([0.3e-9, -0.1e-9]) == -0.1e-9
+    assert worst_launch_gap([-0.1e-9, 0.3e-9]) == -0.1e-9
+    assert worst_droop([-0.007, 0.012]) == 0.012
+    assert worst_droop([0.012, -0.007]) == 0.012
+
+
+@pytest.mark.parametrize("pick", [worst_access, worst_droop, worst_launch_gap])
+def test_worst_picks_bad_input(pick):
+    with pytest.raises(MeasurementError, match="no "):
+        pick([])
+    with pytest.raises(MeasurementError):
+        pick([1.0, None])
+    with pytest.raises(MeasurementError):
+        pick([float("nan"), 1.0])
 
 
 # PATTERN ERRORS
@@ -236,3 +345,14 @@ def test_launch_gap_stuck_wordline():
     high = np.full_like(LAUNCH_TIME, VDD)
     with pytest.raises(MeasurementError, match="still high"):
         launch_gap(LAUNCH_TIME, [high], [high], VDD, 0.5e-9, 9e-9)
+
+
+def test_launch_gap_window_ends_on_last_sample():
+    wordline = ramp_signal(LAUNCH_TIME, 1e-9, VDD, 0.0, 1e-9)      # below 10% at 1.9 ns
+    address = ramp_signal(LAUNCH_TIME, 9.4e-9, 0.0, VDD, 1e-9)     # above 10% at 9.5 ns
+    end = LAUNCH_TIME[-1]
+    for stop in (end, end * (1 + 1e-15), end + 0.5e-12):
+        gap = launch_gap(LAUNCH_TIME, [wordline], [address], VDD, 0.5e-9, stop)
+        assert gap == pytest.approx(7.6e-9, abs=2e-12)
+    with pytest.raises(MeasurementError, match="outside the data"):
+        launch_gap(LAUNCH_TIME, [wordline], [address], VDD, 0.5e-9, end + 2e-12)

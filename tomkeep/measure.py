@@ -4,6 +4,7 @@ import numpy as np
 
 LOW_NODE_LIMIT = 0.25  # of vdd, low node at the start of a write sweep
 RAIL_BAND = 0.1  # of vdd, around a rail
+PRECHARGE_OFF = 0.9  # of vdd, PCHB level that opens the evaluation window
 TOUCH = 1e-4  # of the sweep span, for the butterfly curves
 SWEEP_FLOOR = 1e-6  # of vdd, least fall that counts as a sweep step
 
@@ -116,24 +117,24 @@ def hold_snm(x1, y1, x2, y2):
 def read_access(time, q, le, expected, vdd, t_edge, t_end):
     """Access time of one read, from the falling clock edge to the last crossing of q.
 
-    Returns None when q never crosses vdd/2 in [t_edge, t_end] and holds the
-    expected rail throughout, because the output already held the value.
-    After the last crossing q must reach the expected rail, within 10% of
-    vdd, and stay there until le falls. Otherwise ReadError is raised.
+    t_edge is the clock's fall through vdd/2 at the macro's pin. The latch
+    must open in the read, with le rising after t_edge and before t_end,
+    and the read is judged until le falls again. Returns None when q never
+    crosses vdd/2 in [t_edge, t_end] and holds the expected rail throughout,
+    because the output already held the value. After the last crossing q
+    must reach the expected rail, within 10% of vdd, and stay there until le
+    falls. Otherwise ReadError is raised.
     """
     time, q, le = _series(time=time, q=q, le=le)
     vdd = _positive("vdd", vdd)
     if expected not in (0, 1):
         raise MeasurementError(f"expected bit is {expected!r}, not 0 or 1")
-    _check_window(time, t_edge, t_end)
+    t_end = _check_window(time, t_edge, t_end)
     half = vdd / 2
     rail = expected * vdd
 
     crossings = _crossings(time, q, half, t_edge, t_end)
-    le_falls = [moment for moment, rising in _crossings(time, le, half, t_edge, time[-1]) if not rising]
-    if not le_falls:
-        raise MeasurementError(f"le never falls after the edge at {t_edge:.4g} s")
-    t_latch = le_falls[0]
+    _, t_latch = latch_window(time, le, vdd, t_edge, t_end)
 
     if crossings:
         t_settle = crossings[-1][0]
@@ -158,14 +159,64 @@ def read_access(time, q, le, expected, vdd, t_edge, t_end):
     return None
 
 
+def latch_window(time, le, vdd, t_edge, t_end):
+    """Times at which le rises and then falls through vdd/2 after t_edge.
+
+    Raises ReadError when le does not rise before t_end, or falls first,
+    since the latch then never opened in this read.
+    """
+    time, le = _series(time=time, le=le)
+    vdd = _positive("vdd", vdd)
+    t_end = _check_window(time, t_edge, t_end)
+    crossings = _crossings(time, le, vdd / 2, t_edge, time[-1])
+    if not crossings or not crossings[0][1] or crossings[0][0] >= t_end:
+        raise ReadError(f"latch never opened: le does not rise between {t_edge:.4g} s and {t_end:.4g} s")
+    if len(crossings) < 2:
+        raise MeasurementError(f"le never falls after it rises at {crossings[0][0]:.4g} s")
+    return crossings[0][0], crossings[1][0]
+
+
+def first_crossing(time, values, level, rising, t_start, t_end):
+    """First time at which values pass level in the given direction inside the window."""
+    time, values = _series(time=time, values=values)
+    t_end = _check_window(time, t_start, t_end)
+    for moment, upward in _crossings(time, values, level, t_start, t_end):
+        if upward == rising:
+            return moment
+    direction = "rises" if rising else "falls"
+    raise MeasurementError(f"nothing {direction} through {level:.4g} V between {t_start:.4g} s and {t_end:.4g} s")
+
+
+def evaluation_window(time, pchb, le, vdd, t_edge, t_end):
+    """Evaluation window of a read bitline, from PCHB rising through 90% of
+    vdd after t_edge to the fall of le that closes the latch."""
+    vdd = _positive("vdd", vdd)
+    start = first_crossing(time, pchb, PRECHARGE_OFF * vdd, True, t_edge, t_end)
+    _, stop = latch_window(time, le, vdd, t_edge, t_end)
+    if stop <= start:
+        raise MeasurementError(f"le falls at {stop:.4g} s, before precharge ends at {start:.4g} s")
+    return start, stop
+
+
 def rbl_droop(time, rbl, t_start, t_end):
-    """Fall of the read bitline from its value at t_start to its minimum in the window."""
+    """Largest fall of the read bitline from any earlier level in the window.
+
+    Coupling lifts the bitline above vdd as PCHB and the wordline rise, so a
+    fall measured from the window's first sample or from vdd would hide that
+    much of the droop.
+    """
     time, rbl = _series(time=time, rbl=rbl)
-    _check_window(time, t_start, t_end)
-    if not np.any((time >= t_start) & (time <= t_end)):
-        raise MeasurementError(f"no sample in the window {t_start:.4g} s to {t_end:.4g} s")
-    _, values = _window(time, rbl, t_start, t_end)
-    return float(values[0] - values.min())
+    _, values = _window(time, rbl, t_start, _inside(time, t_start, t_end))
+    return float(np.max(np.maximum.accumulate(values) - values))
+
+
+def rbl_low(time, rbl, vdd, t_start, t_end):
+    """Depth of the read bitline's lowest point below vdd in the window,
+    negative while it stays above vdd."""
+    time, rbl = _series(time=time, rbl=rbl)
+    vdd = _positive("vdd", vdd)
+    _, values = _window(time, rbl, t_start, _inside(time, t_start, t_end))
+    return float(vdd - values.min())
 
 
 def launch_gap(time, wordlines, launched, vdd, t_edge, t_end):
@@ -180,7 +231,7 @@ def launch_gap(time, wordlines, launched, vdd, t_edge, t_end):
     """
     time = _series(time=time)[0]
     vdd = _positive("vdd", vdd)
-    _check_window(time, t_edge, t_end)
+    t_end = _check_window(time, t_edge, t_end)
     threshold = RAIL_BAND * vdd
 
     falls = []
@@ -221,6 +272,23 @@ def count_bit_errors(expected_bits, measured):
     return errors
 
 
+# WORST OF A RUN
+
+def worst_access(times):
+    """Slowest of the access times."""
+    return _pick("access times", times, max)
+
+
+def worst_droop(droops):
+    """Largest of the droops, or of the depths below vdd."""
+    return _pick("droops", droops, max)
+
+
+def worst_launch_gap(gaps):
+    """Smallest of the launch gaps, the nearest to a race."""
+    return _pick("launch gaps", gaps, min)
+
+
 # HELPERS
 
 def _series(**arrays):
@@ -248,9 +316,31 @@ def _positive(name, value):
 
 
 def _check_window(time, t_start, t_end):
-    if not time[0] <= t_start < t_end <= time[-1]:
+    # A window may end up to one print step past the data, so that a window
+    # ending at the run's stop time is not lost to rounding; it is then cut
+    # at the last sample.
+    slack = float(np.max(np.diff(time)))
+    if not (time[0] <= t_start < time[-1] and t_start < t_end <= time[-1] + slack):
         raise MeasurementError(f"window {t_start:.4g} s to {t_end:.4g} s is empty or outside "
                                f"the data ({time[0]:.4g} s to {time[-1]:.4g} s)")
+    return min(float(t_end), float(time[-1]))
+
+
+def _inside(time, t_start, t_end):
+    t_end = _check_window(time, t_start, t_end)
+    if not np.any((time >= t_start) & (time <= t_end)):
+        raise MeasurementError(f"no sample in the window {t_start:.4g} s to {t_end:.4g} s")
+    return t_end
+
+
+def _pick(name, values, choose):
+    values = list(values)
+    if not values:
+        raise MeasurementError(f"no {name} to pick from")
+    for value in values:
+        if value is None or not math.isfinite(value):
+            raise MeasurementError(f"{name} hold {value!r}")
+    return float(choose(values))
 
 
 def _window(time, values, t_start, t_end):

@@ -68,13 +68,19 @@ def committed_code(plot, moment, vdd):
     return sum(logic_level(plot, f"code{bit}", moment, vdd) << bit for bit in range(3))
 
 
+def clock_fall(plot, cycle, vdd):
+    """Fall of CLK through vdd/2 at the macro's pin, after the source's edge in a cycle."""
+    return measure.first_crossing(plot.trace("time"), plot.trace("clk"), vdd / 2, False,
+                                  schedule.fall(cycle), schedule.rise(cycle + 1))
+
+
 def check_reads(plot, reads, bits, vdd, le_name):
     """Access times and the number of wrong, unsettled or missing bits and reads."""
     time = plot.trace("time")
     le = plot.trace(le_name)
     accesses, bit_errors, missing = [], 0, 0
     for access, word in reads:
-        t_edge, t_end = schedule.fall(access.cycle), schedule.rise(access.cycle + 1)
+        t_edge, t_end = clock_fall(plot, access.cycle, vdd), schedule.rise(access.cycle + 1)
         if logic_level(plot, "rd", t_edge, vdd) != 1:
             missing += 1
         measured = []
@@ -113,15 +119,27 @@ def column_read(folder):
     if errors:
         raise SystemExit(f"column_read: {errors} errors in reads or calibration, so no access time is taken")
 
-    droops = [measure.rbl_droop(time, plot.trace("xcol0.rbl"), schedule.fall(access.cycle),
-                                schedule.rise(access.cycle + 1))
-              for access, word in reads if word & 1 == 0]
-    replica = [measure.rbl_droop(time, plot.trace("xrep.rbl"), schedule.fall(access.cycle),
-                                 schedule.rise(access.cycle + 1))
-               for access, _ in reads]
-    report("access_ns", max(accesses) * 1e9)
-    report("droop_mv", max(droops) * 1e3)
-    report("replica_droop_mv", max(replica) * 1e3)
+    # DROOP OVER THE EVALUATION WINDOW
+    # Columns on reads of the held value, and the replica on every read.
+    pchb = plot.trace("pchb")
+    droops, lows, replica_droops, replica_lows = [], [], [], []
+    for access, word in reads:
+        t_edge, t_end = clock_fall(plot, access.cycle, vdd), schedule.rise(access.cycle + 1)
+        window = measure.evaluation_window(time, pchb, plot.trace("sense_le"), vdd, t_edge, t_end)
+        for column in (0, 1):
+            if (word >> column) & 1 == 0:
+                rbl = plot.trace(f"xcol{column}.rbl")
+                droops.append(measure.rbl_droop(time, rbl, *window))
+                lows.append(measure.rbl_low(time, rbl, vdd, *window))
+        window = measure.evaluation_window(time, pchb, plot.trace("le_rep"), vdd, t_edge, t_end)
+        replica_droops.append(measure.rbl_droop(time, plot.trace("xrep.rbl"), *window))
+        replica_lows.append(measure.rbl_low(time, plot.trace("xrep.rbl"), vdd, *window))
+
+    report("access_ns", measure.worst_access(accesses) * 1e9)
+    report("droop_mv", measure.worst_droop(droops) * 1e3)
+    report("rbl_low_mv", measure.worst_droop(lows) * 1e3)
+    report("replica_droop_mv", measure.worst_droop(replica_droops) * 1e3)
+    report("replica_low_mv", measure.worst_droop(replica_lows) * 1e3)
     report("code", committed_code(plot, time[-1], vdd))
 
 
@@ -140,7 +158,7 @@ def macro_pattern(folder):
     report("errors", bit_errors + missing + calibration)
     report("code", committed_code(plot, time[-1], vdd))
     if times:
-        report("access_ns", max(times) * 1e9)
+        report("access_ns", measure.worst_access(times) * 1e9)
 
     wordlines = [plot.trace(f"xmacro.{kind}wl{row}") for kind in "rw" for row in range(16)]
     launched = [plot.trace(f"xmacro.xdec.al{bit}") for bit in range(4)]
@@ -154,7 +172,7 @@ def macro_pattern(folder):
             gaps.append(gap)
     if not gaps:
         raise SystemExit("macro_pattern: no cycle launched new address or data after a wordline")
-    report("launch_gap_ns", min(gaps) * 1e9)
+    report("launch_gap_ns", measure.worst_launch_gap(gaps) * 1e9)
 
 
 def macro_power(folder):
