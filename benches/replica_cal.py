@@ -76,7 +76,7 @@ def code_sources():
                 points += [f"{ns(start)} {'{vdd}' if current else 0}",
                            f"{ns(start + 20e-12)} {'{vdd}' if value else 0}"]
                 current = value
-        lines.append(f"Vtrial{bit} trial{bit} 0 pwl({' '.join(points)})")
+        lines += [f"Vtrial{bit} trials{bit} 0 pwl({' '.join(points)})", f"Rtrial{bit} trials{bit} trial{bit} 100"]
     return "\n".join(lines)
 
 
@@ -114,14 +114,6 @@ def open_loop(header, netlist, folder, rep_wl, vdd, tag, undecided_ok=False):
                 raise
             flips.append(None)
     return flips
-
-
-def expected(flips):
-    """Code and CAL_FAIL that the search must commit for an open-loop result."""
-    first = next((code for code, flip in enumerate(flips) if not flip), None)
-    if first is None or first == 7:
-        return 7, 1
-    return first + 1, 0
 
 
 def copy_image(folder):
@@ -236,10 +228,12 @@ def main():
 
     code_error = calfail_error = 0
     for tag, rep_wl, flips in levels:
-        want_code, want_fail = expected(flips)
+        want_code, want_fail, disorder = measure.expected_code(flips)
         code, fail = closed_loop(header, netlist, folder, rep_wl, vdd, tag)
         print(f"{tag}: REP_WL {rep_wl:.4f} V, flips {flips}, expected code {want_code} "
-              f"cal_fail {want_fail}, committed {code} cal_fail {fail}", file=sys.stderr)
+              f"cal_fail {want_fail}, flips above a hold {disorder}, committed {code} cal_fail {fail}",
+              file=sys.stderr)
+        code_error += disorder
         if code is None:
             code_error += 8
             calfail_error += 1

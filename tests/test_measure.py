@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tomkeep.measure import (MeasurementError, ReadError, count_bit_errors, evaluation_window,
+from tomkeep.measure import (MeasurementError, ReadError, count_bit_errors, evaluation_window, expected_code,
                              first_crossing, hold_snm, latch_window, launch_gap, rbl_droop, rbl_low, read_access,
                              sweep_span, trip_point, worst_access, worst_droop, worst_launch_gap,
                              write_trip_margin)
@@ -290,6 +290,32 @@ def test_worst_picks_bad_input(pick):
         pick([1.0, None])
     with pytest.raises(MeasurementError):
         pick([float("nan"), 1.0])
+
+
+# CALIBRATION
+
+@pytest.mark.parametrize("flips, result", [
+    ([0, 0, 0, 0, 0, 0, 0, 0], (1, 0, 0)),
+    ([1, 1, 1, 0, 0, 0, 0, 0], (4, 0, 0)),
+    ([1, 1, 1, 1, 1, 1, 0, 0], (7, 0, 0)),
+    ([1, 1, 1, 1, 1, 1, 1, 0], (7, 1, 0)),
+    ([1, 1, 1, 1, 1, 1, 1, 1], (7, 1, 0)),
+])
+def test_expected_code(flips, result):
+    assert expected_code(flips) == result
+
+
+def test_expected_code_out_of_order():
+    # keeper bits 1 and 2 swapped: code 4 carries two units and code 2 four
+    assert expected_code([1, 1, 0, 0, 1, 0, 0, 0]) == (3, 0, 1)
+    assert expected_code([1, 0, 1, 0, 1, 1, 0, 0]) == (2, 0, 3)
+    assert expected_code([True, False, False, True, False, False, False, False]) == (2, 0, 1)
+
+
+@pytest.mark.parametrize("flips", [[1, 1, 0], [1, 1, None, 0, 0, 0, 0, 0], [0, 2, 0, 0, 0, 0, 0, 0]])
+def test_expected_code_garbled(flips):
+    with pytest.raises(MeasurementError, match="not eight"):
+        expected_code(flips)
 
 
 # PATTERN ERRORS

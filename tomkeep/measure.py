@@ -289,6 +289,24 @@ def worst_launch_gap(gaps):
     return _pick("launch gaps", gaps, min)
 
 
+# CALIBRATION
+
+def expected_code(flips):
+    """Code and CAL_FAIL that the search must commit for an open-loop sweep
+    of the eight codes, and the number of flips above a code that held.
+
+    Keeper current rises with the code, so every code above one that held
+    must hold too. The search stops at the first hold and never sees a flip
+    above it, which a slip in the keeper's weights would cause.
+    """
+    if len(flips) != 8 or any(flip not in (0, 1) for flip in flips):
+        raise MeasurementError(f"open-loop flips {flips!r} are not eight values of 0 or 1")
+    first = next((code for code, flip in enumerate(flips) if not flip), None)
+    if first is None or first == 7:
+        return 7, 1, 0
+    return first + 1, 0, int(sum(flips[first + 1:]))
+
+
 # HELPERS
 
 def _series(**arrays):
