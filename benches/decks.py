@@ -21,7 +21,7 @@ def bus(name, indices):
 
 
 def ns(seconds):
-    return f"{seconds * 1e9:.4g}n"
+    return f"{seconds * 1e9:.6g}n"
 
 
 def level(bit):
