@@ -30,14 +30,6 @@ def column():
 XWD WD CS PCHB WBL WBLB VDD VSS tk_write_driver
 XPK RBL PCHB SNS KB2 KB1 KB0 VDD VSS tk_pch_keeper
 XSL RBL SNS LE Q VDD VSS tk_sense_latch
-
-* WIRE ESTIMATES
-* Sixteen cells at an expected 1.9 um pitch plus the periphery make a column
-* about 40 um tall. Each bitline is Metal2 at about 0.2 fF/um with its
-* neighbours, so 8 fF. RBL runs between WBL and WBLB, which are static during reads.
-CRBL RBL VSS 8f
-CWBL WBL VSS 8f
-CWBLB WBLB VSS 8f
 .ends tk_column
 """
 
