@@ -6,13 +6,14 @@ CORNER ?= typ_1p20V_27C
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 BUILD := build
 
-.PHONY: all setup rtl generated test pytest signoff pattern clean
+.PHONY: all setup rtl generated layout test pytest signoff pattern clean
 
-all: rtl generated
+all: rtl generated layout
 
 # PYTHON PACKAGES
-# Installed by name from the registry; the posts and tests read raw files with spicelib.
-PACKAGES := numpy spicelib==1.6.4 pytest
+# Installed by name from the registry; the posts and tests read raw files with
+# spicelib, and the column is drawn with gdstk.
+PACKAGES := numpy spicelib==1.6.4 pytest gdstk
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
@@ -34,6 +35,12 @@ generated:
 	$(PYTHON) cells/levels.py $(BUILD)/generated/cells
 	$(PYTHON) benches/decks.py $(BUILD)/generated/benches
 	$(PYTHON) sizing/sweep.py --run-dir $(BUILD)/sizing --tables $(BUILD)/generated/sizing --jobs 2
+
+# COLUMN LAYOUT
+layout: $(BUILD)/gds/tk_column.gds
+
+$(BUILD)/gds/tk_column.gds: layout/tk_column.py
+	$(PYTHON) layout/tk_column.py $@
 
 # MAIN JOB
 # The whole macro's checkerboard and inverse at one corner; prints its errors.

@@ -636,6 +636,7 @@ class Column:
         self.wire2(PCH_SPINE, ys_b["PCH"], ys_d["PCH"])
         draw.box(METAL3, -0.58, bottom, -0.20, self.keeper_bottom)
         draw.box(METAL3, 9.21, bottom, 9.50, self.keeper_bottom + 0.30 + 7.59)
+        draw.label(METAL3, "VDD", 9.355, bottom + 1.0)
         draw.box(BOUNDARY, CELL_LEFT, bottom, PERIPHERY_RIGHT, ROWS * CELL_HEIGHT)
 
     @staticmethod

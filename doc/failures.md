@@ -45,3 +45,15 @@ With the edge search mended, replica_cal at slow, 1.0 V and -20 C committed code
 ## Controller image path lowercased
 
 In the first CI run in a fresh clone, whose folder name held capital letters, every closed loop of replica_cal logged "Unable to open input file" for a lowercased copy of the image's path, and the run at slow hung with both of its threads waiting, so the controller never ran. ngspice lowercases the d_cosim sim_args path. The benches that `signoff` runs were not hit, since it copies the image into each run folder. replica_cal now does the same, under a lowercase name.
+
+## Q column stepping width between two strips
+
+The first bitcell failed Gat.c and Gat.b where the Q gate column narrows from the pull-down's 0.18 um to the read device's 0.13 um. With 0.25 um between the read stack and the main strip, the width step could not keep 0.18 um of end cap from both strips, and the read access gate came 0.13 um from the wider part. The main strip now sits 0.36 um above the read stack, the step is on the left edge away from RA, and PG2 keeps 0.18 um from RA's end.
+
+## NAND pins on the output turn
+
+The first LVS of the drawn column merged WBL with DB and WBLB with D. The NAND2 inputs had been moved to the opposite pin rows, which put input b's Metal1 pad on the vertical leg of the output's turn. The inputs went back to their rows (a on HIGH, b on LOW), and the direction of each stub, not its row, now chooses the channel.
+
+## Enable tracks that stopped short of their crossing
+
+In the same run LE reached only one of its clocked inverters. The LE and LEB tracks above the sense row had no via at the Metal2 crossings to the tracks below it, so they ended at their own pins. The crossings are now listed with the channel's spines, which extend each track to them.
