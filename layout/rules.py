@@ -3,6 +3,8 @@
 Usage: python3 layout/rules.py [build/gds/tk_column.gds] [tk_column]
 """
 import math
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -152,11 +154,26 @@ def track_faults(layout, cell):
     return faults
 
 
+# EXTRACTED NETLIST
+def same_devices(layout, cell, netlist, name):
+    """The extracted subcircuit has one MOS for every gate drawn, so the GDS measured is the one simulated."""
+    text = Path(netlist).read_text(errors="replace")
+    body = re.search(rf"^\.subckt {name}\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise RuleError(f"{netlist} has no subcircuit {name}")
+    devices = len(re.findall(r"^[xm]\S*\s.*\bsg13_lv_[np]mos\b", body[1], re.M | re.I))
+    gates = (region(layout, cell, (5, 0)) & region(layout, cell, ACTIV)).count()
+    if devices != gates:
+        raise RuleError(f"{netlist} holds {devices} MOS in {name}, the GDS {gates} gates")
+
+
 def main(argv):
     path = argv[1] if len(argv) > 1 else ROOT / "build" / "gds" / "tk_column.gds"
     top = argv[2] if len(argv) > 2 else "tk_column"
     try:
         layout, cell = load(path, top)
+        if os.environ.get("SIGNOFF_NETLIST"):
+            same_devices(layout, cell, os.environ["SIGNOFF_NETLIST"], top)
         print(f"tie_distance_um = {tie_distance(layout, cell):.3f}")
         for name, layer, width, run, _space in WIDE_RULES:
             count, space = wide_spacing(layout, cell, layer, width, run)

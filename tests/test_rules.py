@@ -111,3 +111,14 @@ def test_garbled_gds_fails(tmp_path):
     with pytest.raises(rules.RuleError):
         rules.load(path)
     assert rules.main(["rules", str(path)]) == 1
+
+
+# EXTRACTED NETLIST
+def test_netlist_must_hold_the_drawn_gates(tmp_path):
+    layout, cell = write(tmp_path / "one.gds", [((1, 0), (0, 0, 1, 0.3)), ((5, 0), (0.4, -0.2, 0.53, 0.5))])
+    good, bad = tmp_path / "good.spice", tmp_path / "bad.spice"
+    good.write_text(".subckt case a b\nX0 a g b b sg13_lv_nmos w=0.3u l=0.13u\n.ends\n")
+    bad.write_text(".subckt case a b\nX0 a g b b sg13_lv_nmos w=0.3u l=0.13u\nX1 a g b b sg13_lv_nmos w=0.3u l=0.13u\n.ends\n")
+    rules.same_devices(layout, cell, good, "case")
+    with pytest.raises(rules.RuleError):
+        rules.same_devices(layout, cell, bad, "case")
