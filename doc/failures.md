@@ -59,3 +59,15 @@ A sweep of side B after `alterparam` and `reset` started with Q high, as side A 
 ## Bitline driver extrapolated past its last point
 
 In the first two-sided sweep side B tripped at 300 mV where side A gave 277 mV on a cell without mismatch. The B source's `pwl()` extrapolates the last segment past its last point, and WBL rose to 10 V while WBLB was swept. Each driver now ends on a flat segment, and the post fails a sweep in which the other bitline's source leaves VDD.
+
+## Q column stepping width between two strips
+
+The first bitcell failed Gat.c and Gat.b where the Q gate column narrows from the pull-down's 0.18 um to the read device's 0.13 um. With 0.25 um between the read stack and the main strip, the width step could not keep 0.18 um of end cap from both strips, and the read access gate came 0.13 um from the wider part. The main strip now sits 0.36 um above the read stack, the step is on the left edge away from RA, and PG2 keeps 0.18 um from RA's end.
+
+## NAND pins on the output turn
+
+The first LVS of the drawn column merged WBL with DB and WBLB with D. The NAND2 inputs had been moved to the opposite pin rows, which put input b's Metal1 pad on the vertical leg of the output's turn. The inputs went back to their rows (a on HIGH, b on LOW), and the direction of each stub, not its row, now chooses the channel.
+
+## Enable tracks that stopped short of their crossing
+
+In the same run LE reached only one of its clocked inverters. The LE and LEB tracks above the sense row had no via at the Metal2 crossings to the tracks below it, so they ended at their own pins. The crossings are now listed with the channel's spines, which extend each track to them.
