@@ -44,7 +44,7 @@ $(BUILD)/gds/tk_column.gds: layout/tk_column.py
 
 # MAIN JOB
 # The whole macro's checkerboard and inverse at one corner; prints its errors.
-pattern: setup rtl
+pattern: setup rtl layout
 	signoff sim signoff/tomkeep.toml macro_pattern --corner $(CORNER)
 
 # TESTS
