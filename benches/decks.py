@@ -165,7 +165,9 @@ def macro_pattern():
     vectors += [f"v(q{i})" for i in range(16)]
     vectors += [f"v(xmacro.rwl{r})" for r in range(16)] + [f"v(xmacro.wwl{r})" for r in range(16)]
     vectors += [f"v(xmacro.xdec.al{i})" for i in range(4)]
-    vectors += [f"v(xmacro.xarr.xcol{c}.xwd.d)" for c in range(16)] + ["v(xmacro.xarr.xcol0.xwd.c)"]
+    # The column is simulated extracted, whose flat netlist names the write
+    # driver's latched data and select xwd_d and xwd_c.
+    vectors += [f"v(xmacro.xarr.xcol{c}.xwd_d)" for c in range(16)] + ["v(xmacro.xarr.xcol0.xwd_c)"]
     return macro_deck("tomkeep whole-macro checkerboard and inverse", schedule.macro_pattern(),
                       "macro_pattern.raw", vectors)
 

@@ -162,8 +162,8 @@ def macro_pattern(folder):
 
     wordlines = [plot.trace(f"xmacro.{kind}wl{row}") for kind in "rw" for row in range(16)]
     launched = [plot.trace(f"xmacro.xdec.al{bit}") for bit in range(4)]
-    launched += [plot.trace(f"xmacro.xarr.xcol{column}.xwd.d") for column in range(16)]
-    launched.append(plot.trace("xmacro.xarr.xcol0.xwd.c"))
+    launched += [plot.trace(f"xmacro.xarr.xcol{column}.xwd_d") for column in range(16)]
+    launched.append(plot.trace("xmacro.xarr.xcol0.xwd_c"))
     gaps = []
     for access in accesses[1:] + [schedule.Access(schedule.last_cycle(accesses), False, 0)]:
         gap = measure.launch_gap(time, wordlines, launched, vdd,
