@@ -1,5 +1,5 @@
 """Write the benches whose stimulus or netlist is regular: array_standby,
-column_read, macro_pattern and macro_power."""
+column_read, column_code7, read_order, macro_pattern and macro_power."""
 import sys
 from pathlib import Path
 
@@ -140,7 +140,7 @@ def macro_deck(title, accesses, raw, vectors, extra=""):
     loads = "\n".join(f"XLQ{i} ql{i} q{i} vdd 0 sg13g2_inv_1" for i in range(16))
     return f"""{title}
 {BANNER}
-{includes('tk_decoder', 'tk_clock', 'tk_column', 'tk_array', 'tk_replica', 'tk_macro')}
+{includes('tk_decoder', 'tk_clock', 'tk_sense_timer', 'tk_column', 'tk_array', 'tk_replica', 'tk_macro')}
 
 Vdd vdd 0 {{vdd}}
 
@@ -176,9 +176,63 @@ def macro_power():
                       "macro_power.raw", vectors)
 
 
+# ARRAY LOADS
+
+def mos(name, drain, gate, source, kind, width, length=0.13):
+    """One kit device with the project's contacted junctions (0.34 um long)."""
+    bulk = "vdd" if kind == "pmos" else "0"
+    area, perimeter = width * 0.34, 2 * (width + 0.34)
+    return (f"X{name} {drain} {gate} {source} {bulk} sg13_lv_{kind} w={width:.4g}u l={length:.4g}u"
+            f" as={area:.4g}p ad={area:.4g}p ps={perimeter:.4g}u pd={perimeter:.4g}u")
+
+
+def gate_loads():
+    """Subcircuits of the gates that one other column hangs on the shared
+    lines that switch in a read and in a write. Each source and drain sits at
+    the level that it holds in a read, and the gates of one column at the
+    same levels are merged into one device of their summed width. An inverter
+    input counts as plain gates, without the Miller share of its output."""
+    read = [
+        "* read-access gate of the row that is read",
+        mos("RA", "0", "RWL", "0", "nmos", 0.3),
+        "* precharge device and the write driver's latch clock",
+        mos("PP", "vdd", "PCHB", "vdd", "pmos", 0.6 + 0.3 + 0.3 + 0.3),
+        mos("PN", "0", "PCHB", "0", "nmos", 0.15 + 0.15 + 0.15),
+        "* sense latch enable",
+        mos("LP", "vdd", "LE", "vdd", "pmos", 0.3 + 0.15),
+        mos("LN", "0", "LE", "0", "nmos", 0.15 + 0.15),
+    ]
+    write = [
+        "* pass gates of the row that is written, one on the bitline taken low",
+        mos("GA", "0", "WWL", "0", "nmos", 0.15),
+        mos("GB", "vdd", "WWL", "vdd", "nmos", 0.15),
+        "* column-select latch input",
+        mos("SP", "vdd", "CS", "vdd", "pmos", 0.3),
+        mos("SN", "0", "CS", "0", "nmos", 0.15),
+    ]
+    return (".subckt column_read_gates RWL PCHB LE vdd\n" + "\n".join(read) + "\n.ends column_read_gates\n\n"
+            ".subckt column_write_gates WWL CS vdd\n" + "\n".join(write) + "\n.ends column_write_gates")
+
+
+def static_loads(others, rows):
+    """Lumped gates of the other columns on lines that never switch during
+    the reads: the unselected rows, and the keeper code, which settles once
+    at the commit before the first read."""
+    lines = []
+    for r in rows:
+        lines.append(mos(f"LR{r}", "0", f"rwl{r}", "0", "nmos", 0.3 * others))
+        lines.append(mos(f"LW{r}", "0", f"wwl{r}", "0", "nmos", 0.3 * others))
+    for bit, units in ((0, 1), (1, 2), (2, 4)):
+        lines.append(mos(f"LK{bit}", "vdd", f"kb{bit}", "vdd", "pmos", 0.15 * units * others, 6))
+    return "\n".join(lines)
+
+
 # COLUMN
 
-def column_read():
+def column_read(rep_wl=None):
+    """Two columns of the array on the schematic decoder, clock, sense timer
+    and replica, with tk_ctrl through d_cosim. With rep_wl set, the replica's
+    access gates are held at that level through 1 kohm."""
     accesses = schedule.column_read()
     stop = schedule.rise(schedule.last_cycle(accesses)) + schedule.PERIOD / 2
     row = schedule.COLUMN_ROW
@@ -189,7 +243,7 @@ def column_read():
             bit = (initial >> column) & 1 if r == row else 1 - ((initial >> column) & 1)
             states.append(f".ic v(xcol{column}.s{r})={level(bit)} v(xcol{column}.sb{r})={level(1 - bit)}")
     vectors = ["v(vdd)", "v(clk)", "v(sense_le)", "v(ready)", "v(cal_fail)", "v(rd)", "v(code0)", "v(code1)", "v(code2)",
-               "v(q0)", "v(q1)", "v(xcol0.rbl)", "v(xcol1.rbl)", "v(xrep.rbl)"]
+               "v(q0)", "v(q1)", "v(xcol0.rbl)", "v(xcol1.rbl)", "v(xrep.rbl)", "v(xcol0.sns)", "v(xcol1.sns)"]
     address = "\n".join(f"XDA{i} row_a{i} ai{i} vdd 0 tk_ctrl_driver" for i in range(4))
     data = "\n".join(f"XDWD{i} wd{i} wdi{i} vdd 0 tk_ctrl_driver" for i in range(2))
     code = "\n".join(f"XDK{i} code{i} kb{i} vdd 0 tk_code_driver" for i in range(3))
@@ -197,14 +251,25 @@ def column_read():
     columns = "\n".join(
         f"XCOL{c} {bus('rwl', ROWS)}\n+ {bus('wwl', ROWS)}\n+ pchb kb2 kb1 kb0 sense_le wdi{c} cs q{c} vdd 0 tk_column"
         for c in (0, 1))
+    others = range(2, 16)
+    gates = "\n".join(f"XRG{c} rwl{row} pchb sense_le vdd column_read_gates\nXWG{c} wwl{row} cs vdd column_write_gates"
+                      for c in others)
     wordlines = "\n".join(f"CRWL{r} rwl{r} 0 8f\nCWWL{r} wwl{r} 0 8f" for r in range(16))
-    return f"""tomkeep column read with worst-case data
+    if rep_wl is None:
+        replica, title = "XREP 0 pchb tkb2 tkb1 tkb0 le_rep rep_q vdd 0 tk_replica", "tomkeep column read with worst-case data"
+    else:
+        replica = f"""* Every trial flips, so the controller commits code 7 with CAL_FAIL.
+Vrep_wl rep_wls 0 {rep_wl}
+Rrep_wl rep_wls rep_wl 1k
+XREP rep_wl pchb tkb2 tkb1 tkb0 le_rep rep_q vdd 0 tk_replica"""
+        title = "tomkeep column read at keeper code 7"
+    return f"""{title}
 {BANNER}
 * Two columns of the array, each reading row 15 with the opposite value in
 * the other fifteen cells: column 0 holds 0 among ones (the droop case) and
-* column 1 holds 1 among zeros (the slow read). The other fourteen columns'
-* loads on the row lines are kept as wire and gate estimates.
-{includes('tk_decoder', 'tk_clock', 'tk_column', 'tk_replica')}
+* column 1 holds 1 among zeros (the slow read). The other fourteen columns
+* hang their gates on every shared line.
+{includes('tk_decoder', 'tk_clock', 'tk_sense_timer', 'tk_column', 'tk_replica')}
 
 Vdd vdd 0 {{vdd}}
 
@@ -220,17 +285,34 @@ XDCS wr cs vdd 0 tk_ctrl_driver
 {trial}
 
 * TIMING, DECODE, COLUMNS AND REPLICA
-XCLK clk rdi wri pchb rd_ph wr_ph sense_le le_rep vdd 0 tk_clock
+XCLK clk rdi wri pchb rd_ph wr_ph sense_le le_rep dwl tsns vdd 0 tk_clock
+XTIM dwl pchb kb2 kb1 kb0 tsns vdd 0 tk_sense_timer
 XDEC ai3 ai2 ai1 ai0 pchb rd_ph wr_ph
 + {bus('rwl', ROWS)}
 + {bus('wwl', ROWS)}
 + vdd 0 tk_decoder
 {columns}
-XREP 0 pchb tkb2 tkb1 tkb0 le_rep rep_q vdd 0 tk_replica
+{replica}
 
-* ROW LINE ESTIMATES
-* Full-length wires as in the array; the other fourteen columns' gates are not modelled.
+* OTHER COLUMNS
+* Every access is to row {row}, so only its row lines switch and carry the
+* fourteen columns' gates one by one.
+{gate_loads()}
+{gates}
+* Rows 0 to 14 stay low, and the keeper code changes only at the commit
+* before the first read, so the other columns' gates on those lines are
+* lumped, one device of the same gate area on each.
+{static_loads(len(others), [r for r in range(16) if r != row])}
+
+* WIRE ESTIMATES
+* As in the array: 8 fF on every row line, PCHB, LE, CS and keeper code line.
 {wordlines}
+CPCHB pchb 0 8f
+CLE sense_le 0 8f
+CCS cs 0 8f
+CKB2 kb2 0 8f
+CKB1 kb1 0 8f
+CKB0 kb0 0 8f
 
 * OUTPUT LOADS
 XLQ0 ql0 q0 vdd 0 sg13g2_inv_1
@@ -242,7 +324,117 @@ XLREP repl rep_q vdd 0 sg13g2_inv_1
 
 {sources(accesses)}
 
-{control('column_read.raw', stop, vectors)}"""
+{control('column_read.raw' if rep_wl is None else 'column_code7.raw', stop, vectors)}"""
+
+
+def column_code7():
+    return column_read(rep_wl="{vdd}")
+
+
+# SENSE ORDER UNDER MISMATCH
+
+def read_order_loads():
+    """Gates of the blocks left out of read_order on the lines that switch."""
+    return "\n".join([
+        ".subckt row_phase_gates RD_PH vdd",
+        "* NAND3 phase input of a row that is not addressed, whose output is high",
+        mos("PP", "vdd", "RD_PH", "vdd", "pmos", 0.3),
+        mos("PN", "vdd", "RD_PH", "vdd", "nmos", 0.6),
+        ".ends row_phase_gates",
+        "",
+        ".subckt decoder_pchb_gates PCHB vdd",
+        "* latch clock inverter and the four address latches",
+        mos("LP", "vdd", "PCHB", "vdd", "pmos", 0.6 + 4 * 0.3),
+        mos("LN", "0", "PCHB", "0", "nmos", 0.3 + 4 * 0.15),
+        ".ends decoder_pchb_gates",
+    ])
+
+
+def read_order():
+    windows = schedule.read_order_windows()
+    first = schedule.READ_ORDER_CODE7_FROM
+    switch = windows[first][0] - schedule.PERIOD / 2 + 0.13e-9
+    row = schedule.COLUMN_ROW
+    stop = windows[-1][1] + 1e-9
+    states = " ".join(f"v(xcol.s{r})={level(r == row)} v(xcol.sb{r})={level(r != row)}" for r in range(16))
+    rwl = " ".join(f"rwl{row}" if r == row else "0" for r in ROWS)
+    others = range(1, 16)
+    gates = "\n".join(f"XRG{c} rwl{row} pchb sense_le vdd column_read_gates" for c in others)
+    rows = "\n".join(f"XRP{r} rd_ph vdd row_phase_gates" for r in range(16) if r != row)
+    codes = []
+    for bit in (1, 2):
+        codes += [f"Vcode{bit} code{bit}s 0 pwl(0 0 {ns(switch)} 0 {ns(switch + schedule.EDGE)} {{vdd}})",
+                  f"Rcode{bit} code{bit}s code{bit} 100"]
+    vectors = ["v(vdd)", "v(clk)", "v(sense_le)", "v(xcol.sns)", "v(xcol.rbl)", "v(xtim.trbl)", "v(tsns)", "v(q)",
+               "v(kb0)", "v(kb1)", "v(kb2)"]
+    return f"""tomkeep sense order of one column against the sense timer
+{BANNER}
+* tk_clock, tk_sense_timer and one column, reading 1 from row {row} with zeros in
+* the other fifteen cells: {first} reads at keeper code 1, then {len(windows) - first} at code 7.
+.include $ROOT/cells/tk_decoder.spice
+.include $ROOT/cells/tk_clock.spice
+.include $ROOT/cells/tk_sense_timer.spice
+.include $ROOT/cells/tk_column.spice
+.include {STDCELL}
+
+Vdd vdd 0 {{vdd}}
+
+* CLOCK, READ ENABLE AND KEEPER CODE
+* 100 ps edges through 100 ohm. The clock starts high, so the operating point
+* precharges the bitlines. Every cycle reads, and the code steps from 1 to 7
+* 0.13 ns after a rising edge, as the controller's would.
+Vclk clks 0 pulse({{vdd}} 0 {ns(windows[0][0])} {ns(schedule.EDGE)} {ns(schedule.EDGE)} {ns(schedule.PERIOD / 2 - schedule.EDGE)} {ns(schedule.PERIOD)})
+Rclk clks clk 100
+Vrd rds 0 {{vdd}}
+Rrd rds rd 100
+Vcode0 code0s 0 {{vdd}}
+Rcode0 code0s code0 100
+{chr(10).join(codes)}
+XDRD rd rdi vdd 0 tk_ctrl_driver
+XDK0 code0 kb0 vdd 0 tk_code_driver
+XDK1 code1 kb1 vdd 0 tk_code_driver
+XDK2 code2 kb2 vdd 0 tk_code_driver
+
+* TIMING, ROW {row} AND COLUMN
+* The address is static, so only row {row}'s NAND3 and driver act. The other
+* rows and every write wordline stay low, and so do the write data and select.
+XCLK clk rdi 0 pchb rd_ph wr_ph sense_le le_rep dwl tsns vdd 0 tk_clock
+XTIM dwl pchb kb2 kb1 kb0 tsns vdd 0 tk_sense_timer
+XROW vdd vdd rd_ph rwl{row} vdd 0 tk_decoder_wordline
+XCOL {rwl}
++ {' '.join(['0'] * 16)}
++ pchb kb2 kb1 kb0 sense_le 0 0 q vdd 0 tk_column
+
+* REST OF THE MACRO
+* The other fifteen columns and rows one by one, the decoder's latches and the
+* replica's precharge device on the lines that switch. The keeper code lines
+* change once, half a cycle before the first read at code 7, so they carry
+* the other columns' keeper gates lumped.
+{gate_loads()}
+
+{read_order_loads()}
+{gates}
+{rows}
+XDPG pchb vdd decoder_pchb_gates
+{mos("REPPC", "vdd", "pchb", "vdd", "pmos", 0.6)}
+{static_loads(len(others), [])}
+
+* WIRE ESTIMATES
+* As in the array: 8 fF on the row line, PCHB, LE and every keeper code line.
+CRWL rwl{row} 0 8f
+CPCHB pchb 0 8f
+CLE sense_le 0 8f
+CKB2 kb2 0 8f
+CKB1 kb1 0 8f
+CKB0 kb0 0 8f
+
+* OUTPUT LOAD
+XLQ ql q vdd 0 sg13g2_inv_1
+
+* DATA
+.ic {states}
+
+{control('read_order.raw', stop, vectors)}"""
 
 
 # ARRAY STANDBY
@@ -303,6 +495,8 @@ quit
 DECKS = {
     "array_standby.sp": array_standby,
     "column_read.sp": column_read,
+    "column_code7.sp": column_code7,
+    "read_order.sp": read_order,
     "macro_pattern.sp": macro_pattern,
     "macro_power.sp": macro_power,
 }

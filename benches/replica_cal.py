@@ -54,7 +54,7 @@ Vrep_wl rep_wls 0 {rep_wl:.6f}
 Rrep_wl rep_wls rep_wl 1k
 
 * No access runs, so the read and write enables stay low.
-XCLK clk 0 0 pchb rd_ph wr_ph sense_le le_rep vdd 0 tk_clock
+XCLK clk 0 0 pchb rd_ph wr_ph sense_le le_rep dwl 0 vdd 0 tk_clock
 XREP rep_wl pchb tkb2 tkb1 tkb0 le_rep rep_q vdd 0 tk_replica
 XDT0 trial0 tkb0 vdd 0 tk_code_driver
 XDT1 trial1 tkb1 vdd 0 tk_code_driver

@@ -1,4 +1,4 @@
-.subckt tk_clock CLK RD WR PCHB RD_PH WR_PH LE LE_REP VDD VSS
+.subckt tk_clock CLK RD WR PCHB RD_PH WR_PH LE LE_REP DWL TSNS VDD VSS
 
 * CLOCK BUFFER
 XC1P CKN CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -34,8 +34,9 @@ XWNA DWM1 VDD DWM2 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u 
 XWNB DWM2 VDD VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XWOP DWL DWN VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XWON DWL DWN VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* Sixteen read-access gates, lumped with the same gate area.
-XWL VSS DWL VSS VSS sg13_lv_nmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=10.28u pd=10.28u
+* Fourteen read-access gates, lumped with the same gate area; the sense
+* timer's two stacks make up the row.
+XWL VSS DWL VSS VSS sg13_lv_nmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u
 * Estimate: one wordline across sixteen columns, about 42 um of Metal1.
 CDWL DWL VSS 8f
 XWIP DWLB DWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -50,7 +51,8 @@ XPAN PN CK PM VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.
 XPBN PM DWLB VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XP1P PI PN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP1N PI PN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* PCHB carries seventeen precharge gates, every input latch and its wire, about 80 fF.
+* PCHB carries seventeen precharge gates, the sense timer's 2.1 um of precharge,
+* every input latch and its wire, about 85 fF.
 XP2P PCHB PI VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XP2N PCHB PI VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XPCP PCH PCHB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -75,32 +77,20 @@ XWBN WPM WRL VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd
 XWOP2 WR_PH WPN VDD VDD sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=4.08u pd=4.08u
 XWON2 WR_PH WPN VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
-* SENSE DELAY
-* Four minimum inverters hold LE back about 0.35 ns at slow behind the dummy
-* wordline, so that a read of the discharging value has flipped SNS before the
-* latch opens. Opened earlier, the latch passes a half-swung SNS and Q dips
-* by more than 10% on a repeated read of 1.
-XS1P DS1 DWL VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XS1N DS1 DWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS2P DS2 DS1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XS2N DS2 DS1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3P DS3 DS2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XS3N DS3 DS2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS4P DWLD DS3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XS4N DWLD DS3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
 * LATCH ENABLES
-* LE = RDL & CKB & DWLD: it rises after the delayed dummy wordline, so after
-* the read wordline and the sense flip, and falls straight from the rising
-* clock, ahead of the wordlines.
-XEAP EN CKB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XEBP EN RDL VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XECP EN DWLD VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XEAN EN CKB EM1 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XEBN EM1 RDL EM2 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XECN EM2 DWLD VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XEOP LE EN VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XEON LE EN VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* LE = RDL & CKB & TSNS: it rises once the sense timer's bitline has crossed
+* the sense trip, after every cell of the row has flipped its sense output, and
+* falls straight from the rising clock, ahead of the wordlines.
+XEAP EN CKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XEBP EN RDL VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XECP EN TSNS VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* TSNS arrives last, so it drives the device next to the output.
+XEAN EN TSNS EM1 VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XEBN EM1 RDL EM2 VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XECN EM2 CKB VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* LE carries sixteen latch enables and 8 fF of wire, about 25 fF.
+XEOP LE EN VDD VDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u
+XEON LE EN VSS VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
 
 * LE_REP = CKB & DWL, every cycle, so the replica latch closes before PCHB falls.
 XQAP QN CKB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -1,8 +1,9 @@
 .subckt tk_sense_latch RBL SNS LE Q VDD VSS
 
 * SKEWED SENSE INVERTER
-* A 4:1 width ratio puts the trip near 0.6 VDD, so a read flips SNS after a
-* few hundred millivolts of droop while the keeper's leakage budget stays far below.
+* A 4:1 width ratio puts the trip near 0.52 VDD at slow (0.55 VDD at sf), so a
+* read flips SNS after about 480 mV of fall while the droop budget stays far
+* below. A wider PMOS buys little: six times this width moves the trip 33 mV.
 XSP SNS RBL VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XSN SNS RBL VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 

@@ -189,6 +189,46 @@ def launch_gap(time, wordlines, launched, vdd, t_edge, t_end):
     return min(moves) - max(falls)
 
 
+def sense_order(time, senses, le, vdd, t_start, t_end):
+    """Time from the latest rise of the sense outputs through vdd/2 to the
+    first rise of le through vdd/2 within one read, positive when le rises later.
+
+    senses is a list of arrays on the time base, the sense outputs of the
+    columns that read the discharging value. The last rise of each inside
+    [t_start, t_end] counts. A sense output or le that never rises there
+    raises MeasurementError.
+    """
+    time, le = _series(time=time, le=le)
+    vdd = _positive("vdd", vdd)
+    _check_window(time, t_start, t_end)
+    if len(senses) == 0:
+        raise MeasurementError("no sense output to take a sense order from")
+    half = vdd / 2
+
+    flips = []
+    for index, sense in enumerate(senses):
+        sense = _series(time=time, sense=sense)[1]
+        rises = [moment for moment, rising in _crossings(time, sense, half, t_start, t_end) if rising]
+        if not rises:
+            raise MeasurementError(f"sense output {index} never rises through vdd/2 "
+                                   f"between {t_start:.4g} s and {t_end:.4g} s")
+        flips.append(rises[-1])
+    opens = [moment for moment, rising in _crossings(time, le, half, t_start, t_end) if rising]
+    if not opens:
+        raise MeasurementError(f"le never rises through vdd/2 between {t_start:.4g} s and {t_end:.4g} s")
+    return opens[0] - max(flips)
+
+
+def least_sense_order(orders):
+    """The smallest sense order of several reads."""
+    orders = [float(order) for order in orders]
+    if not orders:
+        raise MeasurementError("no read of the discharging value to take a sense order from")
+    if not all(math.isfinite(order) for order in orders):
+        raise MeasurementError(f"a sense order is not finite: {orders}")
+    return min(orders)
+
+
 def count_bit_errors(expected_bits, measured):
     """Count the bits that were read wrong or unsettled (None)."""
     if len(expected_bits) != len(measured):

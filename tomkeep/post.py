@@ -104,6 +104,19 @@ def calibration_errors(plot, vdd):
     return errors
 
 
+def least_sense_order(plot, reads, bits, le_name, vdd):
+    """Smallest sense order over the reads, each taken on the columns that
+    read the discharging value (1) in that read; reads with none are skipped."""
+    time, le = plot.trace("time"), plot.trace(le_name)
+    orders = []
+    for access, word in reads:
+        senses = [plot.trace(f"xcol{bit}.sns") for bit in bits if (word >> bit) & 1]
+        if senses:
+            orders.append(measure.sense_order(time, senses, le, vdd, schedule.fall(access.cycle),
+                                              schedule.rise(access.cycle + 1)))
+    return measure.least_sense_order(orders)
+
+
 def column_read(folder):
     check_cosim(folder / "run.log")
     plot = raw.read(folder / "column_read.raw").plot
@@ -124,7 +137,55 @@ def column_read(folder):
     report("access_ns", max(accesses) * 1e9)
     report("droop_mv", max(droops) * 1e3)
     report("replica_droop_mv", max(replica) * 1e3)
+    report("sense_order_ps", least_sense_order(plot, reads, (0, 1), "sense_le", vdd) * 1e12)
     report("code", committed_code(plot, time[-1], vdd))
+
+
+def column_code7(folder):
+    """column_read with every replica trial flipping. CAL_FAIL is expected
+    here; a read error, an unfinished calibration or a committed code other
+    than 7 each count as an error."""
+    check_cosim(folder / "run.log")
+    plot = raw.read(folder / "column_code7.raw").plot
+    time = plot.trace("time")
+    vdd = plot.trace("vdd")[0]
+    reads = schedule.expected_reads(schedule.column_read(), schedule.COLUMN_INITIAL)
+    accesses, bit_errors, missing = check_reads(plot, reads, (0, 1), vdd, "sense_le")
+    ready = logic_level(plot, "ready", schedule.rise(schedule.FIRST_ACCESS_CYCLE), vdd)
+    code = committed_code(plot, time[-1], vdd)
+    report("errors", bit_errors + missing + (1 - ready) + int(code != 7))
+    report("code", code)
+    report("cal_fail", logic_level(plot, "cal_fail", time[-1], vdd))
+    if accesses:
+        report("access_ns", max(accesses) * 1e9)
+    report("sense_order_ps", least_sense_order(plot, reads, (0, 1), "sense_le", vdd) * 1e12)
+
+
+READ_SETTLE = 0.1e-9   # q is sampled this long before the rising edge that closes the latch
+
+
+def read_order(folder):
+    """Smallest sense order of the reads, over both keeper codes and at each.
+    Each read must run at its code and return 1 before the latch closes."""
+    plot = raw.read(folder / "read_order.raw").plot
+    time = plot.trace("time")
+    vdd = plot.trace("vdd")[0]
+    sense, le = plot.trace("xcol.sns"), plot.trace("sense_le")
+    windows = schedule.read_order_windows()
+    first = schedule.READ_ORDER_CODE7_FROM
+    smallest = []
+    for code, group in ((1, windows[:first]), (7, windows[first:])):
+        orders = []
+        for start, end in group:
+            keeper = sum((1 - logic_level(plot, f"kb{bit}", start, vdd)) << bit for bit in range(3))
+            if keeper != code:
+                raise measure.MeasurementError(f"keeper code is {keeper}, not {code}, at {start:.4g} s")
+            if logic_level(plot, "q", end - READ_SETTLE, vdd) != 1:
+                raise measure.MeasurementError(f"the read from {start:.4g} s returns 0")
+            orders.append(measure.sense_order(time, [sense], le, vdd, start, end))
+        smallest.append(measure.least_sense_order(orders))
+        report(f"sense_order_code{code}_ps", smallest[-1] * 1e12)
+    report("sense_order_ps", measure.least_sense_order(smallest) * 1e12)
 
 
 def macro_pattern(folder):
@@ -177,6 +238,8 @@ BENCHES = {
     "write_trip": write_trip,
     "hold_snm": hold_snm,
     "column_read": column_read,
+    "column_code7": column_code7,
+    "read_order": read_order,
     "macro_pattern": macro_pattern,
     "macro_power": macro_power,
 }

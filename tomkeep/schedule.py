@@ -94,6 +94,17 @@ def column_read():
     return _sequence(operations)
 
 
+READ_ORDER_READS = 4
+READ_ORDER_CODE7_FROM = 2      # reads from this one on are at code 7
+READ_ORDER_FIRST_FALL = 2e-9   # no controller to wait for, and the operating point precharges
+
+
+def read_order_windows():
+    """Low halves of the read_order reads, from the falling edge to the next rising edge."""
+    return [(READ_ORDER_FIRST_FALL + read * PERIOD, READ_ORDER_FIRST_FALL + read * PERIOD + PERIOD / 2)
+            for read in range(READ_ORDER_READS)]
+
+
 def expected_reads(accesses, initial=None):
     """Pair each read with the word that the array should return (None where
     the row was never written)."""
