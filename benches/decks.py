@@ -1,5 +1,5 @@
 """Write the benches whose stimulus or netlist is regular: array_standby,
-column_read, column_code7, read_order, macro_pattern and macro_power."""
+column_read, column_code7, read_order, read_spread, macro_pattern and macro_power."""
 import sys
 from pathlib import Path
 
@@ -437,6 +437,69 @@ XLQ ql q vdd 0 sg13g2_inv_1
 {control('read_order.raw', stop, vectors)}"""
 
 
+# SPREAD OF THE READ PATH
+
+SPREAD_STACKS = 256
+SPREAD_KEEPERS = 16
+SPREAD_INVERTERS = 128
+SPREAD_COPIES = 64
+
+
+def read_spread():
+    stacks, keepers, inverters, copies = [], [], [], []
+    for i in range(SPREAD_STACKS):
+        stacks += [f"Vs{i} bl d{i} 0", mos(f"A{i}", f"d{i}", "vdd", f"s{i}", "nmos", 0.3),
+                   mos(f"D{i}", f"s{i}", "vdd", "0", "nmos", 0.3)]
+    for i in range(SPREAD_KEEPERS):
+        keepers.append(f"Vk{i} k{i} bl 0")
+        for unit in range(7):
+            keepers += [mos(f"KL{i}_{unit}", f"kl{i}_{unit}", "0", "vdd", "pmos", 0.15, 6),
+                        mos(f"KS{i}_{unit}", f"k{i}", "0", f"kl{i}_{unit}", "pmos", 0.15)]
+    for i in range(SPREAD_INVERTERS):
+        inverters += [mos(f"IP{i}", f"o{i}", "in", "vdd", "pmos", 0.6), mos(f"IN{i}", f"o{i}", "in", "0", "nmos", 0.15)]
+    for i in range(SPREAD_COPIES):
+        for part in range(4):
+            copies += [mos(f"CP{i}_{part}", f"c{i}", "in", "vdd", "pmos", 0.6),
+                       mos(f"CN{i}_{part}", f"c{i}", "in", "0", "nmos", 0.15)]
+    currents = " ".join([f"i(vs{i})" for i in range(SPREAD_STACKS)] + [f"i(vk{i})" for i in range(SPREAD_KEEPERS)])
+    outputs = " ".join([f"v(o{i})" for i in range(SPREAD_INVERTERS)] + [f"v(c{i})" for i in range(SPREAD_COPIES)])
+    return f"""tomkeep spread of the read stack and sense inverter
+{BANNER}
+* One mismatch sample of {SPREAD_STACKS} read stacks, {SPREAD_KEEPERS} keepers at code 7, {SPREAD_INVERTERS} column sense
+* inverters and {SPREAD_COPIES} of the sense timer's copies, each device with its own draw.
+* The stacks and keepers share a bitline that is swept from VDD/2 to VDD, each
+* through its own 0 V source, and the inverters share an input.
+
+Vdd vdd 0 {{vdd}}
+Vfrac frac 0 0
+Bbl bl 0 v=v(frac)*v(vdd)
+Vin_frac in_frac 0 0
+Bin in 0 v=v(in_frac)*v(vdd)
+
+* READ STACKS
+{chr(10).join(stacks)}
+
+* KEEPERS AT CODE 7, SENSE OUTPUT LOW
+{chr(10).join(keepers)}
+
+* COLUMN SENSE INVERTERS
+{chr(10).join(inverters)}
+
+* SENSE TIMER COPIES, FOUR INVERTERS IN PARALLEL
+{chr(10).join(copies)}
+
+.control
+set appendwrite
+dc vfrac 0.46 1 0.02
+write read_spread.raw v(bl) v(vdd) {currents}
+dc vin_frac 0.42 0.66 0.002
+write read_spread.raw v(in) v(vdd) {outputs}
+quit
+.endc
+.end
+"""
+
+
 # ARRAY STANDBY
 
 PATTERNS = {"zeros": lambda r, c: 0, "ones": lambda r, c: 1, "checkerboard": lambda r, c: (r + c) % 2}
@@ -497,6 +560,7 @@ DECKS = {
     "column_read.sp": column_read,
     "column_code7.sp": column_code7,
     "read_order.sp": read_order,
+    "read_spread.sp": read_spread,
     "macro_pattern.sp": macro_pattern,
     "macro_power.sp": macro_power,
 }

@@ -2,17 +2,17 @@
 
 * MARGIN
 * TRBL carries 2(1 + r) = 3.5 column loads against two stacks and two keepers,
-* so it reaches the sense trip 1.75 times later than a nominal cell (r = 0.75).
-* r covers the slowest of 256 cells at 5 sigma and the lowest sense trip of
-* sixteen columns at 3.4 sigma (both at 0.995), added. From 600 stacks, 360
-* column inverters and 180 copies a corner (ss and sf at 1.0 V, -20 C), the
-* time to the trip has a sigma of 7.2% a stack at code 7 (6.5% at code 1),
-* the column inverter's trip 14.2 mV and the copy's 7.7 mV, against a swing
-* of 483 mV. A cell against the timer's mean of two stacks, which runs 1 + r
-* times longer, spreads by 7.2% x sqrt(1 + (1 + r)^2 / 2) = 11.4%, so 57% at
-* 5 sigma. The trips spread by sqrt(14.2^2 + (1.75 x 7.7)^2) = 19.5 mV, so
-* 13.8% at 3.4 sigma. r = 0.72 covers both at ss code 7, the worst of the
-* four cases; sf needs 0.69, code 1 0.66 at ss and 0.63 at sf.
+* so it reaches the sense trip 1 + r = 1.75 times later than a nominal cell.
+* r must cover the latest of 256 cells at 5 sigma plus the lowest sense trip
+* of sixteen columns at 3.4 sigma (all sixteen inside with a chance of 0.995).
+* read_spread at ss, 1.0 V and -20 C (three mismatch samples) gives a time to
+* the trip that spreads by 7.5% a stack at code 7 (6.7% at code 1), and trips
+* that spread by 14.3 mV a column inverter and 7.3 mV a copy, against a swing
+* of 481 mV. A cell against the timer's two stacks, 1.75 times slower, spreads
+* by sqrt(1 + 1.75^2 / 2) = 1.59 times one stack, 59% at 5 sigma. The trips
+* spread by sqrt(14.3^2 + (1.75 x 7.3)^2) = 19.1 mV, 13.6% at 3.4 sigma. That
+* asks for r = 0.72 at ss code 7, the worst case (0.69 at sf), and the row
+* timer_margin holds it under the 0.75 built here.
 
 * READ STACKS
 * Two copies of the cell's stack, on the dummy wordline.

@@ -1,4 +1,5 @@
 import math
+from statistics import NormalDist
 
 import numpy as np
 
@@ -227,6 +228,100 @@ def least_sense_order(orders):
     if not all(math.isfinite(order) for order in orders):
         raise MeasurementError(f"a sense order is not finite: {orders}")
     return min(orders)
+
+
+# SENSE TIMER MARGIN
+
+def discharge_times(bitline, stacks, keeper, trip, top):
+    """Integral of dV / (I_stack - I_keeper) from trip up to top for each
+    stack: the time that it takes to pull a bitline of 1 F from top down to
+    trip against the keeper.
+
+    bitline is the swept bitline voltage, stacks a list of current curves on
+    it (one a stack) and keeper the keeper's current curve.
+    """
+    bitline, keeper = _series(bitline=bitline, keeper=keeper)
+    if np.any(np.diff(bitline) <= 0):
+        raise MeasurementError("the bitline sweep is not increasing")
+    if not bitline[0] <= trip < top <= bitline[-1]:
+        raise MeasurementError(f"the sweep from {bitline[0]:.4g} V to {bitline[-1]:.4g} V does not "
+                               f"cover {trip:.4g} V to {top:.4g} V")
+    grid = np.union1d(bitline[(bitline > trip) & (bitline < top)], [trip, top])
+    times = []
+    for index, stack in enumerate(stacks):
+        stack = _series(bitline=bitline, stack=stack)[1]
+        net = np.interp(grid, bitline, stack) - np.interp(grid, bitline, keeper)
+        if np.any(net <= 0):
+            raise MeasurementError(f"stack {index} does not pull down against the keeper")
+        times.append(float(np.trapezoid(1 / net, grid)))
+    if len(times) < 2:
+        raise MeasurementError("a spread needs at least two stacks")
+    return np.array(times)
+
+
+def relative_spread(values):
+    """Sample standard deviation over the mean."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)) or values.mean() <= 0:
+        raise MeasurementError(f"a relative spread needs two or more finite values of positive mean, not {values}")
+    return float(values.std(ddof=1) / values.mean())
+
+
+def inverter_trip(vin, vout):
+    """Input voltage at which a falling transfer curve crosses vout = vin."""
+    vin, vout = _series(vin=vin, vout=vout)
+    difference = vout - vin
+    falls = np.flatnonzero((difference[:-1] > 0) & (difference[1:] <= 0))
+    rises = np.flatnonzero((difference[:-1] <= 0) & (difference[1:] > 0))
+    if falls.size != 1 or rises.size:
+        raise MeasurementError(f"the transfer curve crosses vout = vin {falls.size + rises.size} times, not once falling")
+    index = int(falls[0])
+    fraction = difference[index] / (difference[index] - difference[index + 1])
+    return float(vin[index] + fraction * (vin[index + 1] - vin[index]))
+
+
+def timer_ratio(stack_spreads, column_trip_sigma, copy_trip_sigma, swing, cells_sigma=5.0,
+                columns=16, confidence=0.995):
+    """Smallest ratio margin r of a sense timer with two stacks on 2(1 + r)
+    bitline loads that covers the spread of a read, at the largest of
+    stack_spreads (one for each keeper code).
+
+    The latest cell against the timer spreads by the stack spread x
+    sqrt(1 + (1 + r)^2 / 2), since the timer averages two stacks over a time
+    1 + r longer, and it is taken at cells_sigma. The sense trips of the
+    column and of the timer's copy, which sits on a bitline 1 + r slower,
+    spread by sqrt(column^2 + ((1 + r) copy)^2) over the swing, taken at the
+    level that all columns fall inside with the given confidence. The two
+    terms are added.
+    """
+    stack_spreads = [float(spread) for spread in stack_spreads]
+    if not stack_spreads:
+        raise MeasurementError("no stack spread to cover")
+    for name, value in [("stack spread", spread) for spread in stack_spreads] + [
+            ("column_trip_sigma", column_trip_sigma), ("copy_trip_sigma", copy_trip_sigma)]:
+        if not (math.isfinite(value) and value >= 0):
+            raise MeasurementError(f"{name} must be 0 or more, not {value}")
+    swing = _positive("swing", swing)
+    columns_sigma = NormalDist().inv_cdf(confidence ** (1 / columns))
+    stack_spread = max(stack_spreads)
+
+    def shortfall(r):
+        cells = cells_sigma * stack_spread * math.sqrt(1 + (1 + r) ** 2 / 2)
+        trips = columns_sigma * math.hypot(column_trip_sigma, (1 + r) * copy_trip_sigma) / swing
+        return cells + trips - r
+
+    low, high = 0.0, 10.0
+    if shortfall(high) > 0:
+        raise MeasurementError("no ratio margin up to 10 covers the spread")
+    if shortfall(low) <= 0:
+        return 0.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        if shortfall(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return high
 
 
 def count_bit_errors(expected_bits, measured):

@@ -188,6 +188,36 @@ def read_order(folder):
     report("sense_order_ps", measure.least_sense_order(smallest) * 1e12)
 
 
+def read_spread(folder):
+    """Spread of a read's time to the sense trip and of the sense trips in one
+    mismatch sample, and the sense timer's ratio margin that covers both."""
+    currents, transfer = raw.read(folder / "read_spread.raw").plots
+    vdd = currents.trace("vdd")[0]
+    bitline = currents.trace("bl")
+    stacks = [currents.trace(name) for name in currents.names if name.lower().startswith("i(vs")]
+    keepers = [currents.trace(name) for name in currents.names if name.lower().startswith("i(vk")]
+    vin = transfer.trace("in")
+    columns = [measure.inverter_trip(vin, transfer.trace(name)) for name in transfer.names
+               if name.lower().startswith("v(o")]
+    copies = [measure.inverter_trip(vin, transfer.trace(name)) for name in transfer.names
+              if name.lower().startswith("v(c")]
+    if not (stacks and keepers and columns and copies):
+        raise measure.MeasurementError("read_spread.raw lacks stacks, keepers, inverters or copies")
+
+    trip = float(np.mean(columns))
+    column_sigma, copy_sigma = float(np.std(columns, ddof=1)), float(np.std(copies, ddof=1))
+    keeper = np.mean(keepers, axis=0)
+    spreads = []
+    for code in (1, 7):
+        times = measure.discharge_times(bitline, stacks, keeper * code / 7, trip, vdd)
+        spreads.append(measure.relative_spread(times))
+        report(f"stack_spread_code{code}_pct", spreads[-1] * 100)
+    report("trip_mv", trip * 1e3)
+    report("trip_sigma_mv", column_sigma * 1e3)
+    report("copy_trip_sigma_mv", copy_sigma * 1e3)
+    report("timer_ratio", measure.timer_ratio(spreads, column_sigma, copy_sigma, vdd - trip))
+
+
 def macro_pattern(folder):
     check_cosim(folder / "run.log")
     plot = raw.read(folder / "macro_pattern.raw").plot
@@ -240,6 +270,7 @@ BENCHES = {
     "column_read": column_read,
     "column_code7": column_code7,
     "read_order": read_order,
+    "read_spread": read_spread,
     "macro_pattern": macro_pattern,
     "macro_power": macro_power,
 }
