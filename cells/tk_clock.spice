@@ -79,8 +79,8 @@ XWON2 WR_PH WPN VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u
 
 * LATCH ENABLES
 * LE = RDL & CKB & TSNS: it rises once the sense timer's bitline has crossed
-* the sense trip, after every cell of the row has flipped its sense output, and
-* falls straight from the rising clock, ahead of the wordlines.
+* the sense trip, after the slowest cell of the row has flipped its sense
+* output, and falls straight from the rising clock, ahead of the wordlines.
 XEAP EN CKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XEBP EN RDL VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XECP EN TSNS VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u

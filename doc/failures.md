@@ -45,3 +45,11 @@ With the edge search mended, replica_cal at slow, 1.0 V and -20 C committed code
 ## Controller image path lowercased
 
 In the first CI run in a fresh clone, whose folder name held capital letters, every closed loop of replica_cal logged "Unable to open input file" for a lowercased copy of the image's path, and the run at slow hung with both of its threads waiting, so the controller never ran. ngspice lowercases the d_cosim sim_args path. The benches that `signoff` runs were not hit, since it copies the image into each run folder. replica_cal now does the same, under a lowercase name.
+
+## Timer slips hidden by the latch-enable gates
+
+With the ratio margin in place, the timer's output still passes a NAND3 and the LE driver before LE rises, about 0.4 ns at slow, 1.0 V and -20 C, and no bench without mismatch counts that path against the cells. A copy of tk_sense_timer with its dummy junctions and MIM capacitor left out, so that TRBL carries about 1.7 column loads instead of 3.5, still gave a sense order of +125 ps in column_read at slow. Such a slip is left to read_order: the same copy gave 81 ps at slow and 56 ps at sf there without mismatch, far under the mean bounds of 650 and 450 ps. The planted circuit fault is therefore a latch enable taken from the dummy wordline, which the sense order of every corner catches.
+
+## Planted fault ending the column_read post
+
+The latch enable taken from the dummy wordline gave sense orders of -375, -132, -92 and -199 ps in column_read at slow, typical, fast and fs, but at sf it put four wrong values on Q at code 1, and the post stopped on the read errors before it printed any figure. signoff counts that as a crash, not a catch. The fault is aimed at column_code7 instead, whose post counts read errors as a figure and prints the sense order beside them; there it gave -704 to -213 ps at all five corners with no read error.
