@@ -299,7 +299,7 @@ XDEC ai3 ai2 ai1 ai0 pchb rd_ph wr_ph
 * fourteen columns' gates one by one.
 {gate_loads()}
 {gates}
-* Rows 0 to 14 stay low, and the keeper code changes only at the commit
+* The other rows stay low, and the keeper code changes only at the commit
 * before the first read, so the other columns' gates on those lines are
 * lumped, one device of the same gate area on each.
 {static_loads(len(others), [r for r in range(16) if r != row])}
