@@ -108,6 +108,19 @@ def calibration_errors(plot, vdd):
     return errors
 
 
+def least_sense_order(plot, reads, bits, le_name, vdd):
+    """Smallest sense order over the reads, each taken on the columns that
+    read the discharging value (1) in that read; reads with none are skipped."""
+    time, le = plot.trace("time"), plot.trace(le_name)
+    orders = []
+    for access, word in reads:
+        senses = [plot.trace(f"xcol{bit}.sns") for bit in bits if (word >> bit) & 1]
+        if senses:
+            orders.append(measure.sense_order(time, senses, le, vdd, schedule.fall(access.cycle),
+                                              schedule.rise(access.cycle + 1)))
+    return measure.least_sense_order(orders)
+
+
 def column_read(folder):
     check_cosim(folder / "run.log")
     plot = raw.read(folder / "column_read.raw").plot
@@ -140,7 +153,85 @@ def column_read(folder):
     report("rbl_low_mv", measure.worst_droop(lows) * 1e3)
     report("replica_droop_mv", measure.worst_droop(replica_droops) * 1e3)
     report("replica_low_mv", measure.worst_droop(replica_lows) * 1e3)
+    report("sense_order_ps", least_sense_order(plot, reads, (0, 1), "sense_le", vdd) * 1e12)
     report("code", committed_code(plot, time[-1], vdd))
+
+
+def column_code7(folder):
+    """column_read with every replica trial flipping. CAL_FAIL is expected
+    here; a read error, an unfinished calibration or a committed code other
+    than 7 each count as an error."""
+    check_cosim(folder / "run.log")
+    plot = raw.read(folder / "column_code7.raw").plot
+    time = plot.trace("time")
+    vdd = plot.trace("vdd")[0]
+    reads = schedule.expected_reads(schedule.column_read(), schedule.COLUMN_INITIAL)
+    accesses, bit_errors, missing = check_reads(plot, reads, (0, 1), vdd, "sense_le")
+    ready = logic_level(plot, "ready", schedule.rise(schedule.FIRST_ACCESS_CYCLE), vdd)
+    code = committed_code(plot, time[-1], vdd)
+    report("errors", bit_errors + missing + (1 - ready) + int(code != 7))
+    report("code", code)
+    report("cal_fail", logic_level(plot, "cal_fail", time[-1], vdd))
+    if accesses:
+        report("access_ns", max(accesses) * 1e9)
+    report("sense_order_ps", least_sense_order(plot, reads, (0, 1), "sense_le", vdd) * 1e12)
+
+
+READ_SETTLE = 0.1e-9   # q is sampled this long before the rising edge that closes the latch
+
+
+def read_order(folder):
+    """Smallest sense order of the reads, over both keeper codes and at each.
+    Each read must run at its code and return 1 before the latch closes."""
+    plot = raw.read(folder / "read_order.raw").plot
+    time = plot.trace("time")
+    vdd = plot.trace("vdd")[0]
+    sense, le = plot.trace("xcol.sns"), plot.trace("sense_le")
+    windows = schedule.read_order_windows()
+    first = schedule.READ_ORDER_CODE7_FROM
+    smallest = []
+    for code, group in ((1, windows[:first]), (7, windows[first:])):
+        orders = []
+        for start, end in group:
+            keeper = sum((1 - logic_level(plot, f"kb{bit}", start, vdd)) << bit for bit in range(3))
+            if keeper != code:
+                raise measure.MeasurementError(f"keeper code is {keeper}, not {code}, at {start:.4g} s")
+            if logic_level(plot, "q", end - READ_SETTLE, vdd) != 1:
+                raise measure.MeasurementError(f"the read from {start:.4g} s returns 0")
+            orders.append(measure.sense_order(time, [sense], le, vdd, start, end))
+        smallest.append(measure.least_sense_order(orders))
+        report(f"sense_order_code{code}_ps", smallest[-1] * 1e12)
+    report("sense_order_ps", measure.least_sense_order(smallest) * 1e12)
+
+
+def read_spread(folder):
+    """Spread of a read's time to the sense trip and of the sense trips in one
+    mismatch sample, and the sense timer's ratio margin that covers both."""
+    currents, transfer = raw.read(folder / "read_spread.raw").plots
+    vdd = currents.trace("vdd")[0]
+    bitline = currents.trace("bl")
+    stacks = [currents.trace(name) for name in currents.names if name.lower().startswith("i(vs")]
+    keepers = [currents.trace(name) for name in currents.names if name.lower().startswith("i(vk")]
+    vin = transfer.trace("in")
+    columns = [measure.inverter_trip(vin, transfer.trace(name)) for name in transfer.names
+               if name.lower().startswith("v(o")]
+    copies = [measure.inverter_trip(vin, transfer.trace(name)) for name in transfer.names
+              if name.lower().startswith("v(c")]
+    if not (stacks and keepers and columns and copies):
+        raise measure.MeasurementError("read_spread.raw lacks stacks, keepers, inverters or copies")
+
+    trip = float(np.mean(columns))
+    column_sigma, copy_sigma = float(np.std(columns, ddof=1)), float(np.std(copies, ddof=1))
+    keeper = np.mean(keepers, axis=0)
+    spreads = []
+    for code in (1, 7):
+        times = measure.discharge_times(bitline, stacks, keeper * code / 7, trip, vdd)
+        spreads.append(measure.relative_spread(times))
+        report(f"stack_spread_code{code}_pct", spreads[-1] * 100)
+    report("trip_mv", trip * 1e3)
+    report("trip_sigma_mv", column_sigma * 1e3)
+    report("copy_trip_sigma_mv", copy_sigma * 1e3)
+    report("timer_ratio", measure.timer_ratio(spreads, column_sigma, copy_sigma, vdd - trip))
 
 
 def macro_pattern(folder):
@@ -193,6 +284,9 @@ BENCHES = {
     "write_trip": write_trip,
     "hold_snm": hold_snm,
     "column_read": column_read,
+    "column_code7": column_code7,
+    "read_order": read_order,
+    "read_spread": read_spread,
     "macro_pattern": macro_pattern,
     "macro_power": macro_power,
 }
