@@ -1,4 +1,4 @@
-"""Measure LU.b, the wide-line spacing rules and the read bitline's track order on a GDS.
+"""Measure LU.b, the wide-line spacing rules, the read bitline's track order and the lines that cross the column on a GDS.
 
 Usage: python3 layout/rules.py [build/gds/tk_column.gds] [tk_column]
 """
@@ -29,6 +29,9 @@ WIDE_RULES = [
     ("tm2", (134, 0), 5.0, 50.0, 5.0),
 ]
 LABELS = {METAL3: [(30, 25), (30, 2), TEXT]}
+METALS = [((layer, 0), [(layer, 25), (layer, 2)]) for layer in (8, 10, 30, 50)]
+BOUNDARY = (189, 0)
+EDGE_NETS = [f"{kind}{row}" for kind in ("RWL", "WWL") for row in range(16)] + ["PCHB", "LE", "CS", "KB2", "KB1", "KB0"]
 
 
 class RuleError(Exception):
@@ -154,6 +157,34 @@ def track_faults(layout, cell):
     return faults
 
 
+# ARRAY EDGES
+def edge_faults(layout, cell, nets):
+    """Lines of nets that do not cross the cell's boundary from its left edge to its right one at one height."""
+    boundary = region(layout, cell, BOUNDARY)
+    if boundary.is_empty():
+        raise RuleError(f"{cell.name} has no boundary on {BOUNDARY[0]}/{BOUNDARY[1]}")
+    box = boundary.bbox()
+    found = {}
+    for drawing, labels in METALS:
+        metal = region(layout, cell, drawing)
+        for text, point in texts(layout, cell, labels):
+            if text in nets:
+                line = metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
+                if not line.is_empty():
+                    found[text] = line
+    faults = [f"{net} has no labelled line" for net in nets if net not in found]
+    for net, line in found.items():
+        sides = []
+        for x in (box.left, box.right - 1):
+            piece = line & db.Region(db.Box(x, box.bottom, x + 1, box.top))
+            sides.append([(sliver.bbox().bottom, sliver.bbox().top) for sliver in piece.each()])
+        if not sides[0] or not sides[1]:
+            faults.append(f"{net} stops short of the {'left' if not sides[0] else 'right'} edge")
+        elif sorted(sides[0]) != sorted(sides[1]):
+            faults.append(f"{net} meets the edges at different heights")
+    return faults
+
+
 # EXTRACTED NETLIST
 def same_devices(layout, cell, netlist, name):
     """The extracted subcircuit has one MOS for every gate drawn, so the GDS measured is the one simulated."""
@@ -184,6 +215,10 @@ def main(argv):
         for fault in faults:
             print(f"# {fault}")
         print(f"track_faults = {len(faults)}")
+        faults = edge_faults(layout, cell, EDGE_NETS)
+        for fault in faults:
+            print(f"# {fault}")
+        print(f"edge_faults = {len(faults)}")
     except RuleError as error:
         print(f"rules: {error}", file=sys.stderr)
         return 1

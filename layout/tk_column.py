@@ -2,6 +2,7 @@
 
 Usage: python3 layout/tk_column.py [build/gds/tk_column.gds]
 """
+import math
 import sys
 from pathlib import Path
 
@@ -12,13 +13,15 @@ ROOT = Path(__file__).resolve().parent.parent
 # LAYERS
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+VIA3, METAL4 = (49, 0), (50, 0)
 TEXT, BOUNDARY = (63, 0), (189, 0)
 LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
-PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 
 # RULES (um)
 CONTACT = 0.16
 VIA = 0.19
+SPACE = 0.21        # Metal2 to Metal4
+MIN_LENGTH = 0.72   # a 0.2 um wide piece of Metal2 to Metal4 that meets Mn.d
 
 
 def snap(value):
@@ -26,15 +29,21 @@ def snap(value):
 
 
 class Drawing:
-    """A cell with helpers for the few shapes that a hand layout repeats."""
+    """A cell with helpers for the few shapes that a hand layout repeats.
+
+    Metal2 to Metal4 boxes drawn with a net are kept, so that the router can
+    keep its own wires clear of them."""
 
     def __init__(self, library, name):
         self.cell = library.new_cell(name)
+        self.shapes = {METAL2: [], METAL3: [], METAL4: []}
 
-    def box(self, layer, x0, y0, x1, y1):
+    def box(self, layer, x0, y0, x1, y1, net=None):
         x0, x1 = sorted((snap(x0), snap(x1)))
         y0, y1 = sorted((snap(y0), snap(y1)))
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+        if net is not None and layer in self.shapes:
+            self.shapes[layer].append((x0, y0, x1, y1, net))
 
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
@@ -49,25 +58,31 @@ class Drawing:
         self.square(GATPOLY, x, y, CONTACT + 0.14)
         self.contact(x, y, wide_x)
 
-    def via1(self, x, y, wide_x=True, metal2=True):
+    def via1(self, x, y, wide_x=True, metal2=True, net=None):
         self.square(VIA1, x, y, VIA)
         ex, ey = (0.05, 0.01) if wide_x else (0.01, 0.05)
         self.box(METAL1, x - 0.095 - ex, y - 0.095 - ey, x + 0.095 + ex, y + 0.095 + ey)
         if metal2:
             ex, ey = (0.05, 0.005) if wide_x else (0.005, 0.05)
-            self.box(METAL2, x - 0.095 - ex, y - 0.095 - ey, x + 0.095 + ex, y + 0.095 + ey)
+            self.box(METAL2, x - 0.095 - ex, y - 0.095 - ey, x + 0.095 + ex, y + 0.095 + ey, net)
 
-    def via2(self, x, y, wide_x=True, metal3_wide_x=None):
+    def via2(self, x, y, wide_x=True, metal3_wide_x=None, net=None):
         self.square(VIA2, x, y, VIA)
         for layer, wide in ((METAL2, wide_x), (METAL3, wide_x if metal3_wide_x is None else metal3_wide_x)):
             ex, ey = (0.05, 0.005) if wide else (0.005, 0.05)
-            self.box(layer, x - 0.095 - ex, y - 0.095 - ey, x + 0.095 + ex, y + 0.095 + ey)
+            self.box(layer, x - 0.095 - ex, y - 0.095 - ey, x + 0.095 + ex, y + 0.095 + ey, net)
 
-    def stack(self, x, y):
-        """Via1 and Via2 on one spot, Metal1 to Metal3."""
-        self.via1(x, y, wide_x=False)
-        self.via2(x, y, wide_x=False)
-        self.box(METAL2, x - 0.10, y - 0.36, x + 0.10, y + 0.36)
+    def via3(self, x, y, net=None):
+        """Metal3 pad along x (a track), Metal4 pad along y (a spine)."""
+        self.square(VIA3, x, y, VIA)
+        self.box(METAL3, x - 0.145, y - 0.10, x + 0.145, y + 0.10, net)
+        self.box(METAL4, x - 0.10, y - 0.145, x + 0.10, y + 0.145, net)
+
+    def stack(self, x, y, net=None):
+        """Via1 and Via2 on one spot, Metal1 to Metal3, pads upright; the Metal2 is long enough for M2.d."""
+        self.via1(x, y, wide_x=False, net=net)
+        self.via2(x, y, wide_x=False, net=net)
+        self.box(METAL2, x - 0.10, y - 0.36, x + 0.10, y + 0.36, net)
 
     def label(self, layer, text, x, y):
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
@@ -80,12 +95,19 @@ class Drawing:
 # BITCELL
 # Boundary A (y = 0) carries VSS, the substrate tie and RWL; boundary B
 # (y = CELL_HEIGHT) carries VDD and the NWell, both shared with the mirrored
-# neighbour. Bitlines and the column's edge supplies run upright on Metal3.
+# neighbour. Bitlines run upright on Metal3, with RBL in the middle of the
+# pitch and the supplies on the column's edges, where a mirrored neighbour
+# shares them.
 CELL_LEFT, CELL_RIGHT, CELL_HEIGHT = -0.6, 3.6, 3.13
-TRACK = {"VSS": (-0.54, -0.10), "WBL": (0.14, 0.34), "RBL": (2.12, 2.32),
-         "WBLB": (2.64, 2.84), "VDD": (3.08, 3.52)}
+ROWS = 16
+TRACK = {"VSS": (-0.82, -0.38), "WBL": (-0.14, 0.06), "RBL": (1.40, 1.60),
+         "WBLB": (2.94, 3.14), "VDD": (3.38, 3.82)}
 RAIL = 0.12  # half width of the Metal2 supply rails on the boundaries
 RWL_Y, WWL_Y = 0.43, 2.00
+
+
+def centre(net):
+    return sum(TRACK[net]) / 2
 
 
 def bitcell(library):
@@ -115,9 +137,11 @@ def bitcell(library):
     draw.via1(2.26, RWL_Y)
     draw.box(METAL1, 2.09, RWL_Y - 0.14, 2.43, RWL_Y + 0.14)
     draw.box(METAL1, 2.075, 0.765, 2.56, 0.975)                     # RBL contact to its via
+    # RBL jogs to the middle of the pitch on Metal3, which couples less to RWL than Metal2
     draw.via1(2.22, 0.87)
     draw.via2(2.22, 0.87)
-    draw.box(METAL2, 1.92, 0.75, 2.52, 0.99)
+    draw.box(METAL2, 2.075, 0.77, 2.365, 1.27)                      # M2.d
+    draw.box(METAL3, TRACK["RBL"][0], 0.77, 2.365, 0.97)
 
     # MAIN STRIP: WBL | PG1 | Q | PD1 | VSS | PD2 | QB | PG2 | WBLB
     draw.box(ACTIV, 0.09, main_low, 0.39, main_low + 0.30)
@@ -127,10 +151,10 @@ def bitcell(library):
     draw.box(ACTIV, 2.59, main_low, 2.89, main_low + 0.30)
     for x in (0.24, 0.81, 1.53, 2.17, 2.74):
         draw.square(CONT, x, row, CONTACT)
-    for x, pad in ((0.24, (0.02, 0.345)), (2.74, (2.635, 2.955))):
+    for x, pad, track in ((0.24, (0.02, 0.345), centre("WBL")), (2.74, (2.635, 2.955), centre("WBLB"))):
         draw.via1(x, row, wide_x=False)
-        draw.via2(x, row, wide_x=False)
-        draw.box(METAL2, x - 0.30, row - 0.12, x + 0.30, row + 0.12)
+        draw.via2(track, row, wide_x=False)
+        draw.box(METAL2, min(x, track) - 0.145, row - 0.145, max(x, track) + 0.145, row + 0.145)
         draw.box(METAL1, pad[0], row - 0.145, pad[1], row + 0.145)
 
     # GATES
@@ -174,7 +198,7 @@ def bitcell(library):
     draw.box(METAL1, 1.35, pull_row - 0.08, 1.61, top)
     draw.via1(1.48, top, wide_x=False, metal2=False)
     draw.box(PSD, 0.45, pull_low - 0.18, 2.61, top)
-    draw.box(NWELL, 0.30, pull_low - 0.31, 3.20, top)
+    draw.box(NWELL, 0.30, pull_low - 0.31, CELL_RIGHT, top)     # meets the mirrored neighbour's
 
     # WELL TIE ON BOUNDARY B
     draw.box(ACTIV, 2.64, top - 0.21, 2.94, top + 0.21)
@@ -188,8 +212,8 @@ def bitcell(library):
     draw.box(METAL2, CELL_LEFT, RWL_Y - 0.10, CELL_RIGHT, RWL_Y + 0.10)
     for x0, x1 in TRACK.values():
         draw.box(METAL3, x0, 0.0, x1, top)
-    draw.via2(-0.32, 0.0)
-    draw.via2(3.30, top)
+    draw.via2(CELL_LEFT, 0.0)
+    draw.via2(CELL_RIGHT, top)
     draw.box(BOUNDARY, CELL_LEFT, 0.0, CELL_RIGHT, top)
     return draw.cell
 
@@ -198,13 +222,15 @@ def bitcell(library):
 # A row has VSS on Metal1 at local y = 0 and VDD at local y = height, NMOS
 # along the VSS side and PMOS along the VDD side, and upright gates. Rows are
 # mirrored in pairs to share rails and wells. Gate pins sit on three rows in
-# the gap between the strips, LOW, MID and HIGH, which Metal2 tracks follow.
+# the gap between the strips, LOW, MID and HIGH. Rails cross the column from
+# edge to edge; the substrate tie sits on the left edge and the well tie on
+# the right one, each shared with the mirrored neighbour.
 RAIL_M1 = 0.17          # half width of the row rails: 0.34 um, a wide Metal1 line
-TIE_X = -0.21           # well and substrate ties at the left end of every row
-GATE_X = 0.45           # first gate strip, clear of the WBL spine
-PERIPHERY_RIGHT = 9.5   # the periphery is two column pitches and a little wide
-WELL_RIGHT = PERIPHERY_RIGHT
-VSS_STACK, VDD_STACK = -0.39, 9.355
+RAIL_END = 0.15         # rails reach past the edge to cover the shared ties
+ROW_LEFT = -0.09        # first contact of a row, 0.18 from the tie's pSD
+PSD_RIGHT = 3.40        # pSD.d1 from the well tie
+NWELL_RIGHT = 3.99      # NW.e around the well tie
+STRAP = 0.15            # half width of the Metal2 supply straps on the edges
 
 
 class Row:
@@ -220,36 +246,28 @@ class Row:
         self.p_high = self.p_low + max(wp, 0.30)
         self.p_row = self.p_high - 0.15
         self.height = self.p_high + 0.36
-        self.x = GATE_X
+        self.x = ROW_LEFT
         self.p_extent = [None, None]
+
+    @staticmethod
+    def height_of(wn, wp):
+        return Row(None, 0.0, False, wn, wp).height
 
     def y(self, local):
         return self.y0 - local if self.flip else self.y0 + local
 
+    @property
+    def vdd(self):
+        return self.y(self.height)
+
     def box(self, layer, x0, y0, x1, y1):
         self.draw.box(layer, x0, self.y(y0), x1, self.y(y1))
 
-    def at(self, x, local):
-        return x, self.y(local)
-
-    def rails(self, right=PERIPHERY_RIGHT):
-        for local in (0.0, self.height):
-            self.box(METAL1, CELL_LEFT, local - RAIL_M1, right, local + RAIL_M1)
-        self.draw.stack(VSS_STACK, self.y(0.0))
-        self.draw.stack(VDD_STACK, self.y(self.height))
-        # substrate tie under VSS, well tie under VDD
-        self.box(ACTIV, TIE_X - 0.15, -0.21, TIE_X + 0.15, 0.21)
-        self.box(PSD, CELL_LEFT, -0.24, TIE_X + 0.18, 0.24)
-        self.draw.square(CONT, *self.at(TIE_X, 0.0), CONTACT)
-        self.box(ACTIV, TIE_X - 0.15, self.height - 0.21, TIE_X + 0.15, self.height + 0.21)
-        self.draw.square(CONT, *self.at(TIE_X, self.height), CONTACT)
-
     def wells(self):
-        low, high = self.p_extent
-        self.box(PSD, low - 0.18, self.p_low - 0.30, high + 0.18, self.height)
-        self.box(NWELL, CELL_LEFT, self.p_low - 0.31, WELL_RIGHT, self.height + 0.45)
+        self.box(PSD, CELL_LEFT, self.p_low - 0.30, PSD_RIGHT, self.height)
+        self.box(NWELL, CELL_LEFT, self.p_low - 0.31, NWELL_RIGHT, self.height + 0.45)
 
-    def strip(self, x, items, pmos):
+    def strip(self, items, pmos):
         """One diffusion strip. items: ('c', net) contacts, ('g', w) gates at the columns, ('d',) a bare node."""
         columns = iter(self.columns)
         for index, item in enumerate(items):
@@ -257,7 +275,7 @@ class Row:
                 width = max([0.30] + [items[k][1] for k in (index - 1, index + 1) if 0 <= k < len(items) and items[k][0] == "g"])
                 cx = self.contacts[index]
                 self.diffusion(cx - 0.15, cx + 0.15, width, pmos)
-                self.draw.square(CONT, *self.at(cx, self.p_row if pmos else self.n_row), CONTACT)
+                self.draw.square(CONT, cx, self.y(self.p_row if pmos else self.n_row), CONTACT)
             elif index in self.contacts:
                 width = max(items[k][1] for k in (index - 1, index + 1))
                 cx = self.contacts[index]
@@ -267,11 +285,6 @@ class Row:
                 left = self.contacts.get(index - 1, gx - 0.09) + (0.15 if index - 1 in self.contacts else 0.0)
                 right = self.contacts.get(index + 1, gx + 0.22) - (0.15 if index + 1 in self.contacts else 0.0)
                 self.diffusion(left, right, item[1], pmos)
-        low = self.contacts[0] - 0.15
-        high = self.contacts[len(items) - 1] + 0.15
-        if pmos:
-            self.p_extent = [min(v for v in (self.p_extent[0], low) if v is not None),
-                             max(v for v in (self.p_extent[1], high) if v is not None)]
 
     def diffusion(self, x0, x1, width, pmos):
         if pmos:
@@ -300,8 +313,8 @@ class Row:
                 x += 0.13
         self.right = x + 0.15
         self.x = self.right + 0.21
-        self.strip(0, nmos, False)
-        self.strip(0, pmos, True)
+        self.strip(nmos, False)
+        self.strip(pmos, True)
 
     @staticmethod
     def spacing(items, index):
@@ -316,9 +329,9 @@ class Row:
         local = self.pins[pin]
         cx = x + 0.065 + offset
         self.box(GATPOLY, cx - 0.15, local - 0.15, cx + 0.15, local + 0.15)
-        self.draw.square(CONT, *self.at(cx, local), CONTACT)
+        self.draw.square(CONT, cx, self.y(local), CONTACT)
         self.box(METAL1, cx - 0.15, local - 0.15, cx + 0.15, local + 0.15)
-        return cx, local
+        return Pin(cx, self.y(local), self.y(local))
 
     def to_rail(self, cx, pmos):
         if pmos:
@@ -328,6 +341,8 @@ class Row:
 
     def output(self, x):
         self.box(METAL1, x - 0.105, self.n_row - 0.13, x + 0.105, self.p_row + 0.13)
+        # a via's Metal1 cover must stay inside the bar
+        return Pin(x, *sorted((self.y(self.n_row + 0.03), self.y(self.p_row - 0.03))))
 
     # GATES
     def inverter(self, wn, wp, pin="MID"):
@@ -336,8 +351,7 @@ class Row:
         self.gate(column, self.n_low - 0.18, self.p_high + 0.18)
         self.to_rail(self.contacts[0], False)
         self.to_rail(self.contacts[0], True)
-        self.output(self.contacts[2])
-        return {"in": self.gate_pin(column, pin, -0.20), "out": self.contacts[2]}
+        return {"in": self.gate_pin(column, pin, -0.20), "out": self.output(self.contacts[2])}
 
     def clocked_inverter(self, wn, wp, pins=("MID", "LOW", "HIGH")):
         """Input on the outer column, enables on the inner one (NMOS enable, PMOS enable)."""
@@ -349,9 +363,8 @@ class Row:
         self.gate(inner, self.pins[pins[2]], self.p_high + 0.18)
         self.to_rail(self.contacts[0], False)
         self.to_rail(self.contacts[0], True)
-        self.output(self.contacts[4])
         return {"in": self.gate_pin(outer, pins[0], -0.20), "enable_n": self.gate_pin(inner, pins[1], 0.085),
-                "enable_p": self.gate_pin(inner, pins[2], 0.085), "out": self.contacts[4]}
+                "enable_p": self.gate_pin(inner, pins[2], 0.085), "out": self.output(self.contacts[4])}
 
     def nand(self, wn, wp, pins=("HIGH", "LOW")):
         """PMOS in parallel about the output contact, NMOS in series; the output turns along MID."""
@@ -368,81 +381,175 @@ class Row:
         self.box(METAL1, middle - 0.105, turn - 0.105, middle + 0.105, self.p_row + 0.13)
         self.box(METAL1, middle - 0.105, turn - 0.105, out + 0.105, turn + 0.105)
         self.box(METAL1, out - 0.105, self.n_row - 0.13, out + 0.105, turn + 0.105)
-        return {"a": self.gate_pin(first, pins[0], -0.20), "b": self.gate_pin(second, pins[1], -0.20),
-                "out": out, "out_y": turn}
+        leg = Pin(out, *sorted((self.y(self.n_row + 0.03), self.y(turn - 0.04))))
+        return {"a": self.gate_pin(first, pins[0], -0.20), "b": self.gate_pin(second, pins[1], -0.20), "out": leg}
 
 
-# KEEPER UNIT
-# A long KB-gated device over a minimum SNS-gated one, upright, with its RBL
-# contact at the bottom and VDD at the top. All seven are this one cell,
-# placed without mirroring, so that the code's weights stay 1, 2 and 4.
-UNIT_PITCH = 0.88
-UNIT_HEIGHT = 7.22
-SNS_PIN, KB_PIN = (0.37, 0.52), (0.37, 3.85)
+class Pin:
+    """Metal1 where a via can land: at x, anywhere from low to high."""
+
+    def __init__(self, x, low, high):
+        self.x, self.low, self.high = x, low, high
+
+    def at(self, y):
+        return min(max(y, self.low), self.high)
 
 
-def keeper_unit(library):
-    draw = Drawing(library, "tk_keeper_unit")
-    draw.box(ACTIV, -0.075, 0.0, 0.225, 0.30)                    # RBL contact
-    draw.box(ACTIV, 0.0, 0.30, 0.15, 6.92)
-    draw.box(ACTIV, -0.075, 6.92, 0.225, UNIT_HEIGHT)            # VDD contact
-    draw.square(CONT, 0.075, 0.15, CONTACT)
-    draw.square(CONT, 0.075, 7.07, CONTACT)
-    draw.box(METAL1, -0.055, 0.0, 0.205, 0.23)
-    draw.box(METAL1, -0.005, 6.94, 0.155, 7.30)
-    draw.box(METAL1, SNS_PIN[0] - 0.15, 0.41, SNS_PIN[0] + 0.15, 0.67)
-    draw.box(GATPOLY, -0.18, 0.37, 0.33, 0.50)                    # SNS device, l = 0.13
-    draw.box(GATPOLY, -0.18, 0.85, 0.33, 6.85)                    # KB device, l = 6
-    for x, y in (SNS_PIN, KB_PIN):
-        draw.box(GATPOLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-        draw.square(CONT, x, y, CONTACT)
-    draw.box(METAL1, KB_PIN[0] - 0.15, KB_PIN[1] - 0.15, KB_PIN[0] + 0.15, KB_PIN[1] + 0.15)
-    return draw.cell
+# ROUTING
+# Metal2 runs upright from a pin to a Metal3 track, Metal3 runs across, and
+# Metal4 spines carry a net between rows. The router tries every track height
+# in a window and takes the one with the least Metal2 that keeps clear of
+# what is drawn.
+class Router:
+    def __init__(self, draw, spines):
+        self.draw = draw
+        self.spines = spines                    # net: [x, top, bottom]
+
+    def clear(self, layer, box, net):
+        for *other, owner in self.draw.shapes[layer]:
+            gap = distance(box, other)
+            if owner == net and (gap == 0.0 or gap >= SPACE):
+                continue
+            if gap < SPACE:
+                return False
+        return True
+
+    def wires(self, net, pins, y, fixed):
+        """Metal3 track, Metal2 stubs and bridges of one group on a track at y."""
+        xs = [pin.x for pin in pins]
+        if net in self.spines:
+            xs.append(self.spines[net][0])
+        shapes = []
+        if not fixed:
+            low, high = min(xs) - 0.145, max(xs) + 0.145
+            if high - low < MIN_LENGTH:
+                low, high = (low + high - MIN_LENGTH) / 2, (low + high + MIN_LENGTH) / 2
+            shapes.append((METAL3, (low, y - 0.10, high, y + 0.10)))
+        for pin in pins:
+            landing = pin.at(y)
+            low, high = min(landing, y) - 0.145, max(landing, y) + 0.145
+            if high - low < MIN_LENGTH:
+                middle = (low + high) / 2
+                low, high = middle - MIN_LENGTH / 2, middle + MIN_LENGTH / 2
+            shapes.append((METAL2, (pin.x - 0.10, low, pin.x + 0.10, high)))
+        for first, second in self.clusters(pins):
+            shapes.append((METAL2, (first.x - 0.10, y - 0.145, second.x + 0.10, y + 0.145)))
+        return shapes
+
+    @staticmethod
+    def clusters(pins):
+        """Neighbouring pins of a group that share one via on the track."""
+        ordered = sorted(pins, key=lambda pin: pin.x)
+        return [(a, b) for a, b in zip(ordered, ordered[1:]) if b.x - a.x < 0.2 + SPACE]
+
+    def plan(self, net, pins, y, fixed):
+        """Shapes for one group on a track at y, or None where they would collide."""
+        shapes = self.wires(net, pins, y, fixed)
+        if net in self.spines:
+            x, top, bottom = self.spines[net]
+            reach = (min(bottom, y), max(top, y))
+            for other, (x_other, top_other, bottom_other) in self.spines.items():
+                if other != net and abs(x_other - x) < 0.2 + SPACE - 1e-6 and \
+                        reach[0] < top_other + 0.145 + SPACE + 0.145 and bottom_other - 0.145 - SPACE - 0.145 < reach[1]:
+                    return None
+        if all(self.clear(layer, box, net) for layer, box in shapes):
+            return shapes
+        return None
+
+    def route(self, net, pins, window=None, fixed=None):
+        if fixed is not None:
+            candidates = [fixed]
+        else:
+            low = min(pin.low for pin in pins) - 1.5
+            high = max(pin.high for pin in pins) + 1.5
+            if window:
+                low, high = max(low, window[0]), min(high, window[1])
+            candidates = [snap(low + 0.05 * k) for k in range(int((high - low) / 0.05) + 1)]
+        best = None
+        for y in candidates:
+            shapes = self.plan(net, pins, y, fixed is not None)
+            if shapes is None:
+                continue
+            cost = sum(abs(pin.at(y) - y) for pin in pins)
+            if best is None or cost < best[0] - 1e-9:
+                best = (cost, y)
+        if best is None:
+            raise RuntimeError(f"no track for {net} at {[(round(p.x, 3), round(p.low, 3)) for p in pins]}")
+        y = best[1]
+        draw = self.draw
+        for layer, box in self.wires(net, pins, y, fixed is not None):
+            draw.box(layer, *box, net)
+        shared = {id(second) for _, second in self.clusters(pins)}
+        for pin in pins:
+            draw.via1(pin.x, pin.at(y), wide_x=False, net=net)
+            if id(pin) not in shared:
+                draw.via2(pin.x, y, wide_x=False, metal3_wide_x=True, net=net)
+        if net in self.spines:
+            spine = self.spines[net]
+            draw.via3(spine[0], y, net)
+            spine[1], spine[2] = max(spine[1], y), min(spine[2], y)
+        return y
+
+    def finish(self):
+        for net, (x, top, bottom) in self.spines.items():
+            low, high = bottom - 0.145, top + 0.145
+            if high - low < MIN_LENGTH:
+                low = high - MIN_LENGTH
+            self.draw.box(METAL4, x - 0.10, low, x + 0.10, high, net)
 
 
-# COLUMN
-ROWS = 16
-PERIPHERY_TOP = -0.45       # NW.f from the substrate ties of cell 0
-TRACK_PITCH = 0.42
-WBL_SPINE, WBLB_SPINE, PCHB_SPINE, PCH_SPINE = 0.12, 7.95, 8.40, 8.85
+def distance(a, b):
+    dx = max(b[0] - a[2], a[0] - b[2], 0.0)
+    dy = max(b[1] - a[3], a[1] - b[3], 0.0)
+    return math.hypot(dx, dy)
+
+
+# KEEPER
+# Seven upright P+ fingers hang from their RBL contacts to the VDD bar. Each is
+# one keeper unit: the SNS gate next to RBL, then the 6 um KB gate. The SNS
+# gate is one poly line across all seven and each KB group shares its gate, so
+# the units stay identical and the series node between the gates is bare
+# diffusion with no wire on it. Fingers share an RBL contact in pairs at most,
+# because Magic gives every device on a diffusion shared by more than two a
+# large part of its whole area, and the extracted RBL then carries several
+# times the junction that is drawn.
+FINGERS = [0.0, 0.36, 0.72, 1.08, 1.96, 2.32, 3.01]      # KB2 x4, KB1 x2, KB0
+GROUPS = {"KB2": (0, 3), "KB1": (4, 5), "KB0": (6, 6)}
+PADS = [(0, 1), (2, 3), (4, 5), (6, 6)]                   # fingers on one RBL contact
+FINGER = 0.075            # half width
+PAD_TOP = -3.22           # RBL contacts of the fingers, Act.b under the precharge drain
+RBL_ROW = -3.37
+SNS_GATE = (-3.72, -3.59)
+KB_GATE = (-9.90, -3.90)  # l = 6
+VDD_BAR = (-10.27, -9.97)
+TOP_VDD = -10.16          # VDD rail over the VDD bar, shared with the first logic row
+KB_TRACK = {"KB2": -5.5, "KB1": -6.7, "KB0": -7.9}
+PCHB_TRACK = -4.8
+KB_PAD = {"KB2": -0.295, "KB1": 1.665, "KB0": 3.305}
+KB_VIA = {"KB2": -0.14, "KB1": 1.665, "KB0": 3.14}     # clear of the supply straps
+
+# SENSE INVERTER AND PRECHARGE
+# The sense NMOS sits in the substrate under cell 0. Below it one P+ column
+# holds the sense PMOS and the precharge device, which share their VDD contact,
+# and ends on the precharge's own RBL contact.
+SENSE_X = 0.95
+NWELL_TOP = -1.38
+SNS_Y = -1.30             # SNS and the RBL gate contact run across here
+RBL_GATE_X = 1.50         # on the RBL track
+VDD_LINE = -2.35
+PCHB_PAD = (0.43, -2.52)
+TRANSITION = {"SNS": -3.90, "WBL": -3.75, "WBLB": -3.75}       # clear of RBL's end
+# Metal4 spines; PCHB keeps off SNS and the write bitlines
+SPINE_X = {"WBL": centre("WBL"), "SNS": 0.84, "LE": 1.25, "LEB": 1.66, "PCHB": 2.07, "WBLB": centre("WBLB"),
+           "PCH": 0.43, "DB": 1.25, "D": 1.66, "C": 2.48}
 
 
 class Column:
-    """The top cell: the array, the keeper row and the logic rows below it."""
+    """The top cell: the array, then the keeper, sense and write rows below it."""
 
     def __init__(self, library):
         self.draw = Drawing(library, "tk_column")
         self.library = library
-        self.pins = {}
-
-    def wire2(self, x, y0, y1):
-        self.draw.box(METAL2, x - 0.10, min(y0, y1) - 0.145, x + 0.10, max(y0, y1) + 0.145)
-
-    def track(self, y, x0, x1):
-        # The WBL spine's via ends its track flush, clear of the VSS spine beside it.
-        left = min(x0, x1) - (0.10 if min(x0, x1) == WBL_SPINE else 0.145)
-        self.draw.box(METAL3, left, y - 0.10, max(x0, x1) + 0.145, y + 0.10)
-
-    def stub(self, x, pin_y, track_y, bus=False):
-        """Metal2 from a Metal1 pin (an upright bar, or a bus when bus is set) to a Metal3 track."""
-        self.draw.via1(x, pin_y, wide_x=bus)
-        self.wire2(x, pin_y, track_y)
-        self.draw.via2(x, track_y, wide_x=False, metal3_wide_x=True)
-
-    def channel(self, top, nets, stubs, spines=None):
-        """Metal3 tracks under top, in the order given; stubs: [(net, x, pin_y)]; spines: {net: x} on Metal2."""
-        ys = {net: top - 0.25 - index * TRACK_PITCH for index, net in enumerate(nets)}
-        reach = {net: [] for net in nets}
-        for net, x, pin_y, *bus in stubs:
-            self.stub(x, pin_y, ys[net], bool(bus))
-            reach[net].append(x)
-        for net, x in (spines or {}).items():
-            self.draw.via2(x, ys[net], wide_x=False, metal3_wide_x=x > WBL_SPINE)
-            reach[net].append(x)
-        for net, xs in reach.items():
-            low, high = min(xs), max(xs)
-            self.track(ys[net], low, max(high, low + 0.45))
-        return ys, top - 0.25 - (len(nets) - 1) * TRACK_PITCH - 0.35
 
     # ARRAY
     def array(self):
@@ -460,194 +567,255 @@ class Column:
             draw.label(METAL2, f"WWL{row}", CELL_LEFT + 0.3, wwl)
         top = ROWS * CELL_HEIGHT
         for net in ("WBL", "RBL", "WBLB"):
-            x0, x1 = TRACK[net]
-            draw.name(net, (x0 + x1) / 2, top / 2)
-        draw.label(METAL3, "VSS", sum(TRACK["VSS"]) / 2, top / 2)
-        draw.label(METAL3, "VDD", sum(TRACK["VDD"]) / 2, top / 2)
+            draw.name(net, centre(net), top / 2)
+        draw.label(METAL3, "VSS", centre("VSS"), top / 2)
+        draw.label(METAL3, "VDD", centre("VDD"), top / 2)
 
-    # KEEPER ROW
+    # SENSE INVERTER, PRECHARGE AND KEEPER
+    def sense(self):
+        draw = self.draw
+        x = SENSE_X
+        # sense NMOS, w = 0.15: VSS | RBL | SNS
+        draw.box(ACTIV, x - 0.15, -0.50, x + 0.15, -0.20)
+        draw.box(ACTIV, x - FINGER, -1.07, x + FINGER, -0.20)
+        draw.box(ACTIV, x - 0.15, -1.07, x + 0.15, -0.77)
+        draw.contact(x, -0.35, wide_x=False)
+        draw.contact(x, -0.92, wide_x=False)
+        draw.box(GATPOLY, x - FINGER - 0.18, -0.70, RBL_GATE_X - 0.05, -0.57)
+        draw.box(METAL1, x - 0.10, -0.43, x + 0.10, 0.10)
+        draw.via1(x, 0.0, wide_x=False, metal2=False)          # onto cell 0's VSS rail
+
+        # sense PMOS and precharge, w = 0.6: SNS | RBL | VDD | PCHB | RBL
+        draw.box(ACTIV, x - 0.30, -3.01, x + 0.30, -1.69)
+        draw.contact(x, -1.84, wide_x=False)
+        draw.contact(x, VDD_LINE, wide_x=False)
+        draw.square(CONT, x, -2.86, CONTACT)
+        draw.box(METAL1, x - 0.08, RBL_ROW, x + 0.08, -2.73)
+        draw.box(GATPOLY, x - 0.48, -2.16, RBL_GATE_X - 0.05, -2.03)
+        draw.box(GATPOLY, x - 0.48, -2.67, x + 0.48, -2.54)
+        draw.box(GATPOLY, RBL_GATE_X - 0.18, -2.16, RBL_GATE_X - 0.05, -0.57)   # RBL gate link
+        draw.poly_contact(RBL_GATE_X, SNS_Y, wide_x=False)
+        draw.stack(RBL_GATE_X, SNS_Y, "RBL")
+        draw.box(METAL1, RBL_GATE_X - 0.16, SNS_Y - 0.15, RBL_GATE_X + 0.16, SNS_Y + 0.15)
+        draw.box(GATPOLY, PCHB_PAD[0] - 0.15, -2.67, PCHB_PAD[0] + 0.15, -2.37)
+        draw.contact(*PCHB_PAD, wide_x=False)
+        draw.box(METAL1, PCHB_PAD[0] - 0.15, PCHB_PAD[1] - 0.15, PCHB_PAD[0] + 0.15, PCHB_PAD[1] + 0.15)
+
+        # SNS: both drains, across to the keeper's SNS gate on the left
+        draw.box(METAL1, x - 0.08, -1.0, x + 0.08, -1.76)
+        draw.box(METAL1, -0.375, SNS_Y - 0.105, x + 0.08, SNS_Y + 0.105)
+        draw.box(METAL1, -0.375, SNS_GATE[0] + 0.07, -0.215, SNS_Y)
+
+        # VDD across to the right strap
+        draw.box(METAL1, x - 0.08, VDD_LINE - 0.105, CELL_RIGHT + 0.10, VDD_LINE + 0.105)
+        draw.via1(CELL_RIGHT, VDD_LINE, net="VDD")
+
     def keeper(self):
         draw = self.draw
-        unit = keeper_unit(self.library)
-        y0 = PERIPHERY_TOP - 7.87                                 # unit origin; NWell 0.24 above the tie
-        self.keeper_bottom = y0 - 0.30
-        for index in range(7):
-            draw.cell.add(gdstk.Reference(unit, (0.30 + index * UNIT_PITCH, y0)))
-        units = [0.30 + index * UNIT_PITCH for index in range(7)]
-        draw.box(METAL1, 0.15, y0 - 0.30, 7.30, y0)                 # RBL
-        draw.box(METAL1, units[0] + 0.22, y0 + 0.41, units[6] + 0.52, y0 + 0.67)   # SNS
-        for name, first, last in (("KB2", 0, 3), ("KB1", 4, 5), ("KB0", 6, 6)):
-            draw.box(METAL1, units[first] + 0.22, y0 + 3.70, units[last] + 0.52, y0 + 4.00)
-            draw.label(METAL1, name, units[first] + KB_PIN[0], y0 + KB_PIN[1])
-        draw.box(METAL1, CELL_LEFT, y0 + 7.25, PERIPHERY_RIGHT, y0 + 7.59)   # VDD
-        draw.stack(VDD_STACK, y0 + 7.42)
-        draw.box(ACTIV, TIE_X - 0.15, y0 + 7.21, TIE_X + 0.15, y0 + 7.63)
-        draw.square(CONT, TIE_X, y0 + 7.42, CONTACT)
-        # precharge, w = 0.6 across the strip
-        draw.box(ACTIV, 6.40, y0 + 1.20, 7.21, y0 + 1.80)
-        draw.box(GATPOLY, 6.74, y0 + 1.02, 6.87, y0 + 2.17)
-        draw.square(CONT, 6.55, y0 + 1.50, CONTACT)
-        draw.square(CONT, 7.06, y0 + 1.50, CONTACT)
-        draw.box(METAL1, 6.47, y0 - 0.10, 6.63, y0 + 1.63)
-        draw.box(METAL1, 6.98, y0 + 1.37, 7.14, y0 + 7.30)
-        draw.box(GATPOLY, 6.49, y0 + 1.87, 6.79, y0 + 2.17)
-        draw.square(CONT, 6.64, y0 + 2.02, CONTACT)
-        draw.box(METAL1, 6.49, y0 + 1.87, 6.79, y0 + 2.17)
-        draw.label(METAL1, "PCHB", 6.64, y0 + 2.02)
-        draw.box(PSD, 0.0, y0 - 0.30, 7.39, y0 + 7.40)
-        draw.box(NWELL, CELL_LEFT, y0 - 0.61, 7.60, PERIPHERY_TOP)
-        # RBL leaves the Metal3 track here; the other tracks run on past the keeper
-        draw.box(METAL3, *(TRACK["RBL"][0], y0 - 0.15 - 0.145), *(TRACK["RBL"][1], 0.0))
-        draw.stack(sum(TRACK["RBL"]) / 2, y0 - 0.15)
-        return {"RBL": y0 - 0.15, "SNS": y0 + 0.54, "PCHB": (6.64, y0 + 2.02)}
+        left, right = FINGERS[0] - FINGER, FINGERS[-1] + FINGER
+        draw.box(ACTIV, left, VDD_BAR[0], right, VDD_BAR[1])                  # VDD bar
+        for x in FINGERS:
+            draw.box(ACTIV, x - FINGER, VDD_BAR[1], x + FINGER, PAD_TOP - 0.30)
+        contacts = []
+        for first, last in PADS:
+            low, high = FINGERS[first] - FINGER, FINGERS[last] + FINGER
+            middle = (low + high) / 2
+            low, high = min(low, middle - 0.15), max(high, middle + 0.15)
+            draw.box(ACTIV, low, PAD_TOP - 0.30, high, PAD_TOP)
+            draw.square(CONT, middle, RBL_ROW, CONTACT)
+            contacts.append(middle)
+        draw.box(METAL1, contacts[0] - 0.13, RBL_ROW - 0.08, contacts[-1] + 0.13, RBL_ROW + 0.08)
 
+        # end of the RBL track
+        draw.via1(RBL_GATE_X, RBL_ROW, net="RBL")
+        draw.via2(RBL_GATE_X, RBL_ROW, wide_x=False, net="RBL")
+        draw.box(METAL2, RBL_GATE_X - 0.10, RBL_ROW - 0.36, RBL_GATE_X + 0.10, RBL_ROW + 0.36, "RBL")
+
+        # SNS gate, contacted at the left end
+        draw.box(GATPOLY, -0.445, SNS_GATE[0], right + 0.18, SNS_GATE[1])
+        draw.box(GATPOLY, -0.445, SNS_GATE[0], -0.145, SNS_GATE[0] + 0.30)
+        draw.contact(-0.295, SNS_GATE[0] + 0.15, wide_x=False)
+
+        # KB gates, one poly each group
+        for net, (first, last) in GROUPS.items():
+            low, high = FINGERS[first] - FINGER - 0.18, FINGERS[last] + FINGER + 0.18
+            draw.box(GATPOLY, low, KB_GATE[0], high, KB_GATE[1])
+            pad, via, y = KB_PAD[net], KB_VIA[net], KB_TRACK[net]
+            draw.box(GATPOLY, pad - 0.15, y - 0.15, pad + 0.15, y + 0.15)
+            draw.square(CONT, pad, y, CONTACT)
+            draw.box(METAL1, min(pad, via) - 0.15, y - 0.15, max(pad, via) + 0.15, y + 0.15)
+            draw.stack(via, y, net)
+            draw.box(METAL3, CELL_LEFT, y - 0.10, CELL_RIGHT, y + 0.10, net)
+            draw.label(METAL3, net, CELL_LEFT + 0.3, y)
+
+        # VDD bar contacts under the rail of the first logic row
+        for x in (0.18, 0.90, 1.52, 2.14, 2.70):
+            draw.square(CONT, x, sum(VDD_BAR) / 2, CONTACT)
+
+        draw.box(PSD, CELL_LEFT, VDD_BAR[0] - 0.18, PSD_RIGHT, -1.51)
+        draw.box(NWELL, CELL_LEFT, VDD_BAR[0] - 0.31, NWELL_RIGHT, NWELL_TOP)
+
+    # TRACKS BETWEEN THE ARRAY AND THE ROWS
+    def tracks(self):
+        draw = self.draw
+        # RBL ends on the keeper's contact row. WBL and WBLB stay beside it on
+        # Metal3 until past its end, then drop onto Metal4 spines.
+        draw.box(METAL3, TRACK["RBL"][0], RBL_ROW, TRACK["RBL"][1], 0.0, "RBL")
+        for net in ("WBL", "WBLB"):
+            draw.box(METAL3, TRACK[net][0], TRANSITION[net] - 0.10, TRACK[net][1], 0.0, net)
+            draw.via3(centre(net), TRANSITION[net], net)
+        draw.box(METAL3, TRACK["VDD"][0], -0.65, TRACK["VDD"][1], 0.0, "VDD")
+        draw.via2(CELL_RIGHT, -0.50, wide_x=False, net="VDD")
+
+        # SNS and PCHB leave the sense block on Metal2
+        x = SPINE_X["SNS"]
+        draw.via1(x, SNS_Y, wide_x=False, net="SNS")
+        draw.box(METAL2, x - 0.10, TRANSITION["SNS"], x + 0.10, SNS_Y, "SNS")
+        draw.via2(x, TRANSITION["SNS"], wide_x=False, metal3_wide_x=False, net="SNS")
+        draw.box(METAL3, x - 0.10, TRANSITION["SNS"] - 0.575, x + 0.10, TRANSITION["SNS"] + 0.145, "SNS")
+        draw.square(VIA3, x, TRANSITION["SNS"], VIA)
+        draw.box(METAL4, x - 0.10, TRANSITION["SNS"] - 0.145, x + 0.10, TRANSITION["SNS"] + 0.145, "SNS")
+        x = PCHB_PAD[0]
+        draw.via1(x, PCHB_PAD[1], wide_x=False, net="PCHB")
+        draw.box(METAL2, x - 0.10, PCHB_TRACK, x + 0.10, PCHB_PAD[1], "PCHB")
+        draw.via2(x, PCHB_TRACK, wide_x=False, metal3_wide_x=True, net="PCHB")
+        draw.via3(SPINE_X["PCHB"], PCHB_TRACK, "PCHB")
+        draw.box(METAL3, CELL_LEFT, PCHB_TRACK - 0.10, CELL_RIGHT, PCHB_TRACK + 0.10, "PCHB")
+        draw.label(METAL3, "PCHB", CELL_LEFT + 0.3, PCHB_TRACK)
 
     # LOGIC ROWS
-    def row(self, top, wn, wp):
-        """An upright row whose VDD rail lies just under top."""
-        probe = Row(self.draw, 0.0, False, wn, wp)
-        return Row(self.draw, top - 0.17 - probe.height, False, wn, wp)
-
-    def logic(self, keeper):
+    def rows(self):
+        """Six rows under the keeper: the sense latch, then the write driver."""
         draw = self.draw
-        jog = self.keeper_bottom - 0.35
+        plan = [("latch", False, 0.15, 0.3), ("latch_out", True, 0.6, 1.2), ("data", False, 0.15, 0.3),
+                ("inverters", True, 0.15, 0.3), ("select", False, 0.15, 0.3), ("drivers", True, 1.0, 0.6)]
+        rows, vdd = {}, TOP_VDD
+        for name, flip, wn, wp in plan:
+            height = Row.height_of(wn, wp)
+            if flip:
+                row = Row(draw, rows[previous].y0, True, wn, wp)
+            else:
+                row = Row(draw, vdd - height, False, wn, wp)
+            rows[name] = row
+            vdd = row.vdd
+            previous = name
+        self.bottom = rows["drivers"].vdd
 
-        # BITLINES AND SUPPLIES OFF THE ARRAY
-        # WBL and WBLB leave their tracks below the keeper, so that RBL has them
-        # beside it over its whole run.
-        for net in ("WBL", "WBLB", "VSS", "VDD"):
-            draw.box(METAL3, TRACK[net][0], self.keeper_bottom, TRACK[net][1], 0.0)
-        draw.box(METAL3, TRACK["WBL"][0], jog - 0.10, TRACK["WBL"][1], self.keeper_bottom)
-        draw.via2(sum(TRACK["WBL"]) / 2, jog, wide_x=False)
-        draw.box(METAL2, WBL_SPINE - 0.10, jog - 0.145, TRACK["WBL"][1], jog + 0.145)
-        draw.box(METAL3, TRACK["WBLB"][0], jog - 0.10, TRACK["WBLB"][1], self.keeper_bottom)
-        self.track(jog, sum(TRACK["WBLB"]) / 2, WBLB_SPINE)
-        draw.via2(WBLB_SPINE, jog)
-        draw.stack(sum(TRACK["VDD"]) / 2, self.keeper_bottom + 0.30 + 7.42)
+        latch = rows["latch"]
+        first = latch.clocked_inverter(0.15, 0.3)
+        second = latch.clocked_inverter(0.15, 0.15)
+        latch_out = rows["latch_out"]
+        enable = latch_out.inverter(0.15, 0.3)
+        feedback = latch_out.inverter(0.15, 0.3)
+        out = latch_out.inverter(0.6, 1.2)
+        data_row = rows["data"]
+        data = data_row.clocked_inverter(0.15, 0.3)
+        data_hold = data_row.clocked_inverter(0.15, 0.15)
+        inverters = rows["inverters"]
+        precharge = inverters.inverter(0.15, 0.3)
+        data_out = inverters.inverter(0.15, 0.3)
+        select_out = inverters.inverter(0.15, 0.3)
+        select_row = rows["select"]
+        select = select_row.clocked_inverter(0.15, 0.3)
+        select_hold = select_row.clocked_inverter(0.15, 0.15)
+        drivers = rows["drivers"]
+        left = drivers.nand(1.0, 0.6)
+        right = drivers.nand(1.0, 0.6)
 
-        # SENSE ROW: INV_S, TRI_1, two crossings for LE and LEB, INV_O, INV_F, TRI_2
-        top_a = jog - 0.25
-        probe_ys = {net: top_a - 0.25 - index * TRACK_PITCH for index, net in enumerate(("PCHB", "RBL", "SNS", "LE", "LEB"))}
-        sense = self.row(top_a - 0.25 - 4 * TRACK_PITCH - 0.35, 0.6, 1.2)
-        y = sense.y
-        sense_in = sense.inverter(0.15, 0.6, pin="HIGH")
-        first = sense.clocked_inverter(0.15, 0.3)
-        cross_le = first["out"] + 0.45
-        cross_leb = cross_le + 0.45
-        sense.x = cross_leb + 0.215
-        out = sense.inverter(0.6, 1.2)
-        feedback_in = sense.inverter(0.15, 0.3)
-        second = sense.clocked_inverter(0.15, 0.15)
-        sense.rails()
-        sense.wells()
-        mid = y(sense.pins["MID"])
-        up = y(sense.pins["HIGH"])
-        stubs_a = [("PCHB", keeper["PCHB"][0], keeper["PCHB"][1]),
-                   ("RBL", sense_in["in"][0], keeper["RBL"], "bus"), ("RBL", *self.at(sense, sense_in["in"])),
-                   ("SNS", sense_in["out"], keeper["SNS"], "bus"), ("SNS", sense_in["out"], mid),
-                   ("SNS", *self.at(sense, first["in"])), ("LEB", *self.at(sense, first["enable_p"])),
-                   ("LE", *self.at(sense, second["enable_p"]))]
-        ys_a, _ = self.channel(top_a, ["PCHB", "RBL", "SNS", "LE", "LEB"], stubs_a,
-                               {"PCHB": PCHB_SPINE, "LE": cross_le, "LEB": cross_leb})
-        draw.label(METAL3, "LE", cross_le, ys_a["LE"])
-        draw.label(METAL1, "Q", out["out"], mid)
+        self.rails(rows.values())
+        for row in rows.values():
+            row.wells()
 
-        top_b = sense.y0 - 0.17 - 0.10
-        low = y(sense.pins["LOW"])
-        stubs_b = [("LE", *self.at(sense, first["enable_n"])), ("X", first["out"], mid),
-                   ("X", *self.at(sense, out["in"])), ("X", *self.at(sense, feedback_in["in"])),
-                   ("Y", feedback_in["out"], low), ("Y", *self.at(sense, second["in"])),
-                   ("LEB", *self.at(sense, second["enable_n"])), ("X", second["out"], mid)]
+        # SHARED LINES
+        le_track = latch.y0
+        cs_track = select_row.y0
+        for net, y in (("LE", le_track), ("CS", cs_track)):
+            draw.box(METAL3, CELL_LEFT, y - 0.10, CELL_RIGHT, y + 0.10, net)
+            draw.label(METAL3, net, CELL_LEFT + 0.3, y)
+        draw.label(METAL1, "WD", data["in"].x, data["in"].low)
+        draw.label(METAL1, "Q", out["out"].x, (out["out"].low + out["out"].high) / 2)
 
-        # WRITE ROW ONE: INV_P, TRI_D, INV_D, TRI_DH, and INV_E of the sense latch
-        nets_b = ["X", "Y", "LEB", "LE", "PCH", "PCHB"]
-        ys_b = {net: top_b - 0.25 - index * TRACK_PITCH for index, net in enumerate(nets_b)}
-        first_write = self.row(top_b - 0.25 - 5 * TRACK_PITCH - 0.35, 0.15, 0.3)
-        y = first_write.y
-        precharge = first_write.inverter(0.15, 0.3)
-        data = first_write.clocked_inverter(0.15, 0.3)
-        data_out = first_write.inverter(0.15, 0.3)
-        hold = first_write.clocked_inverter(0.15, 0.15)
-        first_write.x = max(first_write.x, second["enable_n"][0] - 0.72)   # LEB straight down from TRI_2
-        enable = first_write.inverter(0.15, 0.3)
-        first_write.rails()
-        first_write.wells()
-        mid = y(first_write.pins["MID"])
-        stubs_b += [("PCHB", *self.at(first_write, precharge["in"])), ("PCH", precharge["out"], mid),
-                    ("PCHB", *self.at(first_write, data["enable_p"])), ("PCH", *self.at(first_write, hold["enable_p"])),
-                    ("LE", *self.at(first_write, enable["in"])), ("LEB", enable["out"], mid)]
-        for net, x in (("LE", cross_le), ("LEB", cross_leb)):
-            self.wire2(x, ys_a[net], ys_b[net])
-        self.channel(top_b, nets_b, stubs_b,
-                     {"PCHB": PCHB_SPINE, "PCH": PCH_SPINE, "LE": cross_le, "LEB": cross_leb})
-        draw.label(METAL1, "WD", *self.at(first_write, data["in"]))
+        spines = {net: [SPINE_X[net], top, top] for net, top in
+                  (("WBL", TRANSITION["WBL"]), ("WBLB", TRANSITION["WBLB"]), ("SNS", TRANSITION["SNS"]),
+                   ("PCHB", PCHB_TRACK))}
+        router = Router(draw, spines)
+        lower = (self.bottom, TOP_VDD)
 
-        top_c = first_write.y0 - 0.17 - 0.10
-        stubs_c = [("PCH", *self.at(first_write, data["enable_n"])), ("DB", data["out"], mid),
-                   ("DB", *self.at(first_write, data_out["in"])), ("D", data_out["out"], mid),
-                   ("D", *self.at(first_write, hold["in"])), ("PCHB", *self.at(first_write, hold["enable_n"])),
-                   ("DB", hold["out"], mid)]
+        def local(net, *nets):
+            top = max(pin.high for pin in nets)
+            spines[net] = [SPINE_X[net], top, top]
 
-        # WRITE ROW TWO: NAND_L, NAND_R, TRI_C, INV_C
-        nets_c = ["DB", "PCH", "D", "WBLB", "WBL", "PCHB"]
-        second_write = self.row(top_c - 0.25 - (len(nets_c) - 1) * TRACK_PITCH - 0.35, 1.0, 0.6)
-        y = second_write.y
-        left = second_write.nand(1.0, 0.6)
-        right = second_write.nand(1.0, 0.6)
-        select = second_write.clocked_inverter(0.15, 0.3)
-        select_out = second_write.inverter(0.15, 0.3, pin="LOW")
-        second_write.rails()
-        second_write.wells()
-        mid = y(second_write.pins["MID"])
-        low = y(second_write.pins["LOW"])
-        stubs_c += [("DB", *self.at(second_write, left["b"])), ("WBL", left["out"], mid),
-                    ("D", *self.at(second_write, right["b"])), ("WBLB", right["out"], mid),
-                    ("PCHB", *self.at(second_write, select["enable_p"]))]
-        ys_c, _ = self.channel(top_c, nets_c, stubs_c, {"PCH": PCH_SPINE, "PCHB": PCHB_SPINE,
-                                                        "WBL": WBL_SPINE, "WBLB": WBLB_SPINE})
-        draw.label(METAL1, "CS", *self.at(second_write, select["in"]))
+        # SENSE LATCH
+        local("LE", first["enable_n"], second["enable_p"])
+        local("LEB", first["enable_p"], second["enable_n"])
+        router.route("LE", [first["enable_n"], enable["in"]], fixed=le_track)
+        router.route("LE", [second["enable_p"]], lower)
+        router.route("LEB", [second["enable_n"], enable["out"]], lower)
+        router.route("LEB", [first["enable_p"]], lower)
+        router.route("SNS", [first["in"]], lower)
+        router.route("X", [first["out"], second["out"], feedback["in"], out["in"]], lower)
+        router.route("Y", [feedback["out"], second["in"]], lower)
 
-        top_d = second_write.y0 - 0.17 - 0.10
-        stubs_d = [("C", *self.at(second_write, left["a"])), ("C", *self.at(second_write, right["a"])),
-                   ("PCH", *self.at(second_write, select["enable_n"])), ("CB", select["out"], low),
-                   ("CB", *self.at(second_write, select_out["in"])), ("C", select_out["out"], low)]
+        # WRITE DRIVER
+        local("PCH", precharge["out"])
+        local("DB", data["out"])
+        local("D", data_out["out"])
+        local("C", select_out["out"])
+        router.route("PCHB", [precharge["in"]], lower)
+        router.route("PCHB", [data["enable_p"]], lower)
+        router.route("PCHB", [data_hold["enable_n"]], lower)
+        router.route("PCHB", [select["enable_p"]], lower)
+        router.route("PCHB", [select_hold["enable_n"]], lower)
+        router.route("PCH", [precharge["out"]], lower)
+        router.route("PCH", [data["enable_n"]], lower)
+        router.route("PCH", [data_hold["enable_p"]], lower)
+        router.route("PCH", [select["enable_n"]], lower)
+        router.route("PCH", [select_hold["enable_p"]], lower)
+        router.route("DB", [data["out"], data_hold["out"]], lower)
+        router.route("DB", [data_out["in"]], lower)
+        router.route("DB", [left["b"]], lower)
+        router.route("D", [data_out["out"]], lower)
+        router.route("D", [data_hold["in"]], lower)
+        router.route("D", [right["b"]], lower)
+        router.route("CB", [select["out"], select_hold["out"], select_out["in"]], lower)
+        router.route("C", [select_out["out"]], lower)
+        router.route("C", [select_hold["in"]], lower)
+        router.route("C", [left["a"], right["a"]], lower)
+        router.route("CS", [select["in"]], fixed=cs_track)
+        router.route("WBL", [left["out"]], lower)
+        router.route("WBLB", [right["out"]], lower)
+        router.finish()
 
-        # WRITE ROW THREE: TRI_CH
-        nets_d = ["C", "CB", "PCH"]
-        third_write = self.row(top_d - 0.25 - (len(nets_d) - 1) * TRACK_PITCH - 0.35, 0.15, 0.15)
-        y = third_write.y
-        third_write.x = 3.0
-        select_hold = third_write.clocked_inverter(0.15, 0.15)
-        third_write.rails()
-        third_write.wells()
-        mid = y(third_write.pins["MID"])
-        stubs_d += [("C", *self.at(third_write, select_hold["in"])), ("PCH", *self.at(third_write, select_hold["enable_p"])),
-                    ("CB", select_hold["out"], mid)]
-        ys_d, _ = self.channel(top_d, nets_d, stubs_d, {"PCH": PCH_SPINE})
+    def rails(self, rows):
+        draw, done = self.draw, set()
+        rails = [(TOP_VDD, "VDD")]
+        for row in rows:
+            rails += [(row.y0, "VSS"), (row.vdd, "VDD")]
+        for y, net in rails:
+            if round(y, 3) in done:
+                continue
+            done.add(round(y, 3))
+            draw.box(METAL1, CELL_LEFT - RAIL_END, y - RAIL_M1, CELL_RIGHT + RAIL_END, y + RAIL_M1)
+            edge = CELL_LEFT if net == "VSS" else CELL_RIGHT
+            draw.box(ACTIV, edge - 0.15, y - 0.21, edge + 0.15, y + 0.21)
+            draw.square(CONT, edge, y, CONTACT)
+            draw.via1(edge, y, wide_x=False, net=net)
+            if net == "VSS":
+                draw.box(PSD, edge - 0.33, y - 0.24, edge + 0.33, y + 0.24)
 
-        top_e = third_write.y0 - 0.17 - 0.10
-        ys_e, bottom = self.channel(top_e, ["PCHB"], [("PCHB", *self.at(third_write, select_hold["enable_n"]))],
-                                    {"PCHB": PCHB_SPINE})
-
-        # SPINES
-        self.wire2(WBL_SPINE, jog, ys_c["WBL"])
-        self.wire2(WBLB_SPINE, jog, ys_c["WBLB"])
-        self.wire2(PCHB_SPINE, ys_a["PCHB"], ys_e["PCHB"])
-        self.wire2(PCH_SPINE, ys_b["PCH"], ys_d["PCH"])
-        draw.box(METAL3, -0.58, bottom, -0.20, self.keeper_bottom)
-        draw.box(METAL3, 9.21, bottom, 9.50, self.keeper_bottom + 0.30 + 7.59)
-        draw.label(METAL3, "VDD", 9.355, bottom + 1.0)
-        draw.box(BOUNDARY, CELL_LEFT, bottom, PERIPHERY_RIGHT, ROWS * CELL_HEIGHT)
-
-    @staticmethod
-    def at(row, pin):
-        return pin[0], row.y(pin[1])
+        # supply straps on the edges, shared with the neighbours
+        draw.box(METAL2, CELL_LEFT - STRAP, self.bottom - RAIL_M1, CELL_LEFT + STRAP, 0.0, "VSS")
+        draw.box(METAL2, CELL_RIGHT - STRAP, self.bottom - RAIL_M1, CELL_RIGHT + STRAP, -0.355, "VDD")
+        draw.box(BOUNDARY, CELL_LEFT, self.bottom, CELL_RIGHT, ROWS * CELL_HEIGHT)
 
 
 def column(library):
     top = Column(library)
     top.array()
-    top.logic(top.keeper())
+    top.sense()
+    top.keeper()
+    top.tracks()
+    top.rows()
     return top.draw.cell
 
 

@@ -98,6 +98,48 @@ def test_track_order_faults(tmp_path, order, faces, outer):
     assert f"RBL faces {faces}" in faults[0] and faults[1].endswith(f"carries {outer}")
 
 
+# ARRAY EDGES
+def crossing(name, layer, y0, y1, x0=0.0, x1=4.2):
+    return [((layer, 0), (x0, y0, x1, y1))], [(name, (layer, 25), (x0 + x1) / 2, (y0 + y1) / 2)]
+
+
+def edges(tmp_path, *lines):
+    shapes, labels = [((189, 0), (0, 0, 4.2, 10))], []
+    for line in lines:
+        shapes += line[0]
+        labels += line[1]
+    return write(tmp_path / "edges.gds", shapes, labels)
+
+
+def test_lines_cross_from_edge_to_edge(tmp_path):
+    layout, cell = edges(tmp_path, crossing("LE", 30, 2.0, 2.2), crossing("RWL0", 10, 5.0, 5.2))
+    assert rules.edge_faults(layout, cell, ["LE", "RWL0"]) == []
+
+
+@pytest.mark.parametrize("x0, x1, side", [(0.3, 4.2, "left"), (0.0, 3.9, "right")])
+def test_line_stopping_short_is_caught(tmp_path, x0, x1, side):
+    layout, cell = edges(tmp_path, crossing("CS", 30, 2.0, 2.2, x0, x1))
+    assert rules.edge_faults(layout, cell, ["CS"]) == [f"CS stops short of the {side} edge"]
+
+
+def test_line_that_jogs_is_caught(tmp_path):
+    shapes = [((30, 0), (0, 2.0, 2.2, 2.2)), ((30, 0), (2.0, 2.0, 2.2, 3.0)), ((30, 0), (2.0, 2.8, 4.2, 3.0))]
+    layout, cell = edges(tmp_path, (shapes, [("KB0", (30, 25), 1.0, 2.1)]))
+    assert rules.edge_faults(layout, cell, ["KB0"]) == ["KB0 meets the edges at different heights"]
+
+
+def test_unlabelled_line_is_a_fault(tmp_path):
+    layout, cell = edges(tmp_path, crossing("LE", 30, 2.0, 2.2))
+    assert rules.edge_faults(layout, cell, ["LE", "PCHB"]) == ["PCHB has no labelled line"]
+
+
+def test_cell_without_boundary_fails(tmp_path):
+    shapes, labels = crossing("LE", 30, 2.0, 2.2)
+    layout, cell = write(tmp_path / "open.gds", shapes, labels)
+    with pytest.raises(rules.RuleError):
+        rules.edge_faults(layout, cell, ["LE"])
+
+
 # INPUTS
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(rules.RuleError):

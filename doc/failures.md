@@ -71,3 +71,15 @@ The first LVS of the drawn column merged WBL with DB and WBLB with D. The NAND2 
 ## Enable tracks that stopped short of their crossing
 
 In the same run LE reached only one of its clocked inverters. The LE and LEB tracks above the sense row had no via at the Metal2 crossings to the tracks below it, so they ended at their own pins. The crossings are now listed with the channel's spines, which extend each track to them.
+
+## Read bitline heavier than planned
+
+The first drawing extracted 20.3 fF of wire on RBL, 8.27 fF of it to WBLB, and rbl_discharge took 1.077 ns at slow against its 0.9 ns bound. RBL ran 0.32 um from WBLB and 1.78 um from WBL over the whole array, WBLB stayed beside it down past the keeper, and the RBL and SNS tracks of the periphery ran side by side. RBL now sits in the middle of the pitch, 1.34 um from each write bitline, and jogs to its via on Metal3, which couples less to RWL than the Metal2 jog did. The track ends on the keeper's contact row at the foot of the array, with the sense inverter's gate on the way down, and SNS leaves to the left on Metal1 and Metal2. The same command (`signoff extract signoff/column.toml tk_column`) now gives 11.45 fF on RBL, 1.80 fF of it to WBLB and 0.31 fF to SNS, and rbl_discharge takes 0.837 ns at slow.
+
+## Periphery wider than the column pitch
+
+The keeper, sense latch and write driver of the first drawing spread over 10.1 um beside a 4.2 um cell, so sixteen columns could not abut. The periphery is now six stacked logic rows and a keeper of seven upright fingers, all within the pitch. Every row line and shared line crosses the column from edge to edge on its own track, and the supplies sit on the edges, where a mirrored neighbour shares them. The rule script counts lines that miss an edge (array_edges), and layout/abut.py runs the kit's DRC on three columns side by side with the middle one mirrored (abutment_drc).
+
+## Shared keeper diffusion counted three times over
+
+The first keeper in the new pitch hung its seven fingers and the precharge drain from one P+ bar. It was 1.06 um² as drawn, but Magic gave the eight devices 3.01 um² and 22.8 um of perimeter between them, so the simulated RBL carried about 2 fF of junction that was not there. A test cell with two fingers on one bar was split exactly, and one with seven fingers came out 3.5 times over. The fingers now share an RBL contact in pairs at most, and the precharge has its own drain, which gives 0.83 um² and 8.9 um. A wide P+ bar shared by many devices is kept for VDD, where the extra junction does no harm.
