@@ -38,7 +38,7 @@ def array():
     columns = "\n".join(
         f"XCOL{c} {bus('RWL', ROWS)} {bus('WWL', ROWS)} PCHB KB2 KB1 KB0 LE WD{c} CS Q{c} VDD VSS tk_column"
         for c in range(16))
-    wordlines = "\n".join(f"CRWL{r} RWL{r} VSS 8f\nCWWL{r} WWL{r} VSS 8f" for r in range(16))
+    wordlines = "\n".join(f"CRWL{r} RWL{r} VSS 1f\nCWWL{r} WWL{r} VSS 1f" for r in range(16))
     return f"""{banner()}.subckt tk_array
 + {bus('RWL', ROWS)}
 + {bus('WWL', ROWS)}
@@ -51,15 +51,18 @@ def array():
 {columns}
 
 * WIRE ESTIMATES
-* Row lines cross sixteen columns at an expected 2.6 um pitch, about 42 um of
-* Metal1 or Metal3 at 0.2 fF/um: 8 fF each.
+* Only the wire outside the columns is estimated here. Every row line and
+* shared line crosses each drawn column from edge to edge, and that wire
+* comes with each column's extraction. What is left is the run from the
+* decoder and the clock and code drivers to the edge of column 0, about 2 um
+* at the 0.4 fF/um that a row line shows inside the extracted column: 1 fF.
 {wordlines}
-CPCHB PCHB VSS 8f
-CLE LE VSS 8f
-CCS CS VSS 8f
-CKB2 KB2 VSS 8f
-CKB1 KB1 VSS 8f
-CKB0 KB0 VSS 8f
+CPCHB PCHB VSS 1f
+CLE LE VSS 1f
+CCS CS VSS 1f
+CKB2 KB2 VSS 1f
+CKB1 KB1 VSS 1f
+CKB0 KB0 VSS 1f
 .ends tk_array
 """
 
