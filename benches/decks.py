@@ -188,6 +188,24 @@ def mos(name, drain, gate, source, kind, width, length=0.13):
             f" as={area:.4g}p ad={area:.4g}p ps={perimeter:.4g}u pd={perimeter:.4g}u")
 
 
+# WIRE OF THE COLUMNS LEFT OUT
+# Wire of one drawn column on each line that crosses it, in fF, from its
+# extraction (signoff extract signoff/column.toml tk_column). The column
+# benches simulate their own columns extracted and hang the others' share of
+# these on each line, beside tk_array's 1 fF outside the columns. The
+# column_wire bench fails when the drawing moves away from them.
+COLUMN_WIRE_FF = {"rbl": 11.45, "rwl": 1.60, "wwl": 1.36, "pchb": 10.45, "le": 3.73, "cs": 1.24,
+                  "kb2": 2.93, "kb1": 2.23, "kb0": 1.94}
+ARRAY_WIRE_FF = 1.0
+
+
+def wire_loads(others, nets):
+    """Capacitors for the wire of `others` left-out columns and the array's
+    own estimate, on each bench net, keyed by the column line that it is."""
+    return "\n".join(f"CW_{net} {net} 0 {ARRAY_WIRE_FF + others * COLUMN_WIRE_FF[line]:.4g}f"
+                     for net, line in nets.items())
+
+
 def gate_loads():
     """Subcircuits of the gates that one other column hangs on the shared
     lines that switch in a read and in a write. Each source and drain sits at
@@ -246,7 +264,8 @@ def column_read(rep_wl=None):
             states.append(f".ic v(xcol{column}.s{r})={level(bit)} v(xcol{column}.sb{r})={level(1 - bit)}")
     vectors = ["v(vdd)", "v(clk)", "v(sense_le)", "v(ready)", "v(cal_fail)", "v(rd)", "v(code0)", "v(code1)", "v(code2)",
                "v(q0)", "v(q1)", "v(xcol0.rbl)", "v(xcol1.rbl)", "v(xrep.rbl)", "v(pchb)", "v(le_rep)",
-               "v(xcol0.sns)", "v(xcol1.sns)"]
+               "v(xcol0.sns)", "v(xcol1.sns)",
+               "v(xtim.trbl)", "v(dwl)", f"v(rwl{row})"]
     address = "\n".join(f"XDA{i} row_a{i} ai{i} vdd 0 tk_ctrl_driver" for i in range(4))
     data = "\n".join(f"XDWD{i} wd{i} wdi{i} vdd 0 tk_ctrl_driver" for i in range(2))
     code = "\n".join(f"XDK{i} code{i} kb{i} vdd 0 tk_code_driver" for i in range(3))
@@ -257,7 +276,8 @@ def column_read(rep_wl=None):
     others = range(2, 16)
     gates = "\n".join(f"XRG{c} rwl{row} pchb sense_le vdd column_read_gates\nXWG{c} wwl{row} cs vdd column_write_gates"
                       for c in others)
-    wordlines = "\n".join(f"CRWL{r} rwl{r} 0 8f\nCWWL{r} wwl{r} 0 8f" for r in range(16))
+    nets = {f"{kind}wl{r}": f"{kind}wl" for r in range(16) for kind in "rw"}
+    nets.update(pchb="pchb", sense_le="le", cs="cs", kb2="kb2", kb1="kb1", kb0="kb0")
     if rep_wl is None:
         replica, title = "XREP 0 pchb tkb2 tkb1 tkb0 le_rep rep_q vdd 0 tk_replica", "tomkeep column read with worst-case data"
     else:
@@ -308,14 +328,9 @@ XDEC ai3 ai2 ai1 ai0 pchb rd_ph wr_ph
 {static_loads(len(others), [r for r in range(16) if r != row])}
 
 * WIRE ESTIMATES
-* As in the array: 8 fF on every row line, PCHB, LE, CS and keeper code line.
-{wordlines}
-CPCHB pchb 0 8f
-CLE sense_le 0 8f
-CCS cs 0 8f
-CKB2 kb2 0 8f
-CKB1 kb1 0 8f
-CKB0 kb0 0 8f
+* The other fourteen columns' extracted wire and the array's own, on every row
+* line, PCHB, LE, CS and keeper code line.
+{wire_loads(len(others), nets)}
 
 * OUTPUT LOADS
 XLQ0 ql0 q0 vdd 0 sg13g2_inv_1
@@ -423,13 +438,9 @@ XDPG pchb vdd decoder_pchb_gates
 {static_loads(len(others), [])}
 
 * WIRE ESTIMATES
-* As in the array: 8 fF on the row line, PCHB, LE and every keeper code line.
-CRWL rwl{row} 0 8f
-CPCHB pchb 0 8f
-CLE sense_le 0 8f
-CKB2 kb2 0 8f
-CKB1 kb1 0 8f
-CKB0 kb0 0 8f
+* The other fifteen columns' extracted wire and the array's own, on the row
+* line, PCHB, LE and every keeper code line.
+{wire_loads(len(others), {f"rwl{row}": "rwl", "pchb": "pchb", "sense_le": "le", "kb2": "kb2", "kb1": "kb1", "kb0": "kb0"})}
 
 * OUTPUT LOAD
 XLQ ql q vdd 0 sg13g2_inv_1

@@ -98,9 +98,12 @@ XJ53 TRBL VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 XJ54 TRBL VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * LOAD
-* Estimate: TRBL runs the array's height like a column's RBL, 8 fF.
-CTRBL TRBL VSS 8f
-* The rest of 3.5 column wires, and the share of 3.5 keepers and sense
-* inverters that two keepers and four inverters leave out: 30 fF of the kit's MIM.
-XCM TRBL VSS cap_cmim w=4.5u l=4.5u
+* Estimate: TRBL runs the array's height like a column's RBL, whose drawn
+* wire extracts at 11.45 fF.
+CTRBL TRBL VSS 11.45f
+* The rest of 3.5 extracted column wires (28.6 fF), and about 12 fF for the
+* share of 3.5 keepers and sense inverters that two keepers and four inverters
+* leave out and for the drawn junctions, which extract larger than the
+* schematic's: 41 fF of the kit's MIM.
+XCM TRBL VSS cap_cmim w=5.2u l=5.2u
 .ends tk_sense_timer
