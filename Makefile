@@ -3,10 +3,11 @@ SHELL := bash
 
 PYTHON ?= python3
 CORNER ?= typ_1p20V_27C
+JOBS ?= 2
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 BUILD := build
 
-.PHONY: all setup rtl generated layout test pytest signoff pattern clean
+.PHONY: all setup rtl generated layout test pytest signoff pattern crossings clean
 
 all: rtl generated layout
 
@@ -46,6 +47,11 @@ $(BUILD)/gds/tk_column.gds: layout/tk_column.py
 # The whole macro's checkerboard and inverse at one corner; prints its errors.
 pattern: setup rtl layout
 	signoff sim signoff/tomkeep.toml macro_pattern --corner $(CORNER)
+
+# CROSSINGS
+# Outside CI: each block's shortest bench at the crossings of the ranges.
+crossings: setup rtl layout
+	$(PYTHON) benches/crossings.py --jobs $(JOBS)
 
 # TESTS
 pytest: setup
