@@ -1,5 +1,6 @@
 """Wire of the drawn column's lines from its extraction, against the
-per-column figures that the column benches and the sense timer load with.
+per-column figures that the column benches load with and the bitline
+estimates of the sense timer and the replica.
 
 Prints wire_deviation_pct, the largest deviation of a bench figure from the
 extraction, and each extracted line in fF.
@@ -16,7 +17,9 @@ from decks import COLUMN_WIRE_FF  # noqa: E402
 
 SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = re.compile(r"^([-+0-9.eE]+)([a-zA-Z]*)$")
-TIMER = ROOT / "cells" / "tk_sense_timer.spice"
+# Blocks that carry one column's RBL wire as an estimate of their own.
+COPIES = [(ROOT / "cells" / "tk_sense_timer.spice", "CTRBL", "TRBL"),
+          (ROOT / "cells" / "tk_replica.spice", "CRBL", "RBL")]
 
 # Nets of each line in the extracted subcircuit, matched without case.
 LINES = {
@@ -61,11 +64,15 @@ def wire(netlist, cell="tk_column"):
     return totals
 
 
-def timer_wire():
-    match = re.search(r"^CTRBL\s+TRBL\s+VSS\s+(\S+)$", TIMER.read_text(), re.M)
-    if not match:
-        raise SystemExit(f"column_wire: no CTRBL line in {TIMER}")
-    return value(match.group(1))
+def copied_wire():
+    """The RBL estimates of the blocks that copy one column's bitline, in farads."""
+    values = []
+    for path, name, net in COPIES:
+        match = re.search(rf"^{name}\s+{net}\s+VSS\s+(\S+)$", path.read_text(), re.M)
+        if not match:
+            raise SystemExit(f"column_wire: no {name} line in {path}")
+        values.append(value(match.group(1)))
+    return values
 
 
 def main():
@@ -82,7 +89,7 @@ def main():
         print(f"{line}_ff = {extracted:.4g}")
         deviations.append(abs(COLUMN_WIRE_FF[line] - extracted) / extracted)
         if line == "rbl":
-            deviations.append(abs(timer_wire() * 1e15 - extracted) / extracted)
+            deviations += [abs(copy * 1e15 - extracted) / extracted for copy in copied_wire()]
     print(f"wire_deviation_pct = {max(deviations) * 100:.3g}")
 
 

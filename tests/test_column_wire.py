@@ -58,7 +58,7 @@ def test_wire_short_line(tmp_path):
 def test_largest_deviation_in_either_line(tmp_path, monkeypatch, capsys, table):
     monkeypatch.setattr(column_wire, "LINES", {"rbl": ["rbl"], "pchb": ["pchb"]})
     monkeypatch.setattr(column_wire, "COLUMN_WIRE_FF", table)
-    monkeypatch.setattr(column_wire, "timer_wire", lambda: 5e-15)
+    monkeypatch.setattr(column_wire, "copied_wire", lambda: [5e-15, 5e-15])
     monkeypatch.setenv("SIGNOFF_NETLIST", str(write(tmp_path, NETLIST)))
     column_wire.main()
     assert "wire_deviation_pct = 10" in capsys.readouterr().out
@@ -68,3 +68,12 @@ def test_missing_netlist(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(SystemExit, match="SIGNOFF_NETLIST"):
         column_wire.main()
+
+
+def test_copied_bitline_off_the_extraction(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(column_wire, "LINES", {"rbl": ["rbl"]})
+    monkeypatch.setattr(column_wire, "COLUMN_WIRE_FF", {"rbl": 5.0})
+    monkeypatch.setattr(column_wire, "copied_wire", lambda: [5e-15, 4e-15])
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(write(tmp_path, NETLIST)))
+    column_wire.main()
+    assert "wire_deviation_pct = 20" in capsys.readouterr().out
