@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed for faults that could be shown with a concrete case before design work began. The table keeps each finding, what was changed, and the test or run that covers it. A row marked *not yet run* has its cover listed in ``signoff/pending``.
+The plan was reviewed for faults that could be shown with a concrete case before design work began (R1 to R13), and the first cut was reviewed again by running and reading it, together with the change to the sense timing (R14 to R27). The table keeps each finding, what was changed, and the test or run that covers it. A row marked *not yet run* has its cover listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed for faults that could be shown with a concrete case before
      - Two discharging neighbour RBLs on adjacent tracks couple about 0.4 V into a held RBL.
      - blocks rbl_droop when drawn
      - Each RBL runs between its own column's static WBL and WBLB; supply lines at the column edges.
-     - Not yet run: the column is not drawn.
+     - The drawn column (layout/tk_column.py) and its rule script, whose row track_order in ``signoff/column.toml`` counts Metal3 neighbours of RBL other than WBL and WBLB and edge tracks that carry no supply (0). column_read's droop on the extracted column at fast. Two neighbour columns' RBLs are never beside this one, so their coupling is not simulated.
    * - R6
      - A RECAL lowers READY for a search and an access issued on READY is lost.
      - blocks system use
@@ -55,8 +55,8 @@ The plan was reviewed for faults that could be shown with a concrete case before
    * - R9
      - Whole-macro runs exceed signoff's default 30 minutes, and mismatch rows multiply the CPU time.
      - blocks CI
-     - The whole-macro decks keep a 50 ps print step, set minutes = 90, and are never the target of a planted fault.
-     - macro_pattern timed at the slow corner and the whole CI run timed; both in the README.
+     - The whole-macro decks set minutes = 90 and are never the target of a planted fault. They now run at reltol 1e-3 with a 100 ps largest step (R26).
+     - macro_pattern timed at each corner and the whole CI run timed; both in the README.
    * - R10
      - Unclocked controller flip-flops draw about 110 uA and push the macro near 300 uA.
      - blocks active_current
@@ -66,7 +66,7 @@ The plan was reviewed for faults that could be shown with a concrete case before
      - A keeper gated by SNS on long devices loads SNS with about 130 fF and slows the slow-corner read to about 5.4 ns.
      - blocks read_access
      - Each keeper unit is a long KB-gated device on the VDD side in series with a minimum SNS-gated device on the RBL side. Code 7 is sized near a fifth of the read current at sf and -20 C.
-     - column_read at every corner at the committed code. Not yet run: column_read at code 7 forced through the replica's top level.
+     - column_read at every corner at the committed code, and column_code7 at every corner, where the controller commits code 7 with the replica's REP_WL at VDD (project row code7_access).
    * - R12
      - Hold SNM at fs and 85 C falls to 156 to 177 mV for the worst of 40 samples.
      - likely blocks hold_snm
@@ -77,3 +77,73 @@ The plan was reviewed for faults that could be shown with a concrete case before
      - minor
      - A setup derate from a kit inverter chain at 1.0 V and 1.08 V.
      - Not yet run: the flow is not built.
+   * - R14
+     - LE opens before SNS crosses VDD/2 on a read of the discharging value at every corner, and with code 7 forced a repeated read of the discharging value puts a wrong value on Q at slow and sf.
+     - blocks reads at high keeper codes
+     - LE is timed from tk_sense_timer, a timing bitline with 2(1 + r) = 3.5 column loads, two read stacks and two keepers on the committed code, and a sense inverter copy of four column inverters; LE = RDL & CKB & TSNS with no delay chain. The sense inverter's trip comment now reads 0.52 VDD at slow.
+     - column_read's sense_order_ps at every corner (project row sense_order), column_code7 (code7_sense_order) and read_order. Run: see the README's table.
+   * - R15
+     - No bench reads at code 7.
+     - hides a read failure
+     - column_code7: column_read with REP_WL at VDD through 1 kohm, so that the controller commits code 7 with CAL_FAIL.
+     - column_code7 at every corner, project rows code7_errors, code7_access and code7_sense_order.
+   * - R16
+     - column_read carries 2 of 16 gates on RWL and light PCHB, CS and KB lines, so its access is 11% fast.
+     - figure 11% optimistic
+     - The other fourteen columns' gates hang on every switching line one by one; the rows that stay low and the keeper code lines carry them lumped; every line carries the other columns' extracted wire (checked against the extraction by the column_wire row).
+     - column_read against macro_pattern's access at each corner (README).
+   * - R17
+     - droop_mv measured the dip at the precharge-off edge, not the droop in the window.
+     - can pass a real failure
+     - Window from PCHB at 90% of VDD to LE falling, on reads of the held value; largest fall from any earlier level; rbl_low_mv beside it; as_printed dropped.
+     - test_rbl_droop_after_kick (28 mV kick then 21 mV fall gives 21 mV) and column_read.
+   * - R18
+     - The 50 ns write ramp is not quasi-static, so every trip read about 10% low.
+     - figures 10% pessimistic
+     - One DC sweep of both sides that follows its branch; a flip only below ground is printed negative.
+     - write_trip at every corner; the convergence run in the design failures (276.8 mV at a 50 us ramp and at a 0.1 mV DC step, 277.4 mV at the bench's 1 mV step).
+   * - R19
+     - The worst picks over reads, check_reads and the calibration counts were untested.
+     - breaks the rule on worst picks
+     - worst_access, worst_droop and worst_launch_gap in the measurement package.
+     - test_worst_picks_* in both orders, tests/test_post.py for check_reads and calibration_errors.
+   * - R20
+     - replica_cal did not check that the open-loop flips fall monotonically with the code.
+     - hides a keeper slip
+     - A flip above a code that held counts as a code error; the Vtrial sources drive through 100 ohm.
+     - test_expected_code_out_of_order, and a copy of replica_cal with keeper bits 1 and 2 swapped, which gave code_error 1 (run once outside the project).
+   * - R21
+     - A read whose latch never opened passed as held; access was taken from the source's edge.
+     - hides a read failure
+     - Such a read is an error; access runs from CLK at 50% at the macro's pin.
+     - test_read_latch_never_opened, test_access_from_clock_at_half_swing, test_check_reads_latch_never_opened.
+   * - R22
+     - A margin of 3 sigma of one stack covers one cell, not the slowest of 256 against the timer's single draw.
+     - costs margin
+     - r = 0.75, from read_spread: 5 sigma of a cell against the timer's two stacks and 3.4 sigma of the sense trips of sixteen columns against the copy, at ss and sf, codes 1 and 7.
+     - read_spread (project row timer_margin, mean of 3 samples at slow and sf) and read_order.
+   * - R23
+     - Without mismatch the timer trails a nominal cell by the NAND and LE driver, so no bench without mismatch sees the order fail.
+     - hides a read failure
+     - read_order: tk_clock, the timer and one column with the array's loads and wire, 40 seeds at slow and sf, codes 1 and 7.
+     - read_order, project rows read_order_mean_* and read_order_sigma_* (mean at least M, sigma at most M/5).
+   * - R24
+     - A fixed margin delay sized at sf code 7 is 2.4 times what code 1 needs.
+     - costs margin
+     - The margin is a ratio (TRBL at 2(1 + r) loads), so it grows with the code; no delay chain.
+     - column_read and column_code7 access at each corner (README).
+   * - R25
+     - The model fits leakage, keeper and read current but not what sets LE, so it reads 15 to 25% fast.
+     - blocks model_access
+     - The model carries TRBL at 2(1 + r) loads and the inverter-to-LE delay from a block simulation.
+     - Not yet run: the model is not built.
+   * - R26
+     - CI took 13,478 CPU-s and would miss 120 minutes on two cores.
+     - blocks landing
+     - reltol 1e-3 with a 100 ps largest step, checked at every corner against the figures before it (design failures).
+     - The CI run's CPU figure in the README.
+   * - R27
+     - macro_pattern's last launch-gap window ended on the exact stop time, so another sequence length failed by rounding.
+     - breaks the bench on a new sequence
+     - Window ends may lie up to one print step past the data and are cut at the last sample.
+     - test_launch_gap_window_ends_on_last_sample.

@@ -91,3 +91,19 @@ The keeper, sense latch and write driver of the first drawing spread over 10.1 u
 ## Shared keeper diffusion counted three times over
 
 The first keeper in the new pitch hung its seven fingers and the precharge drain from one P+ bar. It was 1.06 um² as drawn, but Magic gave the eight devices 3.01 um² and 22.8 um of perimeter between them, so the simulated RBL carried about 2 fF of junction that was not there. A test cell with two fingers on one bar was split exactly, and one with seven fingers came out 3.5 times over. The fingers now share an RBL contact in pairs at most, and the precharge has its own drain, which gives 0.83 um² and 8.9 um. A wide P+ bar shared by many devices is kept for VDD, where the extra junction does no harm.
+
+## Whole-macro runs too long for CI on two cores
+
+CI took 13,478 CPU-s, most of it in five macro_pattern runs of about 2,200 s each at reltol 1e-4 and a 50 ps largest step, so a 2-core machine would have missed the 120-minute limit. The mixed-signal decks now run at reltol 1e-3 with a 100 ps largest step (gear, KLU). Each setting was checked on the landed circuit (commit e449cfc against cb553fe, which differ only in these settings, one `signoff sim` run of each bench at each corner, up to eight runs sharing the cores, so the CPU figures are within about 20%):
+
+| Corner | column_read access, before and after (ns) | column_read CPU (s) | macro_pattern access (ns) | launch gap (ns) | macro_pattern errors, code | macro_pattern time (s) |
+|---|---|---|---|---|---|---|
+| typ | 0.900 and 0.901 | 204 and 69 | 1.00 and 1.03 | 0.35 and 0.33 | 0 and 0, 1 | 2,292 wall and 1,065 CPU |
+| slow | 1.810 and 1.886 | 184 and 59 | 2.03 and 2.09 | 0.75 and 0.70 | 0 and 0, 1 | 2,210 wall and 950 CPU |
+| fast | 0.649 and 0.640 | 226 and 65 | 0.72 and 0.74 | 0.24 and 0.22 | 0 and 0, 1 | 1,072 CPU after |
+| sf | 1.422 and 1.438 | 208 and 65 | 1.50 and 1.57 | 0.57 and 0.53 | 0 and 0, 1 | 977 CPU after |
+| fs | 1.358 and 1.372 | 217 and 58 | 1.52 and 1.55 | 0.53 and 0.49 | 0 and 0, 1 | 961 CPU after |
+
+The macro_pattern figures before are those of the landed CI run, whose run time was recorded at typical and slow only, as wall time with other runs sharing the cores; the column_read figures before come from a `signoff sim` run at each corner. macro_power at typical read 102.73 uA against 102.4 uA, in 511 CPU-s. replica_cal committed the same codes at every corner (1, 4 and 7 at typical and sf; 1, 3 and 7 at slow, fast and fs), with middle REP_WL levels within 0.7 mV of the landed run, in 103 to 118 CPU-s a corner.
+
+The runs are limited by the step: at 1e-3 the solver took its largest step through the Q edges, and column_read at slow read 76 ps (4%) late and the launch gap up to 52 ps short, both on the pessimistic side. At slow we also tried column_read at 1e-3 with 50 ps (1.842 ns, 92 s), at 1e-3 with 20 ps (1.810 ns, 200 s), at 1e-4 with 100 ps (1.823 ns, 126 s) and at 1e-3 with 100 ps and trtol 1 (1.835 ns, 103 s), and macro_pattern at 1e-3 with 200 ps at fast and slow, which took as long as at 100 ps (945 s and 985 s), because the solver then rejected more steps. We kept 1e-3 and 100 ps, since no limit lies near the shift: the read access has over 0.9 ns to spare at its worst corner and the launch gap over 0.2 ns.
