@@ -29,7 +29,8 @@ BENCHES = [
     ("replica_cal", "replica and controller", ["code_error", "calfail_error"]),
 ]
 
-FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)(?:\.\.([-+0-9.eE]+))?")
+NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"(\w+)=({NUMBER})(?:\.\.({NUMBER}))?")
 
 
 def crossings():

@@ -102,23 +102,26 @@ XCTRL {inputs}
 
 
 # SOLVER
-# reltol 1e-3 with a 100 ps largest step ran the column bench 2.9 times faster
-# than 1e-4 and 20 ps, with the access time within 6 ps; the comparison at every
-# corner is in the design failures.
-RELTOL = "1e-3"
-STEP = "100p"
+# Settings as (reltol, trtol, largest step). The column benches time the sense
+# order to tens of picoseconds and keep reltol 1e-3 with a 100 ps step; the
+# whole-macro benches and replica_cal judge bits, codes, currents and a launch
+# gap of 0.2 ns or more, and run looser for CPU. The comparisons at every
+# corner are in the design failures.
+PRECISE = ("1e-3", 7, "100p")
+LOOSE = ("2e-3", 10, "200p")
 
 
-def control(raw, stop, vectors):
+def control(raw, stop, vectors, solver=PRECISE):
+    reltol, trtol, step = solver
     saves = " ".join(vectors)
-    return f""".option method=gear reltol={RELTOL} klu
+    return f""".option method=gear reltol={reltol} klu
 
 .control
 * XSPICE lowers trtol to 1 once an A device is present, which slows the
-* analog part about 1.5 times for no gain in accuracy here; keep the default 7.
-set xtrtol=7
+* analog part about 1.5 times for no gain in accuracy here.
+set xtrtol={trtol}
 save {saves}
-tran {STEP} {ns(stop)}
+tran {step} {ns(stop)}
 write {raw} {saves}
 quit
 .endc
@@ -156,7 +159,7 @@ XLREP repl rep_q vdd 0 sg13g2_inv_1
 {extra}
 {sources(accesses)}
 
-{control(raw, stop, vectors)}"""
+{control(raw, stop, vectors, LOOSE)}"""
 
 
 def macro_pattern():

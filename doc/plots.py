@@ -1,6 +1,6 @@
 """Draw the datasheet's plots from the raw files of signoff sim runs.
 
-Usage: python3 doc/plots.py [build/signoff]
+Usage: python3 doc/plots.py [build/signoff [butterfly] [column_read]]
 """
 import sys
 from pathlib import Path
@@ -57,7 +57,7 @@ def column_read(base, corner):
     start, end = schedule.rise(schedule.FIRST_ACCESS_CYCLE) - 1e-9, schedule.rise(schedule.FIRST_ACCESS_CYCLE + 8)
     inside = (time >= start) & (time <= end)
     figure, rows = plt.subplots(3, 1, figsize=(7, 5), sharex=True)
-    for axes, names in zip(rows, (("clk", "sense_le"), ("xcol0.rbl", "xcol1.rbl"), ("q0", "q1"))):
+    for axes, names in zip(rows, (("clk", "sense_le"), ("xcol0.rbl", "xcol1.rbl", "xtim.trbl"), ("q0", "q1"))):
         for name in names:
             axes.plot(time[inside] * 1e9, plot.trace(name)[inside], label=name)
         axes.legend(fontsize=7, loc="right")
@@ -70,8 +70,11 @@ def column_read(base, corner):
 
 def main(argv):
     base = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff"
-    butterfly(base)
-    column_read(base, "slow_1p00V_m20C")
+    plots = argv[2:] or ["butterfly", "column_read"]
+    if "butterfly" in plots:
+        butterfly(base)
+    if "column_read" in plots:
+        column_read(base, "slow_1p00V_m20C")
 
 
 if __name__ == "__main__":

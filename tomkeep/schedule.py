@@ -5,8 +5,10 @@ PERIOD = 10e-9
 FIRST_RISE = 5e-9
 EDGE = 100e-12            # bench input and clock edges
 SETUP = 3e-9              # inputs move this long before the rising edge that registers them
-RESET_RELEASE_CYCLE = 2   # RST_N rises SETUP before this edge
-FIRST_ACCESS_CYCLE = 16   # ten search cycles plus synchroniser latency, with room to spare
+RESET_RELEASE_CYCLE = 1   # RST_N rises SETUP before this edge, the bench's first rising one
+# The synchroniser releases the search at edge 3, and a search that flips at
+# every trial commits code 7 at edge 12, so one cycle is spare.
+FIRST_ACCESS_CYCLE = 14
 
 CHECKERBOARD = 0x5555
 WORD_MASK = 0xFFFF
