@@ -121,13 +121,17 @@ def least_sense_order(plot, reads, bits, le_name, vdd):
     return measure.least_sense_order(orders)
 
 
-def column_read(folder):
+def column_reads(folder, name):
+    """The raw plot of a column bench, its reads, and what check_reads finds in them."""
     check_cosim(folder / "run.log")
-    plot = raw.read(folder / "column_read.raw").plot
-    time = plot.trace("time")
+    plot = raw.read(folder / f"{name}.raw").plot
     vdd = plot.trace("vdd")[0]
     reads = schedule.expected_reads(schedule.column_read(), schedule.COLUMN_INITIAL)
-    accesses, bit_errors, missing = check_reads(plot, reads, (0, 1), vdd, "sense_le")
+    return (plot, plot.trace("time"), vdd, reads) + check_reads(plot, reads, (0, 1), vdd, "sense_le")
+
+
+def column_read(folder):
+    plot, time, vdd, reads, accesses, bit_errors, missing = column_reads(folder, "column_read")
     errors = bit_errors + missing + calibration_errors(plot, vdd)
     if errors:
         raise SystemExit(f"column_read: {errors} errors in reads or calibration, so no access time is taken")
@@ -161,19 +165,14 @@ def column_code7(folder):
     """column_read with every replica trial flipping. CAL_FAIL is expected
     here; a read error, an unfinished calibration or a committed code other
     than 7 each count as an error."""
-    check_cosim(folder / "run.log")
-    plot = raw.read(folder / "column_code7.raw").plot
-    time = plot.trace("time")
-    vdd = plot.trace("vdd")[0]
-    reads = schedule.expected_reads(schedule.column_read(), schedule.COLUMN_INITIAL)
-    accesses, bit_errors, missing = check_reads(plot, reads, (0, 1), vdd, "sense_le")
+    plot, time, vdd, reads, accesses, bit_errors, missing = column_reads(folder, "column_code7")
     ready = logic_level(plot, "ready", schedule.rise(schedule.FIRST_ACCESS_CYCLE), vdd)
     code = committed_code(plot, time[-1], vdd)
     report("errors", bit_errors + missing + (1 - ready) + int(code != 7))
     report("code", code)
     report("cal_fail", logic_level(plot, "cal_fail", time[-1], vdd))
     if accesses:
-        report("access_ns", max(accesses) * 1e9)
+        report("access_ns", measure.worst_access(accesses) * 1e9)
     report("sense_order_ps", least_sense_order(plot, reads, (0, 1), "sense_le", vdd) * 1e12)
 
 
