@@ -16,10 +16,16 @@ signoff lock
 | Files | Generator |
 |---|---|
 | `cells/tk_column.spice`, `cells/tk_array.spice`, `cells/tk_macro.spice` | `cells/levels.py` |
-| `benches/array_standby.sp`, `benches/column_read.sp`, `benches/macro_pattern.sp`, `benches/macro_power.sp` | `benches/decks.py` |
+| `benches/array_standby.sp`, `benches/column_read.sp`, `benches/column_code7.sp`, `benches/read_order.sp`, `benches/read_spread.sp`, `benches/macro_pattern.sp`, `benches/macro_power.sp` | `benches/decks.py` |
 | `sizing/tables/*.csv` | `sizing/sweep.py` |
+| `doc/img/tk_column.png` | `layout/plot.py` |
+| `doc/crossings.md` | `benches/crossings.py` (`make crossings`, outside CI) |
 
 Edit the generator and run it with no argument to rewrite the committed files. `make generated` writes fresh copies under `build/generated`, and signoff's rebuilt check fails when they differ from the committed ones.
+
+## The drawn column
+
+`make layout` writes `build/gds/tk_column.gds` from `layout/tk_column.py`; the GDS is never committed. `signoff/column.toml` holds the column to DRC, LVS and extraction, and every bench of `signoff/tomkeep.toml` that instantiates tk_column simulates its extraction. `signoff extract signoff/column.toml tk_column` writes the extracted netlist in seconds. After a change to the drawing, copy the per-column wire that the column_wire bench prints into `COLUMN_WIRE_FF` in `benches/decks.py` and into the RBL estimates of tk_sense_timer and tk_replica, since the column benches load the columns they leave out with it; the column_wire row fails when they drift by more than 5%.
 
 ## While designing
 

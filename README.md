@@ -1,6 +1,6 @@
 # Tomkeep
 
-Tomkeep is a 16-word by 16-bit 8T SRAM macro on IHP SG13G2 (sg13_lv devices) for image-sensor line buffers. It does one read or write in every 10 ns clock from 1.0 to 1.32 V and -20 to 85 C. Each single-ended read bitline has a three-bit binary-weighted PMOS keeper, and a replica column of sixteen leaky read stacks sets the keeper code at reset and on RECAL through a small SystemVerilog controller.
+Tomkeep is a 16-word by 16-bit 8T SRAM macro on IHP SG13G2 (sg13_lv devices) for image-sensor line buffers. It does one read or write in every 10 ns clock from 1.0 to 1.32 V and -20 to 85 C. Each single-ended read bitline has a three-bit binary-weighted PMOS keeper, and a replica column of sixteen leaky read stacks sets the keeper code at reset and on RECAL through a small SystemVerilog controller. A sense timer, a copy of a read on a bitline of 3.5 column loads with its keepers on the same code, opens the sense latches, so the read margin is a ratio that follows the code. The read column is drawn, and every bench that holds a column simulates its extraction.
 
 ```
         A[3:0] D[15:0] WE CE RECAL RST_N              CLK
@@ -15,7 +15,11 @@ Tomkeep is a 16-word by 16-bit 8T SRAM macro on IHP SG13G2 (sg13_lv devices) for
         |      |     |     |KB       +------+--------+
    +----v----+ |     |     |         | tk_clock      |<-- CLK
    |tk_decoder|<-----+-----+---------| dummy wordline|
-   +----+----+ RD_PH, WR_PH, PCHB    +---------------+
+   +----+----+ RD_PH, WR_PH, PCHB    +--+---------^--+
+        |                          DWL  |         | TSNS -> LE
+        |                       +-------v---------+--+
+        |                       | tk_sense_timer (KB)|
+        |                       +--------------------+
         | RWL[15:0], WWL[15:0]
    +----v--------------------------------------------+
    | tk_array: 16 x tk_column                        |
@@ -26,52 +30,90 @@ Tomkeep is a 16-word by 16-bit 8T SRAM macro on IHP SG13G2 (sg13_lv devices) for
 
 ## Results
 
-Figures at the typical corner (tt, 1.2 V, 27 C) unless the row names another corner. Rows of the bitcell are taken at 1.0 V at both ends of the temperature range, over 40 fixed-seed mismatch samples, as the specification asks. *Schematic* means the transistor blocks with estimated wire loads; nothing is extracted yet. Every figure comes from one run: CI's `signoff run signoff/tomkeep.toml` (`.ci/run` on a fresh clone of commit 94b5a15, 2026-12-25), read from its report and run folders. That run ended SIGNOFF FAIL only on two pending rows for read_access and rbl_droop under which nothing failed; they have since been removed from the pending list, and no figure changed. The column *every corner* gives the worst of the five corners, from the same run at each corner.
+Figures at the typical corner (tt, 1.2 V, 27 C) unless the row names another corner; the column *every corner* gives the worst of the five corners. Rows of the bitcell are taken at 1.0 V at both ends of the temperature range over 40 fixed-seed mismatch samples, as the specification asks. *Extracted column* means the drawn read column after extraction (capacitance only) driven by the schematic decoder, clock, sense timer and replica; *schematic* means transistor blocks with estimated wire loads. The figures come from `signoff sim signoff/tomkeep.toml BENCH --corner CORNER`, one bench at one corner, at commit e8c42c1 (2026-12-25), except the bitcell rows, whose cell has not changed since their runs at commit ab0c1d4 (`--samples 40`).
 
-| Row | Limit | Figure | From | Run | Every corner | State |
+| Row | Limit | Figure | From | Bench | Every corner | State |
 |---|---|---|---|---|---|---|
-| pattern_typical: checkerboard and inverse over 256 bits, calibration through d_cosim | 0 errors at typical | 0 errors (code 1, access 1.00 ns) | schematic | macro_pattern, typ | | met |
-| pattern_corners: the same at every corner | 0 errors | 0 errors at typical | schematic | macro_pattern, typ | 0 errors at all five corners, code 1 at each; access 2.03 ns at slow (macro_pattern at each corner) | met |
-| read_access: clock edge to latched data | 5 ns, extracted column | 0.90 ns | schematic column | column_read, typ | 1.81 ns at slow (column_read at each corner) | met on the schematic column; the extracted column waits for the drawn column (pending item drawn_column) |
-| rbl_droop: one evaluation window after calibration, worst-case data | 150 mV at fast, extracted column | 0.52 mV at fast (0.62 mV at typical) | schematic column | column_read, fast and typ | | met on the schematic column; the extracted column waits for the drawn column (pending item drawn_column) |
-| write_trip_margin: worst of 40 at 1.0 V | at least 150 mV | 247.6 mV | schematic | write_trip, typ | 193.8 mV at slow, -20 C (write_trip at each corner) | met |
-| hold_snm: worst of 40 at 1.0 V | at least 180 mV | 344.1 mV | schematic | hold_snm, typ | 316.2 mV at fast, 85 C (hold_snm at each corner) | met |
-| write_at_0v9 (stretch): every sample writes at 0.9 V | at least 0 mV | 186.8 mV | schematic | write_trip, typ | 132.0 mV at slow, -20 C | printed, gates nothing |
+| pattern_typical: checkerboard and inverse over 256 bits, calibration through d_cosim | 0 errors at typical | 0 errors (code 1, access 1.62 ns) | extracted column | macro_pattern, typ | | met |
+| pattern_corners: the same at every corner | 0 errors | 0 errors | extracted column | macro_pattern | 0 errors and code 1 at all five corners; access 3.71 ns at slow | met |
+| read_access: clock edge to latched data | 5 ns | 1.61 ns | extracted column | column_read, typ | 3.68 ns at slow | met |
+| rbl_droop: one evaluation window after calibration, worst-case data | 150 mV at fast | 15.9 mV at fast (12.8 mV at typical) | extracted column | column_read, fast | | met |
+| write_trip_margin: worst of 40 at 1.0 V | at least 150 mV | 269.5 mV | schematic | write_trip, typ | 217.4 mV at slow, -20 C | met |
+| hold_snm: worst of 40 at 1.0 V | at least 180 mV | 344.1 mV | schematic | hold_snm, typ | 316.2 mV at fast, 85 C | met |
+| write_at_0v9 (stretch): every sample writes at 0.9 V | at least 0 mV | 209.4 mV | schematic | write_trip, typ | 157.3 mV at slow, -20 C | printed, gates nothing |
 | array_standby | 3 uA at fast | 0.86 uA at fast | schematic | array_standby, fast | | met |
-| active_current: alternating reads and writes at 100 MHz | 200 uA at typical | 102.4 uA, transistors only | schematic | macro_power, typ | | met; the controller's share waits for its flow |
+| active_current: alternating reads and writes at 100 MHz | 200 uA at typical | 195.8 uA, transistors only | extracted column | macro_power, typ | | met; the controller's share waits for its flow |
 | model_access: model against the extracted column | 15% | none | | | | pending: model not built |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | none | | | | pending: not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0 markers, slack at least 0 | none | | | | pending: flow not built |
-| launch_gap (project): last wordline below 10% to the first move of latched address or data | at least 0 ns | 0.35 ns | schematic | macro_pattern, typ | 0.24 ns at fast (macro_pattern at each corner) | met |
-| calibration_code (project): committed code against the open-loop sweep, three REP_WL levels | 0 codes | 0 (codes 1, 4 and 7) | schematic | replica_cal, typ | 0 at every corner (replica_cal at each corner) | met |
-| calibration_flag (project): CAL_FAIL against the open-loop sweep | 0 flags | 0 | schematic | replica_cal, typ | 0 at every corner (replica_cal at each corner) | met |
+| launch_gap (project): last wordline below 10% to the first move of latched address or data | at least 0 ns | 0.27 ns | extracted column | macro_pattern, typ | 0.18 ns at fast | met |
+| calibration_code, calibration_flag (project): committed code and CAL_FAIL against the open-loop sweep, three REP_WL levels | 0 | 0 and 0 | schematic | replica_cal, typ | 0 and 0 at every corner | met |
+| sense_order (project): latest SNS through VDD/2 to LE through VDD/2 on reads of 1 | above 0 ps | 317 ps | extracted column | column_read, typ | 216 ps at fast | met |
+| code7_errors, code7_access, code7_sense_order (project): the column read at keeper code 7, committed by the controller | 0 errors, 5 ns, above 0 ps | 0, 1.79 ns, 346 ps | extracted column | column_code7, typ | 0 errors; 4.08 ns at slow; 243 ps at fast | met |
+| timer_margin (project): the ratio margin that the mismatch spread asks for | at most 0.75 | 0.725 at slow (mean of 3 samples) | schematic | read_spread, slow and sf | 0.693 at sf | met |
+| read_order_mean_*, read_order_sigma_* (project): sense order under mismatch, 40 samples, codes 1 and 7 | mean at least 650 and sigma at most 130 ps at slow; 450 and 90 ps at sf | 871.8 and 103.1 ps at slow | extracted column | read_order, slow and sf | 621.2 and 76.0 ps at sf | met |
+| rbl_discharge (column): RWL15 to RBL at VDD/2, keeper at code 7 | at most 0.9 ns | 0.418 ns | extracted column | column_rbl, typ | 0.837 ns at slow | met |
+| tie_distance, metal1_wide_space, metal3_wide_space, track_order, array_edges, abutment_drc, column_wire (column) | 20 um; 0.22 um; 0.24 um; 0; 0; 0; 5% | 3.66 um; 2.38 um; 0.24 um; 0; 0; 0; 0.31% | drawn column | rules, abutment, column_wire | | met |
 
-The figures above come from `signoff`, which runs the benches listed in `signoff/tomkeep.toml` at the corners of each row. Every row is judged on transistors: the macro and column benches run the schematic blocks with estimated wire loads, and no block is drawn yet. A row marked *pending* is listed, with its reason, in `signoff/pending`.
+The rows of the column are in `signoff/column.toml`, a configuration of kind analog that also holds the drawn column to zero DRC errors, an LVS match and its extraction; `signoff run signoff/column.toml` ends SIGNOFF PASS. A row marked *pending* is listed, with its reason, in `signoff/pending`.
+
+## Read path at the corners
+
+LE is timed by a sense timer, a copy of a read on a bitline with 3.5 column loads, two cell stacks and two keepers on the committed code, so it opens 1.75 times a cell's discharge after the wordline at every code and corner. The ratio margin r = 0.75 covers the latest of 256 cells at 5 sigma against the timer's two stacks and the sense trip of the latest of sixteen columns against the timer's copy. column_code7 lets the controller commit code 7 itself (the replica's REP_WL at VDD, with CAL_FAIL), which answers what a keeper sized for the fast hot corner would cost a slow cold read: 0.40 ns at slow and sf. Figures on the extracted column (`signoff sim`, commit e8c42c1):
+
+| Corner | access at the committed code (ns) | access at code 7 (ns) | sense order at the committed code and code 7 (ps) | droop (mV) | access in the whole macro (ns) |
+|---|---|---|---|---|---|
+| typ 1.2 V 27 C | 1.61 | 1.79 | 317 and 346 | 12.8 | 1.62 |
+| slow 1.0 V -20 C | 3.68 | 4.08 | 873 and 912 | 9.1 | 3.71 |
+| fast 1.32 V 85 C | 1.12 | 1.26 | 216 and 243 | 15.9 | 1.13 |
+| sf 1.0 V -20 C | 2.68 | 3.08 | 618 and 658 | 10.5 | 2.69 |
+| fs 1.0 V 85 C | 2.49 | 2.71 | 498 and 510 | 7.9 | 2.49 |
+
+column_read now loads every shared line as the array does, so its access lies within 40 ps of macro_pattern's at every corner. The read takes longer than the architecture's 2.5 ns budget at slow. We measured (column_read at slow) about 0.9 ns from the falling clock to the wordline, 0.65 ns for the bitline to the sense trip, 1.75 times that for the timer's bitline, 0.8 ns from the timer's trip to LE, and up to 0.9 ns from LE to Q on a read of the held value, where the latch's series PMOS pair charges the output stage. The latch and the LE path are the levers for a faster read; the 5 ns limit is met with 0.9 ns to spare at code 7.
 
 ## Calibration at the corners
 
-At 16 rows the replica's leakage is far below one keeper unit, so the search stops at the first trial and commits code 1. column_read and macro_pattern committed code 1 at all five corners, and the replica's bitline drooped 0.53 mV over one evaluation window at the fast corner (column_read, fast). replica_cal shows the loop moving. With REP_WL at 0, at a level found per corner and at VDD, the committed code and CAL_FAIL equalled the open-loop sweep at every corner, with CAL_FAIL only at VDD (schematic, replica_cal at each corner in the same CI run):
+At 16 rows the replica's leakage is far below one keeper unit, so the search stops at the first trial and commits code 1; column_read and macro_pattern committed code 1 at all five corners. replica_cal shows the loop moving. With REP_WL at 0, at a level found per corner and at VDD, the committed code and CAL_FAIL equalled the open-loop sweep at every corner, with CAL_FAIL only at VDD (schematic, replica_cal at each corner, commit e8c42c1):
 
 | Corner | Codes at REP_WL 0, middle, VDD | Middle REP_WL | code_error | calfail_error |
 |---|---|---|---|---|
-| typ 1.2 V 27 C | 1, 4, 7 | 412.5 mV | 0 | 0 |
-| slow 1.0 V -20 C | 1, 3, 7 | 513.2 mV | 0 | 0 |
-| fast 1.32 V 85 C | 1, 3, 7 | 284.9 mV | 0 | 0 |
-| sf 1.0 V -20 C | 1, 4, 7 | 481.7 mV | 0 | 0 |
-| fs 1.0 V 85 C | 1, 3, 7 | 313.5 mV | 0 | 0 |
+| typ 1.2 V 27 C | 1, 3, 7 | 408.4 mV | 0 | 0 |
+| slow 1.0 V -20 C | 1, 6, 7 | 531.7 mV | 0 | 0 |
+| fast 1.32 V 85 C | 1, 3, 7 | 290.0 mV | 0 | 0 |
+| sf 1.0 V -20 C | 1, 4, 7 | 485.4 mV | 0 | 0 |
+| fs 1.0 V 85 C | 1, 4, 7 | 326.7 mV | 0 | 0 |
 
-The CI clone's folder name held capital letters, the case that once kept the controller from loading (see the design failures).
+## Supply current
+
+macro_power reads 195.8 uA at typical on the transistors alone (macro_power, commit e8c42c1), against 102.7 uA on the schematic column before the sense timer and the drawing. The clock, precharge and sense timer draw 73 uA in a cycle without an access, from the same run; a read adds about 140 uA and a write about 100 uA. The drawn column's wire is the largest part of the rise: 10.45 fF of PCHB and 21.7 fF on each write bitline a column, against the 8 fF estimates of the first cut, and the timer's bitline of 3.5 column loads discharges in every cycle. That leaves no room for the controller inside the specification's 200 uA, so its flow must come with cuts here: a shorter PCHB spine and lighter write bitlines in the drawing, and a timer wordline taken from the read phase, so that the timer discharges only in reads.
+
+## Drawn column
+
+![Three abutted columns](doc/img/tk_column.png)
+
+`make layout` draws the column with `layout/tk_column.py` (gdstk, ordinary logic rules). Sixteen bitcells sit above the keeper, sense latch and write driver, all on the 4.2 um cell pitch, and neighbouring columns abut mirrored, sharing their edge supplies. The picture, drawn by `layout/plot.py`, shows three abutted copies. RBL runs in the middle of the pitch between the column's own WBL and WBLB, with VSS and VDD at the edges. Areas from the drawing, beside the kit's own SRAM macros (from their LEF):
+
+| Item | Area |
+|---|---|
+| bitcell, 4.2 x 3.13 um | 13.15 um2 |
+| column, 4.2 x 78.76 um, 16 bits with keeper, sense latch and write driver | 330.8 um2, 20.7 um2 a bit |
+| sixteen columns, 67.2 um wide, without decoder and control | 5,293 um2 |
+| kit one-port macro, 256 x 8 (the smallest) | 17,547 um2, 8.6 um2 a bit |
+| kit 64 x 64 macro | 12.3 um2 a bit with periphery |
+
+Our cell is drawn under ordinary logic rules, without the kit's SRAM rule set, and has eight transistors, so it is larger than the kit's bit; the periphery of a 16-row column takes 36% of its height.
 
 ## Run times
 
-| Run | Wall time | Conditions |
-|---|---|---|
-| macro_pattern at slow (`signoff sim signoff/tomkeep.toml macro_pattern --corner slow_1p00V_m20C`, 2026-12-24) | 2210 s | as soon as the deck existed, with the LE timing before the sense delay was added, and up to six other ngspice runs sharing the 8 cores |
-| macro_pattern at typical (same command, commit 540e714) | 2292 s | two to four other runs sharing the cores |
-| macro_power at typical (same command, commit 540e714) | 1002 s | two other runs sharing the cores |
-| whole CI (`.ci/run` on a fresh clone of commit 94b5a15, 2026-12-25) | 2406 s | nothing else running; the five macro_pattern runs, one a corner in parallel, set the wall time |
+| Run | CPU | Wall time | Conditions |
+|---|---|---|---|
+| whole CI (`.ci/run` on a fresh clone, empty HOME) | CI_CPU | CI_WALL | CI_COND |
+| macro_pattern, one corner | 1,173 to 1,277 s | 1,285 to 1,384 s | commit e8c42c1, eight runs sharing the 8 cores |
+| macro_power at typical | 613 s | 710 s | the same |
+| column_read or column_code7, one corner | 101 to 138 s | | the same |
+| read_order at slow or sf, 40 samples | 415 to 433 s | | the same, with its own runs in parallel |
 
-Each whole-macro run is one ngspice thread over 3,658 MOS devices (plus the controller in d_cosim), over 81 cycles for macro_pattern and 38 for macro_power, at a 50 ps print step, so the slowest corner sets CI's wall time.
+A whole-macro run is one ngspice thread, so the main job, `make pattern`, takes about 20 minutes on a 2-core machine as on this one, plus about a minute for the set-up, the controller image and the drawn column. The decks run at reltol 1e-3 with a 100 ps largest step; the design failures hold the comparison with the first cut's settings at every corner.
 
 ## Commands
 
@@ -79,8 +121,10 @@ Each whole-macro run is one ngspice thread over 3,658 MOS devices (plus the cont
 |---|---|
 | Main job: the whole macro writes and reads its checkerboard and inverse at the typical corner and prints its errors | `make pattern` |
 | Tests, as CI runs them | `make test` |
+| The drawn column, `build/gds/tk_column.gds` | `make layout` |
+| Each block's shortest bench at the crossings of the ranges, outside CI, into `doc/crossings.md` | `make crossings` |
 
-`make test` builds the controller image and the generated files, runs the measurement tests with pytest, and then `signoff run` on each configuration in `signoff/`. CI calls it through `.ci/run`, which installs the Python packages first.
+Both main commands do their own set-up: they install the Python packages that the project imports (numpy, spicelib, pytest and gdstk, by name from the registry), build the controller image and draw the column. `make test` also writes the generated files, runs the tests with pytest, and then `signoff run` on each configuration in `signoff/`. CI calls it through `.ci/run`, which installs the system packages first.
 
 ## Sign-off tool
 
@@ -92,7 +136,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 - The controller runs inside ngspice through d_cosim with Icarus Verilog. Its outputs reach the analog blocks through transistor drivers (tk_ctrl_driver, and tk_code_driver for the keeper codes), and the bridges switch 0.13 ns after the clock edge.
 - ngspice raw files are read with spicelib, which reads the binary format, behind the small checks in `tomkeep/raw.py`.
 - Mixed-signal decks set `xtrtol=7`, because ngspice otherwise drops the truncation tolerance to 1 as soon as an XSPICE device is present, which slows the analog part for no gain in accuracy.
-- Every MOS carries its junction areas as contacted diffusions 0.34 um long on each side (as = w x 0.34 um, ps = 2 (w + 0.34 um)), the rule of the sizing tables. Wire loads are capacitors labelled as estimates beside each one, from the cell pitch expected in the layout.
+- Every MOS carries its junction areas as contacted diffusions 0.34 um long on each side (as = w x 0.34 um, ps = 2 (w + 0.34 um)), the rule of the sizing tables. Wire loads outside the drawn column are capacitors labelled as estimates beside each one. The drawn column's own wire comes from its extraction, and the column benches hang the per-column extracted wire of the columns that they leave out on each shared line; the column_wire row of `signoff/column.toml` holds those figures, and the bitline estimates of the sense timer and the replica, within 5% of the extraction.
+- The sense timer's MIM capacitor follows the kit's passive corners (wcs at slow, bcs at fast), while the extracted wire does not; `make crossings` also runs slow transistors with bcs passives and fast ones with wcs.
+- signoff prints "met on the schematic" for the rows of benches that hold the extracted column beside schematic blocks; the column in those runs is the extracted one (`tk_column, extracted by Magic` in each run's `cells.spice`).
 - The benches start with the clock high, so that no wordline can rise before the controller's reset values reach the input latches.
 
 ## Layout of the repository
@@ -101,9 +147,10 @@ The project needs `signoff`, the sign-off command installed on the design machin
 |---|---|
 | `cells/` | one SPICE subcircuit per block; `levels.py` writes the column, array and macro levels |
 | `rtl/` | `tk_ctrl.sv` and the single-vector wrapper for d_cosim |
-| `benches/` | ngspice decks, the replica_cal command bench, and `decks.py`, which writes the regular decks |
+| `benches/` | ngspice decks, the replica_cal and column_wire command benches, `decks.py`, which writes the regular decks, and the crossings script with its corners |
+| `layout/` | the column's gdstk script, its rule script, the abutment check and the picture's generator |
 | `tomkeep/` | measurements, raw-file reader, access schedule and bench posts |
 | `sizing/` | gm/ID, device and FO4 tables from ngspice sweeps, with their generator |
-| `signoff/` | the locked limits, the project's configuration and the pending list |
-| `doc/` | datasheet, design review, design failures |
-| `tests/` | tests of the measurements, with their inputs in `tests/cases/` |
+| `signoff/` | the locked limits, the macro's configuration (`tomkeep.toml`), the drawn column's (`column.toml`) and the pending list |
+| `doc/` | datasheet, design review, design failures, crossings table |
+| `tests/` | tests of the measurements and rule scripts, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |

@@ -2,7 +2,7 @@
 
 Tomkeep is a 16-word by 16-bit SRAM macro with 8T cells on IHP SG13G2 sg13_lv devices, for line buffers of an image sensor. It performs one read or one write in each 10 ns clock cycle from 1.0 to 1.32 V and -20 to 85 C. The read port of each cell is a two-transistor stack on a single-ended read bitline, so reads never disturb the stored data. Every read bitline has a three-bit binary-weighted keeper whose code is set by a replica column at reset and whenever RECAL rises.
 
-This is the first cut. Every figure below is from the schematic blocks on transistors with estimated wire loads; no block is drawn yet.
+The read column is drawn, and the read-path figures below come from its extraction (capacitance only) driven by the schematic decoder, clock, sense timer and replica. The bitcell rows and the replica's calibration are from the schematic, with estimated wire loads.
 
 ## Pins
 
@@ -29,7 +29,17 @@ This is the first cut. Every figure below is from the schematic blocks on transi
 | falling edge | PCHB rises and closes the latches, then the selected wordline rises, then LE in a read |
 | low half | a read discharges the bitline through the cell's stack against the keeper and the latch passes the sense output to Q; a write flips the cell |
 
-PCHB is timed from a dummy wordline with one row's load, so the latches never open while a wordline of the last cycle is still high. LE rises four inverter delays after the dummy wordline, so that the sense output has settled when the latch opens.
+PCHB is timed from a dummy wordline with one row's load, so the latches never open while a wordline of the last cycle is still high. LE is timed from a sense timer, a copy of a read on a bitline with 3.5 column loads, two cell stacks and two keepers on the committed code, so it opens 1.75 times a cell's discharge after the wordline at every code and corner. The ratio margin of 0.75 covers the latest of 256 cells at 5 sigma and the lowest sense trip of sixteen columns.
+
+```
+          rising edge          falling edge                        rising edge
+CLK   ____/~~~~~~~~~~~~~~~~~~~~\______________________________________/~~~~
+PCHB  ~~~~\_________ precharge __/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\____
+RWL   ________________________.../~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\______
+RBL   ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\_____ (a read of 1) ___________/~~~~~
+LE    ______________________________________/~~~~~~~~~~~~~~~~~~~~~\_______
+Q     ====== last read ================================X=== this read =====
+```
 
 ## Calibration
 
@@ -39,27 +49,37 @@ At 16 rows the replica's leakage is far below one keeper unit, so the committed 
 
 ## Characteristics
 
-All figures are from the schematic on transistors, from CI's `signoff run signoff/tomkeep.toml` (`.ci/run` on a fresh clone of commit 94b5a15, 2026-12-25), read from its report and run folders. Bitcell figures are the worst of 40 fixed-seed mismatch samples at both ends of the temperature range.
+Figures from `signoff sim signoff/tomkeep.toml BENCH --corner CORNER`, one bench at one corner, at commit e8c42c1 (2026-12-25). The bitcell rows are the worst of 40 fixed-seed mismatch samples at both ends of the temperature range, from runs at commit ab0c1d4, whose bitcell is the same.
 
-| Figure | Bench | typ 1.2 V 27 C | slow 1.0 V -20 C | fast 1.32 V 85 C | sf 1.0 V -20 C | fs 1.0 V 85 C | Limit |
-|---|---|---|---|---|---|---|---|
-| read access, schematic column (ns) | column_read | 0.90 | 1.81 | 0.65 | 1.42 | 1.36 | 5 (extracted) |
-| read-bitline droop (mV) | column_read | 0.62 | 0.83 | 0.52 | 0.63 | 0.61 | 150 at fast (extracted) |
-| committed keeper code | column_read | 1 | 1 | 1 | 1 | 1 | |
-| pattern errors over 256 bits, checkerboard and inverse | macro_pattern | 0 | 0 | 0 | 0 | 0 | 0 |
-| read access in the whole macro (ns) | macro_pattern | 1.00 | 2.03 | 0.72 | 1.50 | 1.52 | |
-| launch gap (ns) | macro_pattern | 0.35 | 0.75 | 0.24 | 0.57 | 0.53 | at least 0 |
-| write trip at 1.0 V (mV) | write_trip | 247.6 | 193.8 | 297.9 | 199.0 | 294.2 | at least 150 |
-| write trip at 0.9 V (mV) | write_trip | 186.8 | 132.0 | 236.8 | 137.6 | 233.9 | at least 0 (stretch) |
-| hold SNM at 1.0 V (mV) | hold_snm | 344.1 | 373.0 | 316.2 | 364.8 | 320.0 | at least 180 |
+| Figure | Bench | From | typ 1.2 V 27 C | slow 1.0 V -20 C | fast 1.32 V 85 C | sf 1.0 V -20 C | fs 1.0 V 85 C | Limit |
+|---|---|---|---|---|---|---|---|---|
+| read access at the committed code (ns) | column_read | extracted column | 1.61 | 3.68 | 1.12 | 2.68 | 2.49 | 5 |
+| read access at code 7 (ns) | column_code7 | extracted column | 1.79 | 4.08 | 1.26 | 3.08 | 2.71 | 5 (project) |
+| sense order, committed code (ps) | column_read | extracted column | 317 | 873 | 216 | 618 | 498 | above 0 (project) |
+| read-bitline droop (mV) | column_read | extracted column | 12.8 | 9.1 | 15.9 | 10.5 | 7.9 | 150 at fast |
+| committed keeper code | column_read | extracted column | 1 | 1 | 1 | 1 | 1 | |
+| pattern errors over 256 bits, checkerboard and inverse | macro_pattern | extracted column | 0 | 0 | 0 | 0 | 0 | 0 |
+| read access in the whole macro (ns) | macro_pattern | extracted column | 1.62 | 3.71 | 1.13 | 2.69 | 2.49 | |
+| launch gap (ns) | macro_pattern | extracted column | 0.27 | 0.62 | 0.18 | 0.43 | 0.44 | at least 0 (project) |
+| write trip at 1.0 V (mV) | write_trip | schematic | 269.5 | 217.4 | 317.7 | 219.6 | 316.5 | at least 150 |
+| write trip at 0.9 V (mV) | write_trip | schematic | 209.4 | 157.3 | 257.5 | 159.5 | 258.3 | at least 0 (stretch) |
+| hold SNM at 1.0 V (mV) | hold_snm | schematic | 344.1 | 373.0 | 316.2 | 364.8 | 320.0 | at least 180 |
 
-| Figure | Bench | Corner | Value | Limit |
-|---|---|---|---|---|
-| array standby current (uA) | array_standby | fast | 0.86 | 3 |
-| supply current at 100 MHz, reads and writes alternating (uA) | macro_power | typ | 102.4 | 200 |
-| replica droop over one window (mV) | column_read | fast | 0.53 | |
+| Figure | Bench | From | Corner | Value | Limit |
+|---|---|---|---|---|---|
+| array standby current (uA) | array_standby | schematic | fast | 0.86 | 3 |
+| supply current at 100 MHz, reads and writes alternating (uA) | macro_power | extracted column | typ | 195.8 | 200 |
+| sense order under mismatch, mean and sigma of 40 samples, codes 1 and 7 (ps) | read_order | extracted column | slow | 871.8 and 103.1 | mean at least 650, sigma at most 130 (project) |
+| the same | read_order | extracted column | sf | 621.2 and 76.0 | mean at least 450, sigma at most 90 (project) |
+| RBL discharge from RWL to VDD/2 at code 7 (ns) | column_rbl | extracted column | typ, slow, fast | 0.418, 0.837, 0.326 | 0.9 (project) |
 
-The supply current covers the transistor blocks only. The controller runs as RTL under d_cosim and draws nothing in ngspice; its share waits for the controller's flow.
+The supply current covers the transistor blocks only. The controller runs as RTL under d_cosim and draws nothing in ngspice; its share waits for the controller's flow, and it will not fit inside 200 uA until the transistors' share is cut (see the README's section on supply current). The crossings of the ranges (slow and hot, fast and cold, fast at low supply, sf and fs at high supply, passives against transistors) are in `doc/crossings.md`.
+
+## Layout
+
+![Three abutted columns](img/tk_column.png)
+
+The column is 4.2 um wide and 78.76 um tall (330.8 um2 for 16 bits), with a 13.15 um2 bitcell, drawn under ordinary logic rules by `layout/tk_column.py`; the picture shows three abutted copies, the middle one mirrored (`layout/plot.py`). Its own configuration, `signoff/column.toml`, holds it to zero DRC errors, an LVS match and its extraction.
 
 ## Curves
 
@@ -69,12 +89,13 @@ The hold butterfly of one cell at tt, 1.0 V and 85 C, mismatch sample 1 (schemat
 
 ![Column read at the slow corner](img/column_read_slow_1p00V_m20C.png)
 
-Reads of row 15 in two columns at ss, 1.0 V and -20 C (schematic, `signoff sim signoff/tomkeep.toml column_read --corner slow_1p00V_m20C`). Column 0 holds 0 among ones and column 1 holds 1 among zeros; each value is read after the other and twice in a row.
+Reads of row 15 in two columns at ss, 1.0 V and -20 C (extracted column, `signoff sim signoff/tomkeep.toml column_read --corner slow_1p00V_m20C` at commit e8c42c1). Column 0 holds 0 among ones and column 1 holds 1 among zeros; each value is read after the other and twice in a row. The sense timer's bitline (xtim.trbl) falls 1.75 times slower than a column's, and LE rises once it has crossed the sense trip.
 
-Both plots are drawn by `doc/plots.py` from the raw files of those runs.
+Both plots are drawn by `doc/plots.py` from the raw files of those runs (the butterfly from a run of the first cut, commit 540e714, whose bitcell is the same).
 
-## Limitations of this cut
+## Limitations
 
-- No block is drawn. The rows on the extracted column (read access and read-bitline droop) are shown on the schematic column only.
-- The controller's own supply current is not in the macro's figure, since it runs as RTL; it waits for the controller's flow.
-- The real-number model, the logic bench and the controller's flow are not built yet.
+- The real-number model, the logic bench and the controller's flow are not built yet, so the controller's area, slack and power are not given.
+- The controller's own supply current is not in the macro's figure, since it runs as RTL.
+- The read takes longer than the architecture's 2.5 ns budget at slow (3.68 ns at the committed code, 4.08 ns at code 7), mostly in the latch-enable path and the sense latch's held-value path; the 5 ns limit is met.
+- Only one column is drawn. The decoder, clock, sense timer, replica and controller drivers are schematic, with their wire as estimates.
