@@ -55,7 +55,7 @@ The plan was reviewed for faults that could be shown with a concrete case before
    * - R9
      - Whole-macro runs exceed signoff's default 30 minutes, and mismatch rows multiply the CPU time.
      - blocks CI
-     - The whole-macro decks set minutes = 90 and are never the target of a planted fault. They now run at reltol 1e-3 with a 100 ps largest step (R26).
+     - The whole-macro decks set minutes = 90 and are never the target of a planted fault. They now run at reltol 2e-3, trtol 10 and a 200 ps largest step (R26).
      - macro_pattern timed at each corner and the whole CI run timed; both in the README.
    * - R10
      - Unclocked controller flip-flops draw about 110 uA and push the macro near 300 uA.
@@ -140,7 +140,7 @@ The plan was reviewed for faults that could be shown with a concrete case before
    * - R26
      - CI took 13,478 CPU-s and would miss 120 minutes on two cores.
      - blocks landing
-     - reltol 1e-3 with a 100 ps largest step, checked at every corner against the figures before it (design failures).
+     - reltol 1e-3 with a 100 ps largest step for the column benches; reltol 2e-3, trtol 10 and a 200 ps step for the whole-macro benches and replica_cal; reset released at the first rising edge. Each was checked at every corner against the figures before it (design failures).
      - The CI run's CPU figure in the README.
    * - R27
      - macro_pattern's last launch-gap window ended on the exact stop time, so another sequence length failed by rounding.

@@ -30,23 +30,23 @@ Tomkeep is a 16-word by 16-bit 8T SRAM macro on IHP SG13G2 (sg13_lv devices) for
 
 ## Results
 
-Figures at the typical corner (tt, 1.2 V, 27 C) unless the row names another corner; the column *every corner* gives the worst of the five corners. Rows of the bitcell are taken at 1.0 V at both ends of the temperature range over 40 fixed-seed mismatch samples, as the specification asks. *Extracted column* means the drawn read column after extraction (capacitance only) driven by the schematic decoder, clock, sense timer and replica; *schematic* means transistor blocks with estimated wire loads. The figures come from `signoff sim signoff/tomkeep.toml BENCH --corner CORNER`, one bench at one corner, at commit e8c42c1 (2026-12-25), except the bitcell rows, whose cell has not changed since their runs at commit ab0c1d4 (`--samples 40`).
+Figures at the typical corner (tt, 1.2 V, 27 C) unless the row names another corner; the column *every corner* gives the worst of the five corners. Rows of the bitcell are taken at 1.0 V at both ends of the temperature range over 40 fixed-seed mismatch samples, as the specification asks. *Extracted column* means the drawn read column after extraction (capacitance only) driven by the schematic decoder, clock, sense timer and replica; *schematic* means transistor blocks with estimated wire loads. The figures come from `signoff sim signoff/tomkeep.toml BENCH --corner CORNER`, one bench at one corner, at commit 281bb79 (2026-12-25), except three benches whose decks and cells have not changed since their runs: read_spread and array_standby at commit e8c42c1, and the bitcell rows at commit ab0c1d4 (`--samples 40`). The rows of the drawn column come from `signoff run signoff/column.toml` at the same commit.
 
 | Row | Limit | Figure | From | Bench | Every corner | State |
 |---|---|---|---|---|---|---|
-| pattern_typical: checkerboard and inverse over 256 bits, calibration through d_cosim | 0 errors at typical | 0 errors (code 1, access 1.62 ns) | extracted column | macro_pattern, typ | | met |
-| pattern_corners: the same at every corner | 0 errors | 0 errors | extracted column | macro_pattern | 0 errors and code 1 at all five corners; access 3.71 ns at slow | met |
+| pattern_typical: checkerboard and inverse over 256 bits, calibration through d_cosim | 0 errors at typical | 0 errors (code 1, access 1.64 ns) | extracted column | macro_pattern, typ | | met |
+| pattern_corners: the same at every corner | 0 errors | 0 errors | extracted column | macro_pattern | 0 errors and code 1 at all five corners; access 3.81 ns at slow | met |
 | read_access: clock edge to latched data | 5 ns | 1.61 ns | extracted column | column_read, typ | 3.68 ns at slow | met |
 | rbl_droop: one evaluation window after calibration, worst-case data | 150 mV at fast | 15.9 mV at fast (12.8 mV at typical) | extracted column | column_read, fast | | met |
 | write_trip_margin: worst of 40 at 1.0 V | at least 150 mV | 269.5 mV | schematic | write_trip, typ | 217.4 mV at slow, -20 C | met |
 | hold_snm: worst of 40 at 1.0 V | at least 180 mV | 344.1 mV | schematic | hold_snm, typ | 316.2 mV at fast, 85 C | met |
 | write_at_0v9 (stretch): every sample writes at 0.9 V | at least 0 mV | 209.4 mV | schematic | write_trip, typ | 157.3 mV at slow, -20 C | printed, gates nothing |
 | array_standby | 3 uA at fast | 0.86 uA at fast | schematic | array_standby, fast | | met |
-| active_current: alternating reads and writes at 100 MHz | 200 uA at typical | 195.8 uA, transistors only | extracted column | macro_power, typ | | met; the controller's share waits for its flow |
+| active_current: alternating reads and writes at 100 MHz | 200 uA at typical | 195.6 uA, transistors only | extracted column | macro_power, typ | | met; the controller's share waits for its flow |
 | model_access: model against the extracted column | 15% | none | | | | pending: model not built |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | none | | | | pending: not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0 markers, slack at least 0 | none | | | | pending: flow not built |
-| launch_gap (project): last wordline below 10% to the first move of latched address or data | at least 0 ns | 0.27 ns | extracted column | macro_pattern, typ | 0.18 ns at fast | met |
+| launch_gap (project): last wordline below 10% to the first move of latched address or data | at least 0 ns | 0.22 ns | extracted column | macro_pattern, typ | 0.15 ns at fast | met |
 | calibration_code, calibration_flag (project): committed code and CAL_FAIL against the open-loop sweep, three REP_WL levels | 0 | 0 and 0 | schematic | replica_cal, typ | 0 and 0 at every corner | met |
 | sense_order (project): latest SNS through VDD/2 to LE through VDD/2 on reads of 1 | above 0 ps | 317 ps | extracted column | column_read, typ | 216 ps at fast | met |
 | code7_errors, code7_access, code7_sense_order (project): the column read at keeper code 7, committed by the controller | 0 errors, 5 ns, above 0 ps | 0, 1.79 ns, 346 ps | extracted column | column_code7, typ | 0 errors; 4.08 ns at slow; 243 ps at fast | met |
@@ -59,33 +59,37 @@ The rows of the column are in `signoff/column.toml`, a configuration of kind ana
 
 ## Read path at the corners
 
-LE is timed by a sense timer, a copy of a read on a bitline with 3.5 column loads, two cell stacks and two keepers on the committed code, so it opens 1.75 times a cell's discharge after the wordline at every code and corner. The ratio margin r = 0.75 covers the latest of 256 cells at 5 sigma against the timer's two stacks and the sense trip of the latest of sixteen columns against the timer's copy. column_code7 lets the controller commit code 7 itself (the replica's REP_WL at VDD, with CAL_FAIL), which answers what a keeper sized for the fast hot corner would cost a slow cold read: 0.40 ns at slow and sf. Figures on the extracted column (`signoff sim`, commit e8c42c1):
+LE is timed by a sense timer, a copy of a read on a bitline with 3.5 column loads, two cell stacks and two keepers on the committed code, so it opens 1.75 times a cell's discharge after the wordline at every code and corner. The ratio margin r = 0.75 covers the latest of 256 cells at 5 sigma against the timer's two stacks and the sense trip of the latest of sixteen columns against the timer's copy. column_code7 lets the controller commit code 7 itself (the replica's REP_WL at VDD, with CAL_FAIL), which answers what a keeper sized for the fast hot corner would cost a slow cold read: 0.40 ns at slow and sf. Figures on the extracted column (`signoff sim`, commit 281bb79):
 
 | Corner | access at the committed code (ns) | access at code 7 (ns) | sense order at the committed code and code 7 (ps) | droop (mV) | access in the whole macro (ns) |
 |---|---|---|---|---|---|
-| typ 1.2 V 27 C | 1.61 | 1.79 | 317 and 346 | 12.8 | 1.62 |
-| slow 1.0 V -20 C | 3.68 | 4.08 | 873 and 912 | 9.1 | 3.71 |
-| fast 1.32 V 85 C | 1.12 | 1.26 | 216 and 243 | 15.9 | 1.13 |
-| sf 1.0 V -20 C | 2.68 | 3.08 | 618 and 658 | 10.5 | 2.69 |
-| fs 1.0 V 85 C | 2.49 | 2.71 | 498 and 510 | 7.9 | 2.49 |
+| typ 1.2 V 27 C | 1.61 | 1.79 | 317 and 346 | 12.8 | 1.64 |
+| slow 1.0 V -20 C | 3.68 | 4.08 | 873 and 912 | 9.1 | 3.81 |
+| fast 1.32 V 85 C | 1.12 | 1.26 | 216 and 243 | 15.9 | 1.11 |
+| sf 1.0 V -20 C | 2.68 | 3.08 | 618 and 658 | 10.5 | 2.72 |
+| fs 1.0 V 85 C | 2.49 | 2.71 | 498 and 510 | 7.9 | 2.47 |
 
-column_read now loads every shared line as the array does, so its access lies within 40 ps of macro_pattern's at every corner. The read takes longer than the architecture's 2.5 ns budget at slow. We measured (column_read at slow) about 0.9 ns from the falling clock to the wordline, 0.65 ns for the bitline to the sense trip, 1.75 times that for the timer's bitline, 0.8 ns from the timer's trip to LE, and up to 0.9 ns from LE to Q on a read of the held value, where the latch's series PMOS pair charges the output stage. The latch and the LE path are the levers for a faster read; the 5 ns limit is met with 0.9 ns to spare at code 7.
+column_read now loads every shared line as the array does: at the same solver settings (commit e8c42c1) its access lay within 40 ps of macro_pattern's at every corner. The whole-macro benches now run at looser settings, which read up to 0.13 ns later. The read takes longer than the architecture's 2.5 ns budget at slow. In column_read at slow (commit 281bb79) the wordline crosses VDD/2 0.92 ns after the falling clock, the bitline reaches the sense trip 0.65 ns later, the timer's bitline 1.10 ns after the dummy wordline (1.69 times the cell's), LE rises 0.80 ns after the timer's trip, and Q settles 0.38 ns after LE on a read of 1 but 0.86 ns after it on a read of the held value, where the latch's series PMOS pair charges the output stage. The latch and the LE path are the levers for a faster read; the 5 ns limit is met with 0.9 ns to spare at code 7.
+
+## Crossings
+
+`make crossings` ran each block's shortest bench at the nine crossings of `benches/crossings.toml`: ss at 1.0 V and 85 C, ff at 1.32 V and -20 C, ff at 1.0 V and 85 C, sf and fs at 1.32 V at both ends of the temperature range, and slow and fast transistors against the passives' other extreme. Every bench ran and every figure met its limit there (`doc/crossings.md`, commit 7dbdfb8). The slowest read is 3.55 ns at ss with bcs passives, 1.0 V and -20 C, where the sense timer's MIM capacitor is at its small end, with a sense order of 748 ps; the smallest sense order is 207 ps at ff, 1.32 V and -20 C.
 
 ## Calibration at the corners
 
-At 16 rows the replica's leakage is far below one keeper unit, so the search stops at the first trial and commits code 1; column_read and macro_pattern committed code 1 at all five corners. replica_cal shows the loop moving. With REP_WL at 0, at a level found per corner and at VDD, the committed code and CAL_FAIL equalled the open-loop sweep at every corner, with CAL_FAIL only at VDD (schematic, replica_cal at each corner, commit e8c42c1):
+At 16 rows the replica's leakage is far below one keeper unit, so the search stops at the first trial and commits code 1; column_read and macro_pattern committed code 1 at all five corners. replica_cal shows the loop moving. With REP_WL at 0, at a level found per corner and at VDD, the committed code and CAL_FAIL equalled the open-loop sweep at every corner, with CAL_FAIL only at VDD (schematic, replica_cal at each corner, commit 281bb79):
 
 | Corner | Codes at REP_WL 0, middle, VDD | Middle REP_WL | code_error | calfail_error |
 |---|---|---|---|---|
 | typ 1.2 V 27 C | 1, 3, 7 | 408.4 mV | 0 | 0 |
-| slow 1.0 V -20 C | 1, 6, 7 | 531.7 mV | 0 | 0 |
+| slow 1.0 V -20 C | 1, 6, 7 | 531.3 mV | 0 | 0 |
 | fast 1.32 V 85 C | 1, 3, 7 | 290.0 mV | 0 | 0 |
 | sf 1.0 V -20 C | 1, 4, 7 | 485.4 mV | 0 | 0 |
 | fs 1.0 V 85 C | 1, 4, 7 | 326.7 mV | 0 | 0 |
 
 ## Supply current
 
-macro_power reads 195.8 uA at typical on the transistors alone (macro_power, commit e8c42c1), against 102.7 uA on the schematic column before the sense timer and the drawing. The clock, precharge and sense timer draw 73 uA in a cycle without an access, from the same run; a read adds about 140 uA and a write about 100 uA. The drawn column's wire is the largest part of the rise: 10.45 fF of PCHB and 21.7 fF on each write bitline a column, against the 8 fF estimates of the first cut, and the timer's bitline of 3.5 column loads discharges in every cycle. That leaves no room for the controller inside the specification's 200 uA, so its flow must come with cuts here: a shorter PCHB spine and lighter write bitlines in the drawing, and a timer wordline taken from the read phase, so that the timer discharges only in reads.
+macro_power reads 195.6 uA at typical on the transistors alone (macro_power, commit 281bb79), against 102.7 uA on the schematic column before the sense timer and the drawing. The clock, precharge and sense timer draw 73 uA in a cycle without an access (the run at commit e8c42c1); a read adds about 140 uA and a write about 100 uA. The drawn column's wire is the largest part of the rise: 10.45 fF of PCHB and 21.7 fF on each write bitline a column, against the 8 fF estimates of the first cut, and the timer's bitline of 3.5 column loads discharges in every cycle. That leaves no room for the controller inside the specification's 200 uA, so its flow must come with cuts here: a shorter PCHB spine and lighter write bitlines in the drawing, and a timer wordline taken from the read phase, so that the timer discharges only in reads.
 
 ## Drawn column
 
@@ -108,12 +112,13 @@ Our cell is drawn under ordinary logic rules, without the kit's SRAM rule set, a
 | Run | CPU | Wall time | Conditions |
 |---|---|---|---|
 | whole CI (`.ci/run` on a fresh clone, empty HOME) | CI_CPU | CI_WALL | CI_COND |
-| macro_pattern, one corner | 1,173 to 1,277 s | 1,285 to 1,384 s | commit e8c42c1, eight runs sharing the 8 cores |
-| macro_power at typical | 613 s | 710 s | the same |
-| column_read or column_code7, one corner | 101 to 138 s | | the same |
-| read_order at slow or sf, 40 samples | 415 to 433 s | | the same, with its own runs in parallel |
+| macro_pattern, one corner | 812 to 861 s | 894 to 943 s | commit 281bb79, eight runs sharing the 8 cores |
+| macro_power at typical | 361 s | 442 s | the same |
+| column_read or column_code7, one corner | 92 to 106 s | | the same |
+| replica_cal, one corner | 69 to 93 s | | the same |
+| read_order at slow or sf, 40 samples | 328 s | 124 s | the same, with its own runs in parallel |
 
-A whole-macro run is one ngspice thread, so the main job, `make pattern`, takes about 20 minutes on a 2-core machine as on this one, plus about a minute for the set-up, the controller image and the drawn column. The decks run at reltol 1e-3 with a 100 ps largest step; the design failures hold the comparison with the first cut's settings at every corner.
+A whole-macro run is one ngspice thread, so the main job, `make pattern`, takes about 15 minutes on a 2-core machine as on this one, plus about a minute for the set-up, the controller image and the drawn column. The whole-macro benches and replica_cal run at reltol 2e-3, trtol 10 and a 200 ps largest step, and the column benches at reltol 1e-3, trtol 7 and 100 ps; the design failures hold the comparisons at every corner.
 
 ## Commands
 

@@ -107,3 +107,19 @@ CI took 13,478 CPU-s, most of it in five macro_pattern runs of about 2,200 s eac
 The macro_pattern figures before are those of the landed CI run, whose run time was recorded at typical and slow only, as wall time with other runs sharing the cores; the column_read figures before come from a `signoff sim` run at each corner. macro_power at typical read 102.73 uA against 102.4 uA, in 511 CPU-s. replica_cal committed the same codes at every corner (1, 4 and 7 at typical and sf; 1, 3 and 7 at slow, fast and fs), with middle REP_WL levels within 0.7 mV of the landed run, in 103 to 118 CPU-s a corner.
 
 The runs are limited by the step: at 1e-3 the solver took its largest step through the Q edges, and column_read at slow read 76 ps (4%) late and the launch gap up to 52 ps short, both on the pessimistic side. At slow we also tried column_read at 1e-3 with 50 ps (1.842 ns, 92 s), at 1e-3 with 20 ps (1.810 ns, 200 s), at 1e-4 with 100 ps (1.823 ns, 126 s) and at 1e-3 with 100 ps and trtol 1 (1.835 ns, 103 s), and macro_pattern at 1e-3 with 200 ps at fast and slow, which took as long as at 100 ps (945 s and 985 s), because the solver then rejected more steps. We kept 1e-3 and 100 ps, since no limit lies near the shift: the read access has over 0.9 ns to spare at its worst corner and the launch gap over 0.2 ns.
+
+## Whole-macro runs still too long with the drawn column
+
+With the extracted columns and the sense timer, a macro_pattern run took 1,173 to 1,277 CPU-s and the sum of CI's runs came to about 11,000 CPU-s. On a copy of the macro_pattern deck cut to 300 ns at fast, ngspice took 15,760 iterations at reltol 1e-3 with trtol 7 and a 100 ps step, 13,938 at reltol 2e-3, 14,324 at trtol 10, 13,612 with both, 13,620 at a 200 ps step and 11,330 with all three (trapezoidal integration and 50 ps bridge edges gained under 5%). The whole-macro benches and replica_cal now run at reltol 2e-3, trtol 10 and a 200 ps step, and the column benches keep 1e-3, 7 and 100 ps, since they time the sense order to tens of picoseconds. The benches also release reset at the first rising edge and start their accesses at edge 14, two cycles earlier; a search that flips at every trial still commits at edge 12.
+
+Each change was checked at every corner against the runs before it (`signoff sim`, commit e8c42c1 before and 281bb79 after, eight runs sharing the cores):
+
+| Corner | macro_pattern errors and code | access (ns) | launch gap (ns) | CPU (s) | replica_cal codes, middle REP_WL (mV) | replica_cal CPU (s) |
+|---|---|---|---|---|---|---|
+| typ | 0 and 1, both | 1.621 and 1.635 | 0.273 and 0.225 | 1,256 and 849 | 1, 3, 7 at 408.4, both | 106 and 73 |
+| slow | 0 and 1, both | 3.713 and 3.809 | 0.623 and 0.506 | 1,193 and 847 | 1, 6, 7 at 531.7 and 531.3 | 113 and 85 |
+| fast | 0 and 1, both | 1.126 and 1.111 | 0.179 and 0.149 | 1,277 and 861 | 1, 3, 7 at 290.0, both | 105 and 70 |
+| sf | 0 and 1, both | 2.693 and 2.721 | 0.426 and 0.325 | 1,207 and 859 | 1, 4, 7 at 485.4, both | 121 and 93 |
+| fs | 0 and 1, both | 2.486 and 2.470 | 0.438 and 0.354 | 1,173 and 812 | 1, 4, 7 at 326.7, both | 121 and 85 |
+
+macro_power at typical read 195.77 and 195.58 uA, in 613 and 361 CPU-s. The column benches, whose solver did not change, moved by under 1 ps with the earlier start (column_read at slow 3.6757 and 3.6756 ns, column_code7 at typical 1.7881 and 1.7886 ns). The looser settings read the launch gap up to 117 ps shorter, on the pessimistic side, and it keeps 0.149 ns at its worst corner; the pattern's bits, the codes and the supply current did not move.
