@@ -140,7 +140,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 - No block contains a feedback amplifier or a self-biased circuit, so the specification's stability and start-up rows have nothing to show here.
 - The controller runs inside ngspice through d_cosim with Icarus Verilog. Its outputs reach the analog blocks through transistor drivers (tk_ctrl_driver, and tk_code_driver for the keeper codes), and the bridges switch 0.13 ns after the clock edge.
 - ngspice raw files are read with spicelib, which reads the binary format, behind the small checks in `tomkeep/raw.py`.
-- Mixed-signal decks set `xtrtol=7`, because ngspice otherwise drops the truncation tolerance to 1 as soon as an XSPICE device is present, which slows the analog part for no gain in accuracy.
+- Mixed-signal decks set `xtrtol` (7 for the column benches, 10 for the whole-macro benches and replica_cal), because ngspice otherwise drops the truncation tolerance to 1 as soon as an XSPICE device is present, which slows the analog part for no gain in accuracy.
 - Every MOS carries its junction areas as contacted diffusions 0.34 um long on each side (as = w x 0.34 um, ps = 2 (w + 0.34 um)), the rule of the sizing tables. Wire loads outside the drawn column are capacitors labelled as estimates beside each one. The drawn column's own wire comes from its extraction, and the column benches hang the per-column extracted wire of the columns that they leave out on each shared line; the column_wire row of `signoff/column.toml` holds those figures, and the bitline estimates of the sense timer and the replica, within 5% of the extraction.
 - The sense timer's MIM capacitor follows the kit's passive corners (wcs at slow, bcs at fast), while the extracted wire does not; `make crossings` also runs slow transistors with bcs passives and fast ones with wcs.
 - signoff prints "met on the schematic" for the rows of benches that hold the extracted column beside schematic blocks; the column in those runs is the extracted one (`tk_column, extracted by Magic` in each run's `cells.spice`).
