@@ -102,11 +102,12 @@ XCTRL {inputs}
 
 
 # SOLVER
-# Settings as (reltol, trtol, largest step). The column benches time the sense
-# order to tens of picoseconds and keep reltol 1e-3 with a 100 ps step; the
-# whole-macro benches and replica_cal judge bits, codes, currents and a launch
-# gap of 0.2 ns or more, and run looser for CPU. The comparisons at every
-# corner are in the design failures.
+# Settings as (reltol, trtol, largest step). read_order holds the spread of
+# the sense order over mismatch samples to tens of picoseconds and keeps
+# reltol 1e-3 with a 100 ps step. The other benches judge bits, codes,
+# currents, a launch gap of 0.15 ns or more and a sense order of 0.2 ns or
+# more, and run looser for CPU. The comparisons at every corner are in the
+# design failures.
 PRECISE = ("1e-3", 7, "100p")
 LOOSE = ("2e-3", 10, "200p")
 
@@ -255,8 +256,10 @@ def static_loads(others, rows):
 def column_read(rep_wl=None):
     """Two columns of the array on the schematic decoder, clock, sense timer
     and replica, with tk_ctrl through d_cosim. With rep_wl set, the replica's
-    access gates are held at that level through 1 kohm."""
-    accesses = schedule.column_read()
+    access gates are held at that level through 1 kohm, and the reads wait
+    for the longest search."""
+    accesses = schedule.column_read(schedule.FIRST_ACCESS_CYCLE if rep_wl is None
+                                    else schedule.FIRST_ACCESS_LONG_SEARCH)
     stop = schedule.rise(schedule.last_cycle(accesses)) + schedule.PERIOD / 2
     row = schedule.COLUMN_ROW
     initial = schedule.COLUMN_INITIAL[row]
@@ -345,7 +348,7 @@ XLREP repl rep_q vdd 0 sg13g2_inv_1
 
 {sources(accesses)}
 
-{control('column_read.raw' if rep_wl is None else 'column_code7.raw', stop, vectors)}"""
+{control('column_read.raw' if rep_wl is None else 'column_code7.raw', stop, vectors, LOOSE)}"""
 
 
 def column_code7():

@@ -99,9 +99,9 @@ def check_reads(plot, reads, bits, vdd, le_name):
     return accesses, bit_errors, missing
 
 
-def calibration_errors(plot, vdd):
+def calibration_errors(plot, vdd, first_cycle=schedule.FIRST_ACCESS_CYCLE):
     """One error for a calibration unfinished at the first access, one for CAL_FAIL."""
-    first = schedule.rise(schedule.FIRST_ACCESS_CYCLE)
+    first = schedule.rise(first_cycle)
     end = plot.trace("time")[-1]
     errors = 1 - logic_level(plot, "ready", first, vdd)
     errors += logic_level(plot, "cal_fail", end, vdd)
@@ -121,12 +121,12 @@ def least_sense_order(plot, reads, bits, le_name, vdd):
     return measure.least_sense_order(orders)
 
 
-def column_reads(folder, name):
+def column_reads(folder, name, first_cycle=schedule.FIRST_ACCESS_CYCLE):
     """The raw plot of a column bench, its reads, and what check_reads finds in them."""
     check_cosim(folder / "run.log")
     plot = raw.read(folder / f"{name}.raw").plot
     vdd = plot.trace("vdd")[0]
-    reads = schedule.expected_reads(schedule.column_read(), schedule.COLUMN_INITIAL)
+    reads = schedule.expected_reads(schedule.column_read(first_cycle), schedule.COLUMN_INITIAL)
     return (plot, plot.trace("time"), vdd, reads) + check_reads(plot, reads, (0, 1), vdd, "sense_le")
 
 
@@ -165,8 +165,9 @@ def column_code7(folder):
     """column_read with every replica trial flipping. CAL_FAIL is expected
     here; a read error, an unfinished calibration or a committed code other
     than 7 each count as an error."""
-    plot, time, vdd, reads, accesses, bit_errors, missing = column_reads(folder, "column_code7")
-    ready = logic_level(plot, "ready", schedule.rise(schedule.FIRST_ACCESS_CYCLE), vdd)
+    first = schedule.FIRST_ACCESS_LONG_SEARCH
+    plot, time, vdd, reads, accesses, bit_errors, missing = column_reads(folder, "column_code7", first)
+    ready = logic_level(plot, "ready", schedule.rise(first), vdd)
     code = committed_code(plot, time[-1], vdd)
     report("errors", bit_errors + missing + (1 - ready) + int(code != 7))
     report("code", code)

@@ -6,9 +6,16 @@ FIRST_RISE = 5e-9
 EDGE = 100e-12            # bench input and clock edges
 SETUP = 3e-9              # inputs move this long before the rising edge that registers them
 RESET_RELEASE_CYCLE = 1   # RST_N rises SETUP before this edge, the bench's first rising one
-# The synchroniser releases the search at edge 3, and a search that flips at
-# every trial commits code 7 at edge 12, so one cycle is spare.
-FIRST_ACCESS_CYCLE = 14
+
+# FIRST ACCESS
+# The synchroniser releases the search at edge 3. A search whose first trial
+# holds commits at edge 5, and one that flips at every trial commits code 7 at
+# edge 12; each start below leaves one cycle spare. With REP_WL at ground the
+# replica never flips at 16 rows, so those benches start after the short
+# search, and a longer one leaves READY low at their first access, which their
+# posts count as an error. column_code7 waits for the longest search.
+FIRST_ACCESS_CYCLE = 7
+FIRST_ACCESS_LONG_SEARCH = 14
 
 CHECKERBOARD = 0x5555
 WORD_MASK = 0xFFFF
@@ -80,7 +87,7 @@ COLUMN_ROW = 15
 COLUMN_INITIAL = {COLUMN_ROW: 0b10}   # set by .ic in the deck
 
 
-def column_read():
+def column_read(first=FIRST_ACCESS_CYCLE):
     """Row 15 of two columns read twice, rewritten with the opposite values,
     read twice, and rewritten and read twice again.
 
@@ -93,7 +100,7 @@ def column_read():
         if operations:
             operations.append((True, COLUMN_ROW, data))
         operations += [(False, COLUMN_ROW, 0), (False, COLUMN_ROW, 0)]
-    return _sequence(operations)
+    return _sequence(operations, first)
 
 
 READ_ORDER_READS = 4
