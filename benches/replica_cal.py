@@ -19,7 +19,7 @@ from tomkeep import measure, raw, schedule  # noqa: E402
 from tomkeep.post import check_cosim, logic_level, report  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
-from decks import LOOSE, clock_source, control, controller, ns  # noqa: E402
+from decks import clock_source, control, controller, ns  # noqa: E402
 
 OPEN_CYCLES = 9           # code k is applied in cycle k, cycle 8 closes the sweep
 CLOSED_CYCLES = 16
@@ -103,7 +103,7 @@ def open_loop(header, netlist, folder, rep_wl, vdd, tag, undecided_ok=False):
     may then still be resolving at the sample.
     """
     deck = clock_and_replica(header, netlist, rep_wl) + code_sources() + "\n\n" + control(
-        f"open_{tag}.raw", schedule.rise(OPEN_CYCLES), ["v(rep_q)"], LOOSE)
+        f"open_{tag}.raw", schedule.rise(OPEN_CYCLES), ["v(rep_q)"])
     plot = simulate(folder, f"open_{tag}", deck)
     flips = []
     for code in range(8):
@@ -139,7 +139,7 @@ Vrst_n rst_ns 0 pwl(0 0 {ns(release)} 0 {ns(release + schedule.EDGE)} {{vdd}})
 Rrst_n rst_ns rst_n 100
 
 """ + control(f"closed_{tag}.raw", schedule.rise(CLOSED_CYCLES),
-              ["v(rep_q)", "v(code0)", "v(code1)", "v(code2)", "v(ready)", "v(cal_fail)"], LOOSE)
+              ["v(rep_q)", "v(code0)", "v(code1)", "v(code2)", "v(ready)", "v(cal_fail)"])
     plot = simulate(folder, f"closed_{tag}", deck)
     end = schedule.rise(CLOSED_CYCLES) - 1e-9
     if not logic_level(plot, "ready", end, vdd):

@@ -4,7 +4,10 @@ from dataclasses import dataclass
 PERIOD = 10e-9
 FIRST_RISE = 5e-9
 EDGE = 100e-12            # bench input and clock edges
-SETUP = 3e-9              # inputs move this long before the rising edge that registers them
+# Inputs move with the falling clock edge before the rising edge that registers
+# them. They feed only the controller's input bridges, so sharing the clock's
+# breakpoints saves the solver a restart in every cycle.
+SETUP = PERIOD / 2
 RESET_RELEASE_CYCLE = 1   # RST_N rises SETUP before this edge, the bench's first rising one
 
 # FIRST ACCESS
