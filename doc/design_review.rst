@@ -140,7 +140,7 @@ The plan was reviewed for faults that could be shown with a concrete case before
    * - R26
      - CI took 13,478 CPU-s and would miss 120 minutes on two cores.
      - blocks landing
-     - reltol 1e-3 with a 100 ps largest step for the column benches; reltol 2e-3, trtol 10 and a 200 ps step for the whole-macro benches and replica_cal; reset released at the first rising edge. Each was checked at every corner against the figures before it (design failures).
+     - Every mixed-signal bench at reltol 2e-3, trtol 10 and a 200 ps largest step; reset released at the first rising edge, accesses started after the short search where REP_WL is at ground, bench inputs moved with the falling clock edge, and the sense timer's dummy junctions merged nine to a device. Each step was checked at every corner against the figures before it (design failures).
      - The CI run's CPU figure in the README.
    * - R27
      - macro_pattern's last launch-gap window ended on the exact stop time, so another sequence length failed by rounding.
