@@ -71,7 +71,8 @@ def clock_source():
 def sources(accesses, recal_cycle=None):
     lines = [
         "* CLOCK AND INPUTS",
-        "* 100 ps edges through 100 ohm; inputs move 3 ns before the edge that registers them.",
+        f"* 100 ps edges through 100 ohm; inputs move {schedule.SETUP * 1e9:g} ns before the rising edge",
+        "* that registers them, with the falling clock edge.",
         "* The clock starts high, so that no wordline can rise before the controller's",
         "* reset values have passed the input latches.",
         clock_source(),

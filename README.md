@@ -30,14 +30,14 @@ Tomkeep is a 16-word by 16-bit 8T SRAM macro on IHP SG13G2 (sg13_lv devices) for
 
 ## Results
 
-Figures at the typical corner (tt, 1.2 V, 27 C) unless the row names another corner; the column *every corner* gives the worst of the five corners. Rows of the bitcell are taken at 1.0 V at both ends of the temperature range over 40 fixed-seed mismatch samples, as the specification asks. *Extracted column* means the drawn read column after extraction (capacitance only) driven by the schematic decoder, clock, sense timer and replica; *schematic* means transistor blocks with estimated wire loads. The figures come from `signoff sim signoff/tomkeep.toml BENCH --corner CORNER`, one bench at one corner, at commit 281bb79 (2026-12-25), except three benches whose decks and cells have not changed since their runs: read_spread and array_standby at commit e8c42c1, and the bitcell rows at commit ab0c1d4 (`--samples 40`). The rows of the drawn column come from `signoff run signoff/column.toml` at the same commit.
+Figures at the typical corner (tt, 1.2 V, 27 C) unless the row names another corner; the column *every corner* gives the worst of the five corners. Rows of the bitcell are taken at 1.0 V at both ends of the temperature range over 40 fixed-seed mismatch samples, as the specification asks. *Extracted column* means the drawn read column after extraction (capacitance only) driven by the schematic decoder, clock, sense timer and replica; *schematic* means transistor blocks with estimated wire loads. The figures come from `signoff sim signoff/tomkeep.toml BENCH --corner CORNER`, one bench at one corner, at commit f31439e (2026-12-25), except four benches; read_order at slow comes from the CI run of commit 6cc9256, which differs from f31439e in its documents only, and three benches whose decks and cells have not changed since their runs: read_spread and array_standby at commit e8c42c1, and the bitcell rows at commit ab0c1d4 (`--samples 40`). The rows of the drawn column come from `signoff run signoff/column.toml` at the same commit.
 
 | Row | Limit | Figure | From | Bench | Every corner | State |
 |---|---|---|---|---|---|---|
-| pattern_typical: checkerboard and inverse over 256 bits, calibration through d_cosim | 0 errors at typical | 0 errors (code 1, access 1.64 ns) | extracted column | macro_pattern, typ | | met |
+| pattern_typical: checkerboard and inverse over 256 bits, calibration through d_cosim | 0 errors at typical | 0 errors (code 1, access 1.61 ns) | extracted column | macro_pattern, typ | | met |
 | pattern_corners: the same at every corner | 0 errors | 0 errors | extracted column | macro_pattern | 0 errors and code 1 at all five corners; access 3.81 ns at slow | met |
-| read_access: clock edge to latched data | 5 ns | 1.61 ns | extracted column | column_read, typ | 3.68 ns at slow | met |
-| rbl_droop: one evaluation window after calibration, worst-case data | 150 mV at fast | 15.9 mV at fast (12.8 mV at typical) | extracted column | column_read, fast | | met |
+| read_access: clock edge to latched data | 5 ns | 1.61 ns | extracted column | column_read, typ | 3.73 ns at slow | met |
+| rbl_droop: one evaluation window after calibration, worst-case data | 150 mV at fast | 14.8 mV at fast (12.1 mV at typical) | extracted column | column_read, fast | | met |
 | write_trip_margin: worst of 40 at 1.0 V | at least 150 mV | 269.5 mV | schematic | write_trip, typ | 217.4 mV at slow, -20 C | met |
 | hold_snm: worst of 40 at 1.0 V | at least 180 mV | 344.1 mV | schematic | hold_snm, typ | 316.2 mV at fast, 85 C | met |
 | write_at_0v9 (stretch): every sample writes at 0.9 V | at least 0 mV | 209.4 mV | schematic | write_trip, typ | 157.3 mV at slow, -20 C | printed, gates nothing |
@@ -48,10 +48,10 @@ Figures at the typical corner (tt, 1.2 V, 27 C) unless the row names another cor
 | flow_violations, flow_setup_slack, flow_hold_slack | 0 markers, slack at least 0 | none | | | | pending: flow not built |
 | launch_gap (project): last wordline below 10% to the first move of latched address or data | at least 0 ns | 0.22 ns | extracted column | macro_pattern, typ | 0.15 ns at fast | met |
 | calibration_code, calibration_flag (project): committed code and CAL_FAIL against the open-loop sweep, three REP_WL levels | 0 | 0 and 0 | schematic | replica_cal, typ | 0 and 0 at every corner | met |
-| sense_order (project): latest SNS through VDD/2 to LE through VDD/2 on reads of 1 | above 0 ps | 317 ps | extracted column | column_read, typ | 216 ps at fast | met |
-| code7_errors, code7_access, code7_sense_order (project): the column read at keeper code 7, committed by the controller | 0 errors, 5 ns, above 0 ps | 0, 1.79 ns, 346 ps | extracted column | column_code7, typ | 0 errors; 4.08 ns at slow; 243 ps at fast | met |
+| sense_order (project): latest SNS through VDD/2 to LE through VDD/2 on reads of 1 | above 0 ps | 288 ps | extracted column | column_read, typ | 210 ps at fast | met |
+| code7_errors, code7_access, code7_sense_order (project): the column read at keeper code 7, committed by the controller | 0 errors, 5 ns, above 0 ps | 0, 1.78 ns, 313 ps | extracted column | column_code7, typ | 0 errors; 4.13 ns at slow; 210 ps at fast | met |
 | timer_margin (project): the ratio margin that the mismatch spread asks for | at most 0.75 | 0.725 at slow (mean of 3 samples) | schematic | read_spread, slow and sf | 0.693 at sf | met |
-| read_order_mean_*, read_order_sigma_* (project): sense order under mismatch, 40 samples, codes 1 and 7 | mean at least 650 and sigma at most 130 ps at slow; 450 and 90 ps at sf | 871.8 and 103.1 ps at slow | extracted column | read_order, slow and sf | 621.2 and 76.0 ps at sf | met |
+| read_order_mean_*, read_order_sigma_* (project): sense order under mismatch, 40 samples, codes 1 and 7 | mean at least 650 and sigma at most 130 ps at slow; 450 and 90 ps at sf | 871.8 and 103.1 ps at slow | extracted column | read_order, slow and sf | 609.2 and 73.5 ps at sf | met |
 | rbl_discharge (column): RWL15 to RBL at VDD/2, keeper at code 7 | at most 0.9 ns | 0.418 ns | extracted column | column_rbl, typ | 0.837 ns at slow | met |
 | tie_distance, metal1_wide_space, metal3_wide_space, track_order, array_edges, abutment_drc, column_wire (column) | 20 um; 0.22 um; 0.24 um; 0; 0; 0; 5% | 3.66 um; 2.38 um; 0.24 um; 0; 0; 0; 0.31% | drawn column | rules, abutment, column_wire | | met |
 
@@ -59,17 +59,17 @@ The rows of the column are in `signoff/column.toml`, a configuration of kind ana
 
 ## Read path at the corners
 
-LE is timed by a sense timer, a copy of a read on a bitline with 3.5 column loads, two cell stacks and two keepers on the committed code, so it opens 1.75 times a cell's discharge after the wordline at every code and corner. The ratio margin r = 0.75 covers the latest of 256 cells at 5 sigma against the timer's two stacks and the sense trip of the latest of sixteen columns against the timer's copy. column_code7 lets the controller commit code 7 itself (the replica's REP_WL at VDD, with CAL_FAIL), which answers what a keeper sized for the fast hot corner would cost a slow cold read: 0.40 ns at slow and sf. Figures on the extracted column (`signoff sim`, commit 281bb79):
+LE is timed by a sense timer, a copy of a read on a bitline with 3.5 column loads, two cell stacks and two keepers on the committed code, so it opens 1.75 times a cell's discharge after the wordline at every code and corner. The ratio margin r = 0.75 covers the latest of 256 cells at 5 sigma against the timer's two stacks and the sense trip of the latest of sixteen columns against the timer's copy. column_code7 lets the controller commit code 7 itself (the replica's REP_WL at VDD, with CAL_FAIL), which answers what a keeper sized for the fast hot corner would cost a slow cold read: 0.40 ns at slow and 0.37 ns at sf. Figures on the extracted column (`signoff sim`, commit f31439e):
 
 | Corner | access at the committed code (ns) | access at code 7 (ns) | sense order at the committed code and code 7 (ps) | droop (mV) | access in the whole macro (ns) |
 |---|---|---|---|---|---|
-| typ 1.2 V 27 C | 1.61 | 1.79 | 317 and 346 | 12.8 | 1.64 |
-| slow 1.0 V -20 C | 3.68 | 4.08 | 873 and 912 | 9.1 | 3.81 |
-| fast 1.32 V 85 C | 1.12 | 1.26 | 216 and 243 | 15.9 | 1.11 |
-| sf 1.0 V -20 C | 2.68 | 3.08 | 618 and 658 | 10.5 | 2.72 |
-| fs 1.0 V 85 C | 2.49 | 2.71 | 498 and 510 | 7.9 | 2.47 |
+| typ 1.2 V 27 C | 1.61 | 1.78 | 288 and 313 | 12.1 | 1.61 |
+| slow 1.0 V -20 C | 3.73 | 4.13 | 888 and 936 | 8.7 | 3.81 |
+| fast 1.32 V 85 C | 1.13 | 1.23 | 210 and 210 | 14.8 | 1.11 |
+| sf 1.0 V -20 C | 2.72 | 3.09 | 622 and 648 | 10.2 | 2.76 |
+| fs 1.0 V 85 C | 2.48 | 2.73 | 481 and 498 | 7.4 | 2.49 |
 
-column_read now loads every shared line as the array does: at the same solver settings (commit e8c42c1) its access lay within 40 ps of macro_pattern's at every corner. The whole-macro benches now run at looser settings, which read up to 0.13 ns later. The read takes longer than the architecture's 2.5 ns budget at slow. In column_read at slow (commit 281bb79) the wordline crosses VDD/2 0.92 ns after the falling clock, the bitline reaches the sense trip 0.65 ns later, the timer's bitline 1.10 ns after the dummy wordline (1.69 times the cell's), LE rises 0.80 ns after the timer's trip, and Q settles 0.38 ns after LE on a read of 1 but 0.86 ns after it on a read of the held value, where the latch's series PMOS pair charges the output stage. The latch and the LE path are the levers for a faster read; the 5 ns limit is met with 0.9 ns to spare at code 7.
+column_read loads every shared line as the array does, and at the same solver settings its access lies within 81 ps (2.1%) of macro_pattern's at every corner. The read takes longer than the architecture's 2.5 ns budget at slow. In column_read at slow (commit f31439e) the wordline crosses VDD/2 0.96 ns after the falling clock, the bitline crosses VDD/2 0.68 ns later, the timer's bitline 1.16 ns after the dummy wordline (1.71 times the cell's), LE rises 0.75 ns after the timer's bitline, and Q settles 0.41 ns after LE on a read of 1 but 0.87 ns after it on a read of the held value, where the latch's series PMOS pair charges the output stage. The latch and the LE path are the levers for a faster read; the 5 ns limit is met with 0.87 ns to spare at code 7.
 
 ## Crossings
 
@@ -77,7 +77,7 @@ column_read now loads every shared line as the array does: at the same solver se
 
 ## Calibration at the corners
 
-At 16 rows the replica's leakage is far below one keeper unit, so the search stops at the first trial and commits code 1; column_read and macro_pattern committed code 1 at all five corners. replica_cal shows the loop moving. With REP_WL at 0, at a level found per corner and at VDD, the committed code and CAL_FAIL equalled the open-loop sweep at every corner, with CAL_FAIL only at VDD (schematic, replica_cal at each corner, commit 281bb79):
+At 16 rows the replica's leakage is far below one keeper unit, so the search stops at the first trial and commits code 1; column_read and macro_pattern committed code 1 at all five corners. replica_cal shows the loop moving. With REP_WL at 0, at a level found per corner and at VDD, the committed code and CAL_FAIL equalled the open-loop sweep at every corner, with CAL_FAIL only at VDD (schematic, replica_cal at each corner, commit f31439e):
 
 | Corner | Codes at REP_WL 0, middle, VDD | Middle REP_WL | code_error | calfail_error |
 |---|---|---|---|---|
@@ -89,7 +89,7 @@ At 16 rows the replica's leakage is far below one keeper unit, so the search sto
 
 ## Supply current
 
-macro_power reads 195.6 uA at typical on the transistors alone (macro_power, commit 281bb79), against 102.7 uA on the schematic column before the sense timer and the drawing. The clock, precharge and sense timer draw 73 uA in a cycle without an access (the run at commit e8c42c1); a read adds about 140 uA and a write about 100 uA. The drawn column's wire is the largest part of the rise: 10.45 fF of PCHB and 21.7 fF on each write bitline a column, against the 8 fF estimates of the first cut, and the timer's bitline of 3.5 column loads discharges in every cycle. That leaves no room for the controller inside the specification's 200 uA, so its flow must come with cuts here: a shorter PCHB spine and lighter write bitlines in the drawing, and a timer wordline taken from the read phase, so that the timer discharges only in reads.
+macro_power reads 195.6 uA at typical on the transistors alone (macro_power, commit f31439e), against 102.7 uA on the schematic column before the sense timer and the drawing. The clock, precharge and sense timer draw 73 uA in a cycle without an access (the run at commit e8c42c1); a read adds about 140 uA and a write about 100 uA. The drawn column's wire is the largest part of the rise: 10.45 fF of PCHB and 21.7 fF on each write bitline a column, against the 8 fF estimates of the first cut, and the timer's bitline of 3.5 column loads discharges in every cycle. That leaves no room for the controller inside the specification's 200 uA, so its flow must come with cuts here: a shorter PCHB spine and lighter write bitlines in the drawing, and a timer wordline taken from the read phase, so that the timer discharges only in reads.
 
 ## Drawn column
 
@@ -112,13 +112,14 @@ Our cell is drawn under ordinary logic rules, without the kit's SRAM rule set, a
 | Run | CPU | Wall time | Conditions |
 |---|---|---|---|
 | whole CI (`.ci/run` on a fresh clone, empty HOME) | CI_CPU | CI_WALL | CI_COND |
-| macro_pattern, one corner | 812 to 861 s | 894 to 943 s | commit 281bb79, eight runs sharing the 8 cores |
-| macro_power at typical | 361 s | 442 s | the same |
-| column_read or column_code7, one corner | 92 to 106 s | | the same |
-| replica_cal, one corner | 69 to 93 s | | the same |
-| read_order at slow or sf, 40 samples | 328 s | 124 s | the same, with its own runs in parallel |
+| macro_pattern, one corner | 732 to 775 s | 734 to 776 s | commit f31439e, up to seven runs sharing the 8 cores |
+| macro_power at typical | 324 s | 325 s | the same |
+| column_read, one corner | 45 to 56 s | | the same |
+| column_code7, one corner | 62 to 74 s | | the same |
+| replica_cal, one corner | 72 to 92 s | | the same |
+| read_order at sf, 40 samples | 272 s | 67 s | the same, with its own samples in parallel |
 
-A whole-macro run is one ngspice thread, so the main job, `make pattern`, takes about 15 minutes on a 2-core machine as on this one, plus about a minute for the set-up, the controller image and the drawn column. The whole-macro benches and replica_cal run at reltol 2e-3, trtol 10 and a 200 ps largest step, and the column benches at reltol 1e-3, trtol 7 and 100 ps; the design failures hold the comparisons at every corner.
+A whole-macro run is one ngspice thread, so the main job, `make pattern`, takes about 13 minutes on a 2-core machine as on this one, plus about a minute for the set-up, the controller image and the drawn column. Every mixed-signal bench runs at reltol 2e-3, trtol 10 and a 200 ps largest step (gear, KLU); the design failures hold the comparisons at every corner.
 
 ## Commands
 
@@ -140,7 +141,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 - No block contains a feedback amplifier or a self-biased circuit, so the specification's stability and start-up rows have nothing to show here.
 - The controller runs inside ngspice through d_cosim with Icarus Verilog. Its outputs reach the analog blocks through transistor drivers (tk_ctrl_driver, and tk_code_driver for the keeper codes), and the bridges switch 0.13 ns after the clock edge.
 - ngspice raw files are read with spicelib, which reads the binary format, behind the small checks in `tomkeep/raw.py`.
-- Mixed-signal decks set `xtrtol` (7 for the column benches, 10 for the whole-macro benches and replica_cal), because ngspice otherwise drops the truncation tolerance to 1 as soon as an XSPICE device is present, which slows the analog part for no gain in accuracy.
+- Mixed-signal decks set `xtrtol` to 10, because ngspice otherwise drops the truncation tolerance to 1 as soon as an XSPICE device is present, which slows the analog part for no gain in accuracy.
 - Every MOS carries its junction areas as contacted diffusions 0.34 um long on each side (as = w x 0.34 um, ps = 2 (w + 0.34 um)), the rule of the sizing tables. Wire loads outside the drawn column are capacitors labelled as estimates beside each one. The drawn column's own wire comes from its extraction, and the column benches hang the per-column extracted wire of the columns that they leave out on each shared line; the column_wire row of `signoff/column.toml` holds those figures, and the bitline estimates of the sense timer and the replica, within 5% of the extraction.
 - The sense timer's MIM capacitor follows the kit's passive corners (wcs at slow, bcs at fast), while the extracted wire does not; `make crossings` also runs slow transistors with bcs passives and fast ones with wcs.
 - signoff prints "met on the schematic" for the rows of benches that hold the extracted column beside schematic blocks; the column in those runs is the extracted one (`tk_column, extracted by Magic` in each run's `cells.spice`).

@@ -49,17 +49,17 @@ At 16 rows the replica's leakage is far below one keeper unit, so the committed 
 
 ## Characteristics
 
-Figures from `signoff sim signoff/tomkeep.toml BENCH --corner CORNER`, one bench at one corner, at commit 281bb79 (2026-12-25); array_standby and read_spread from commit e8c42c1, whose decks are the same. The bitcell rows are the worst of 40 fixed-seed mismatch samples at both ends of the temperature range, from runs at commit ab0c1d4, whose bitcell is the same.
+Figures from `signoff sim signoff/tomkeep.toml BENCH --corner CORNER`, one bench at one corner, at commit f31439e (2026-12-25); read_order at slow from the CI run of commit 6cc9256, which differs from f31439e in its documents only; array_standby and read_spread from commit e8c42c1, whose decks are the same. The bitcell rows are the worst of 40 fixed-seed mismatch samples at both ends of the temperature range, from runs at commit ab0c1d4, whose bitcell is the same.
 
 | Figure | Bench | From | typ 1.2 V 27 C | slow 1.0 V -20 C | fast 1.32 V 85 C | sf 1.0 V -20 C | fs 1.0 V 85 C | Limit |
 |---|---|---|---|---|---|---|---|---|
-| read access at the committed code (ns) | column_read | extracted column | 1.61 | 3.68 | 1.12 | 2.68 | 2.49 | 5 |
-| read access at code 7 (ns) | column_code7 | extracted column | 1.79 | 4.08 | 1.26 | 3.08 | 2.71 | 5 (project) |
-| sense order, committed code (ps) | column_read | extracted column | 317 | 873 | 216 | 618 | 498 | above 0 (project) |
-| read-bitline droop (mV) | column_read | extracted column | 12.8 | 9.1 | 15.9 | 10.5 | 7.9 | 150 at fast |
+| read access at the committed code (ns) | column_read | extracted column | 1.61 | 3.73 | 1.13 | 2.72 | 2.48 | 5 |
+| read access at code 7 (ns) | column_code7 | extracted column | 1.78 | 4.13 | 1.23 | 3.09 | 2.73 | 5 (project) |
+| sense order, committed code (ps) | column_read | extracted column | 288 | 888 | 210 | 622 | 481 | above 0 (project) |
+| read-bitline droop (mV) | column_read | extracted column | 12.1 | 8.7 | 14.8 | 10.2 | 7.4 | 150 at fast |
 | committed keeper code | column_read | extracted column | 1 | 1 | 1 | 1 | 1 | |
 | pattern errors over 256 bits, checkerboard and inverse | macro_pattern | extracted column | 0 | 0 | 0 | 0 | 0 | 0 |
-| read access in the whole macro (ns) | macro_pattern | extracted column | 1.64 | 3.81 | 1.11 | 2.72 | 2.47 | |
+| read access in the whole macro (ns) | macro_pattern | extracted column | 1.61 | 3.81 | 1.11 | 2.76 | 2.49 | |
 | launch gap (ns) | macro_pattern | extracted column | 0.22 | 0.51 | 0.15 | 0.32 | 0.35 | at least 0 (project) |
 | write trip at 1.0 V (mV) | write_trip | schematic | 269.5 | 217.4 | 317.7 | 219.6 | 316.5 | at least 150 |
 | write trip at 0.9 V (mV) | write_trip | schematic | 209.4 | 157.3 | 257.5 | 159.5 | 258.3 | at least 0 (stretch) |
@@ -70,7 +70,7 @@ Figures from `signoff sim signoff/tomkeep.toml BENCH --corner CORNER`, one bench
 | array standby current (uA) | array_standby | schematic | fast | 0.86 | 3 |
 | supply current at 100 MHz, reads and writes alternating (uA) | macro_power | extracted column | typ | 195.6 | 200 |
 | sense order under mismatch, mean and sigma of 40 samples, codes 1 and 7 (ps) | read_order | extracted column | slow | 871.8 and 103.1 | mean at least 650, sigma at most 130 (project) |
-| the same | read_order | extracted column | sf | 621.2 and 76.0 | mean at least 450, sigma at most 90 (project) |
+| the same | read_order | extracted column | sf | 609.2 and 73.5 | mean at least 450, sigma at most 90 (project) |
 | RBL discharge from RWL to VDD/2 at code 7 (ns) | column_rbl | extracted column | typ, slow, fast | 0.418, 0.837, 0.326 | 0.9 (project) |
 
 The supply current covers the transistor blocks only. The controller runs as RTL under d_cosim and draws nothing in ngspice; its share waits for the controller's flow, and it will not fit inside 200 uA until the transistors' share is cut (see the README's section on supply current). The crossings of the ranges (slow and hot, fast and cold, fast at low supply, sf and fs at high supply, passives against transistors) are in `doc/crossings.md`; every block worked and met its limits there.
@@ -89,7 +89,7 @@ The hold butterfly of one cell at tt, 1.0 V and 85 C, mismatch sample 1 (schemat
 
 ![Column read at the slow corner](img/column_read_slow_1p00V_m20C.png)
 
-Reads of row 15 in two columns at ss, 1.0 V and -20 C (extracted column, `signoff sim signoff/tomkeep.toml column_read --corner slow_1p00V_m20C` at commit 281bb79). Column 0 holds 0 among ones and column 1 holds 1 among zeros; each value is read after the other and twice in a row. The sense timer's bitline (xtim.trbl) falls 1.75 times slower than a column's, and LE rises once it has crossed the sense trip.
+Reads of row 15 in two columns at ss, 1.0 V and -20 C (extracted column, `signoff sim signoff/tomkeep.toml column_read --corner slow_1p00V_m20C` at commit f31439e). Column 0 holds 0 among ones and column 1 holds 1 among zeros; each value is read after the other and twice in a row. The sense timer's bitline (xtim.trbl) reaches VDD/2 1.71 times later after its wordline than a column's after RWL (1.75 by design), and LE rises once it has crossed the sense trip.
 
 Both plots are drawn by `doc/plots.py` from the raw files of those runs (the butterfly from a run of the first cut, commit 540e714, whose bitcell is the same).
 
@@ -97,5 +97,5 @@ Both plots are drawn by `doc/plots.py` from the raw files of those runs (the but
 
 - The real-number model, the logic bench and the controller's flow are not built yet, so the controller's area, slack and power are not given.
 - The controller's own supply current is not in the macro's figure, since it runs as RTL.
-- The read takes longer than the architecture's 2.5 ns budget at slow (3.68 ns at the committed code, 4.08 ns at code 7), mostly in the latch-enable path and the sense latch's held-value path; the 5 ns limit is met.
+- The read takes longer than the architecture's 2.5 ns budget at slow (3.73 ns at the committed code, 4.13 ns at code 7), mostly in the latch-enable path and the sense latch's held-value path; the 5 ns limit is met.
 - Only one column is drawn. The decoder, clock, sense timer, replica and controller drivers are schematic, with their wire as estimates.

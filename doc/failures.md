@@ -123,3 +123,26 @@ Each change was checked at every corner against the runs before it (`signoff sim
 | fs | 0 and 1, both | 2.486 and 2.470 | 0.438 and 0.354 | 1,173 and 812 | 1, 4, 7 at 326.7, both | 121 and 85 |
 
 macro_power at typical read 195.77 and 195.58 uA, in 613 and 361 CPU-s. The column benches, whose solver did not change, moved by under 1 ps with the earlier start (column_read at slow 3.6757 and 3.6756 ns, column_code7 at typical 1.7881 and 1.7886 ns). The looser settings read the launch gap up to 117 ps shorter, on the pessimistic side, and it keeps 0.149 ns at its worst corner; the pattern's bits, the codes and the supply current did not move.
+
+## CI over its CPU budget with the drawn column
+
+The first clean-clone CI run with the drawn column (commit c569f03, empty HOME, 8 cores) ended as it should but took 9,758 CPU-s (9,585 user and 173 system) in 1,314 s, over the 9,000 CPU-s budget. Five macro_pattern runs took about half of it; column_read, column_code7, the planted timer fault and read_order about a fifth. Four changes followed, each on the circuit as it was:
+
+- the column benches and read_order moved from reltol 1e-3, trtol 7 and a 100 ps largest step to the whole-macro setting, reltol 2e-3, trtol 10 and 200 ps, so that every mixed-signal deck runs at one setting;
+- the column benches, whose REP_WL is at ground, start their accesses at edge 7, right after the short search, instead of 14; column_code7, whose search runs all seven trials, keeps 14;
+- the sense timer's 54 dummy junctions were merged nine to a device, six devices of the same total width, area and perimeter;
+- the bench inputs move with the falling clock edge, 5 ns before the rising edge that registers them, instead of 3 ns before it, which cut the whole-macro iterations by about 4% on a shortened copy of the deck.
+
+Each was checked at every corner against the runs before it (`signoff sim`, commit 281bb79 before and f31439e after, up to eight runs sharing the cores; every run had 0 errors, code 1 at the committed code and code 7 with CAL_FAIL in column_code7, and replica_cal committed the same codes at the same REP_WL levels, 1, 3 and 7 at typical and fast, 1, 6 and 7 at slow, 1, 4 and 7 at sf and fs):
+
+| Corner | column_read access (ns) | sense order (ps) | CPU (s) | column_code7 access (ns) | sense order (ps) | CPU (s) | macro_pattern access (ns) | launch gap (ns) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 1.609 and 1.609 | 317 and 288 | 106 and 51 | 1.789 and 1.783 | 346 and 313 | 92 and 69 | 1.635 and 1.612 | 0.225 and 0.225 | 849 and 732 |
+| slow | 3.676 and 3.731 | 873 and 888 | 92 and 45 | 4.076 and 4.126 | 912 and 936 | 102 and 74 | 3.809 and 3.812 | 0.506 and 0.506 | 847 and 746 |
+| fast | 1.121 and 1.127 | 216 and 210 | 98 and 54 | 1.258 and 1.234 | 243 and 210 | 99 and 64 | 1.111 and 1.111 | 0.149 and 0.149 | 861 and 768 |
+| sf | 2.683 and 2.718 | 618 and 622 | 94 and 56 | 3.084 and 3.088 | 658 and 648 | 104 and 69 | 2.721 and 2.762 | 0.325 and 0.325 | 859 and 775 |
+| fs | 2.488 and 2.477 | 498 and 481 | 99 and 54 | 2.711 and 2.735 | 510 and 498 | 105 and 62 | 2.470 and 2.494 | 0.354 and 0.353 | 812 and 749 |
+
+The droop at fast read 15.9 and 14.8 mV. macro_power at typical read 195.58 and 195.62 uA in 361 and 324 CPU-s. read_order at sf gave a mean of 621.2 and 609.2 ps and a sigma of 76.0 and 73.5 ps in 328 and 267 CPU-s (40 samples); at slow the looser columns alone (commit 03fefda) gave 869.9 and 98.7 ps against 871.8 and 103.1 ps. The planted timer fault still failed column_code7 at all five corners, with sense orders of -983 ps at slow, -835 at sf, -578 at fs, -434 at typical and -293 at fast (4 read errors at typical and fast). The looser column settings moved the access by up to 55 ps (1.5%) and the sense order by up to 33 ps, both against limits with over 0.8 ns and 200 ps to spare; the CI CPU figure is in the README's run times.
+
+A reltol of 3e-3 with a 400 ps step, also tried for the whole macro, read the launch gap at 0.087 ns at fast and 0.161 ns at sf instead of 0.149 and 0.325 ns, and was dropped.
