@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed for faults that could be shown with a concrete case before design work began (R1 to R13), and the first cut was reviewed again by running and reading it, together with the change to the sense timing (R14 to R27). The table keeps each finding, what was changed, and the test or run that covers it. A row marked *not yet run* has its cover listed in ``signoff/pending``.
+The plan was reviewed for faults that could be shown with a concrete case before design work began (R1 to R13), and the first cut was reviewed again by running and reading it, together with the change to the sense timing (R14 to R27). The table keeps each finding, what was changed, and the test or run that covers it. A row marked *not yet run* has its cover listed in ``signoff/pending``. A bench named in the last column was run at each of its corners with ``signoff sim`` at commit f31439e (figures in the README), and again by the clean-clone CI run of commit b178a31, which printed the same worst figures.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,7 @@ The plan was reviewed for faults that could be shown with a concrete case before
      - LE opens before SNS crosses VDD/2 on a read of the discharging value at every corner, and with code 7 forced a repeated read of the discharging value puts a wrong value on Q at slow and sf.
      - blocks reads at high keeper codes
      - LE is timed from tk_sense_timer, a timing bitline with 2(1 + r) = 3.5 column loads, two read stacks and two keepers on the committed code, and a sense inverter copy of four column inverters; LE = RDL & CKB & TSNS with no delay chain. The sense inverter's trip comment now reads 0.52 VDD at slow.
-     - column_read's sense_order_ps at every corner (project row sense_order), column_code7 (code7_sense_order) and read_order. Run: see the README's table.
+     - column_read's sense_order_ps at every corner (project row sense_order), column_code7 (code7_sense_order) and read_order.
    * - R15
      - No bench reads at code 7.
      - hides a read failure
@@ -141,7 +141,7 @@ The plan was reviewed for faults that could be shown with a concrete case before
      - CI took 13,478 CPU-s and would miss 120 minutes on two cores.
      - blocks landing
      - Every mixed-signal bench at reltol 2e-3, trtol 10 and a 200 ps largest step; reset released at the first rising edge, accesses started after the short search where REP_WL is at ground, bench inputs moved with the falling clock edge, and the sense timer's dummy junctions merged nine to a device. Each step was checked at every corner against the figures before it (design failures).
-     - The CI run's CPU figure in the README.
+     - The clean-clone CI run of commit b178a31: 7,673 CPU-s in 1,034 s on 8 cores (README, Run times).
    * - R27
      - macro_pattern's last launch-gap window ended on the exact stop time, so another sequence length failed by rounding.
      - breaks the bench on a new sequence

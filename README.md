@@ -30,7 +30,7 @@ Tomkeep is a 16-word by 16-bit 8T SRAM macro on IHP SG13G2 (sg13_lv devices) for
 
 ## Results
 
-Figures at the typical corner (tt, 1.2 V, 27 C) unless the row names another corner; the column *every corner* gives the worst of the five corners. Rows of the bitcell are taken at 1.0 V at both ends of the temperature range over 40 fixed-seed mismatch samples, as the specification asks. *Extracted column* means the drawn read column after extraction (capacitance only) driven by the schematic decoder, clock, sense timer and replica; *schematic* means transistor blocks with estimated wire loads. The figures come from `signoff sim signoff/tomkeep.toml BENCH --corner CORNER`, one bench at one corner, at commit f31439e (2026-12-25), except four benches; read_order at slow comes from the CI run of commit 6cc9256, which differs from f31439e in its documents only, and three benches whose decks and cells have not changed since their runs: read_spread and array_standby at commit e8c42c1, and the bitcell rows at commit ab0c1d4 (`--samples 40`). The rows of the drawn column come from `signoff run signoff/column.toml` at the same commit.
+Figures at the typical corner (tt, 1.2 V, 27 C) unless the row names another corner; the column *every corner* gives the worst of the five corners. Rows of the bitcell are taken at 1.0 V at both ends of the temperature range over 40 fixed-seed mismatch samples, as the specification asks. *Extracted column* means the drawn read column after extraction (capacitance only) driven by the schematic decoder, clock, sense timer and replica; *schematic* means transistor blocks with estimated wire loads. The figures come from `signoff sim signoff/tomkeep.toml BENCH --corner CORNER`, one bench at one corner, at commit f31439e (2026-12-25), except four benches; read_order at slow comes from the CI run of commit b178a31, which differs from f31439e in its documents and deck comments only, and three benches whose decks and cells have not changed since their runs: read_spread and array_standby at commit e8c42c1, and the bitcell rows at commit ab0c1d4 (`--samples 40`). The rows of the drawn column come from `signoff run signoff/column.toml` at the same commit.
 
 | Row | Limit | Figure | From | Bench | Every corner | State |
 |---|---|---|---|---|---|---|
@@ -51,7 +51,7 @@ Figures at the typical corner (tt, 1.2 V, 27 C) unless the row names another cor
 | sense_order (project): latest SNS through VDD/2 to LE through VDD/2 on reads of 1 | above 0 ps | 288 ps | extracted column | column_read, typ | 210 ps at fast | met |
 | code7_errors, code7_access, code7_sense_order (project): the column read at keeper code 7, committed by the controller | 0 errors, 5 ns, above 0 ps | 0, 1.78 ns, 313 ps | extracted column | column_code7, typ | 0 errors; 4.13 ns at slow; 210 ps at fast | met |
 | timer_margin (project): the ratio margin that the mismatch spread asks for | at most 0.75 | 0.725 at slow (mean of 3 samples) | schematic | read_spread, slow and sf | 0.693 at sf | met |
-| read_order_mean_*, read_order_sigma_* (project): sense order under mismatch, 40 samples, codes 1 and 7 | mean at least 650 and sigma at most 130 ps at slow; 450 and 90 ps at sf | 871.8 and 103.1 ps at slow | extracted column | read_order, slow and sf | 609.2 and 73.5 ps at sf | met |
+| read_order_mean_*, read_order_sigma_* (project): sense order under mismatch, 40 samples, codes 1 and 7 | mean at least 650 and sigma at most 130 ps at slow; 450 and 90 ps at sf | 867.4 and 99.1 ps at slow | extracted column | read_order, slow and sf | 609.2 and 73.5 ps at sf | met |
 | rbl_discharge (column): RWL15 to RBL at VDD/2, keeper at code 7 | at most 0.9 ns | 0.418 ns | extracted column | column_rbl, typ | 0.837 ns at slow | met |
 | tie_distance, metal1_wide_space, metal3_wide_space, track_order, array_edges, abutment_drc, column_wire (column) | 20 um; 0.22 um; 0.24 um; 0; 0; 0; 5% | 3.66 um; 2.38 um; 0.24 um; 0; 0; 0; 0.31% | drawn column | rules, abutment, column_wire | | met |
 
@@ -111,7 +111,7 @@ Our cell is drawn under ordinary logic rules, without the kit's SRAM rule set, a
 
 | Run | CPU | Wall time | Conditions |
 |---|---|---|---|
-| whole CI (`.ci/run` on a fresh clone, empty HOME) | CI_CPU | CI_WALL | CI_COND |
+| whole CI (`.ci/run` on a fresh clone, empty HOME) | 7,673 s (7,505.5 user and 167.8 system) | 1,034 s (17 min 14 s) | commit b178a31 on 8 cores, `/usr/bin/time` around `.ci/run`; spread over 2 cores the CPU figure alone is 64 minutes, inside the 120-minute limit |
 | macro_pattern, one corner | 732 to 775 s | 734 to 776 s | commit f31439e, up to seven runs sharing the 8 cores |
 | macro_power at typical | 324 s | 325 s | the same |
 | column_read, one corner | 45 to 56 s | | the same |

@@ -49,7 +49,7 @@ At 16 rows the replica's leakage is far below one keeper unit, so the committed 
 
 ## Characteristics
 
-Figures from `signoff sim signoff/tomkeep.toml BENCH --corner CORNER`, one bench at one corner, at commit f31439e (2026-12-25); read_order at slow from the CI run of commit 6cc9256, which differs from f31439e in its documents only; array_standby and read_spread from commit e8c42c1, whose decks are the same. The bitcell rows are the worst of 40 fixed-seed mismatch samples at both ends of the temperature range, from runs at commit ab0c1d4, whose bitcell is the same.
+Figures from `signoff sim signoff/tomkeep.toml BENCH --corner CORNER`, one bench at one corner, at commit f31439e (2026-12-25); read_order at slow from the CI run of commit b178a31, which differs from f31439e in its documents and deck comments only; array_standby and read_spread from commit e8c42c1, whose decks are the same. The bitcell rows are the worst of 40 fixed-seed mismatch samples at both ends of the temperature range, from runs at commit ab0c1d4, whose bitcell is the same.
 
 | Figure | Bench | From | typ 1.2 V 27 C | slow 1.0 V -20 C | fast 1.32 V 85 C | sf 1.0 V -20 C | fs 1.0 V 85 C | Limit |
 |---|---|---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ Figures from `signoff sim signoff/tomkeep.toml BENCH --corner CORNER`, one bench
 |---|---|---|---|---|---|
 | array standby current (uA) | array_standby | schematic | fast | 0.86 | 3 |
 | supply current at 100 MHz, reads and writes alternating (uA) | macro_power | extracted column | typ | 195.6 | 200 |
-| sense order under mismatch, mean and sigma of 40 samples, codes 1 and 7 (ps) | read_order | extracted column | slow | 871.8 and 103.1 | mean at least 650, sigma at most 130 (project) |
+| sense order under mismatch, mean and sigma of 40 samples, codes 1 and 7 (ps) | read_order | extracted column | slow | 867.4 and 99.1 | mean at least 650, sigma at most 130 (project) |
 | the same | read_order | extracted column | sf | 609.2 and 73.5 | mean at least 450, sigma at most 90 (project) |
 | RBL discharge from RWL to VDD/2 at code 7 (ns) | column_rbl | extracted column | typ, slow, fast | 0.418, 0.837, 0.326 | 0.9 (project) |
 
