@@ -73,7 +73,7 @@ column_read loads every shared line as the array does, and at the same solver se
 
 ## Crossings
 
-`make crossings` ran each block's shortest bench at the nine crossings of `benches/crossings.toml`: ss at 1.0 V and 85 C, ff at 1.32 V and -20 C, ff at 1.0 V and 85 C, sf and fs at 1.32 V at both ends of the temperature range, and slow and fast transistors against the passives' other extreme. Every bench ran and every figure met its limit there (`doc/crossings.md`, commit 7dbdfb8). The slowest read is 3.55 ns at ss with bcs passives, 1.0 V and -20 C, where the sense timer's MIM capacitor is at its small end, with a sense order of 748 ps; the smallest sense order is 207 ps at ff, 1.32 V and -20 C.
+`make crossings` ran each block's shortest bench at the nine crossings of `benches/crossings.toml`: ss at 1.0 V and 85 C, ff at 1.32 V and -20 C, ff at 1.0 V and 85 C, sf and fs at 1.32 V at both ends of the temperature range, and slow and fast transistors against the passives' other extreme. Every bench ran and every figure met its limit there (`doc/crossings.md`, commit fa44e27, whose decks and cells are those of f31439e). The slowest read is 3.63 ns at ss with bcs passives, 1.0 V and -20 C, where the sense timer's MIM capacitor is at its small end, with a sense order of 756 ps; the smallest sense order is 201 ps at ff, 1.32 V and -20 C. Against the run at commit 7dbdfb8, before the solver settings and input timing of the CI time repair, the accesses moved by -22 to +83 ps and the sense orders by -38 to +9 ps.
 
 ## Calibration at the corners
 
