@@ -104,13 +104,12 @@ XCTRL {inputs}
 
 # SOLVER
 # The benches judge bits, codes, currents, a launch gap of 0.15 ns or more and
-# sense orders of 0.2 ns or more, so they run at reltol 2e-3, trtol 30 and a
-# 500 ps largest step for CPU: between the clock edges nothing moves faster.
-# The comparisons with tighter settings at every corner are in the design
-# failures.
+# sense orders of 0.2 ns or more, so they run at reltol 2e-3, trtol 10 and a
+# 200 ps largest step for CPU. The comparisons with tighter settings at every
+# corner are in the design failures.
 RELTOL = "2e-3"
-TRTOL = 30
-STEP = "500p"
+TRTOL = 10
+STEP = "200p"
 
 
 def control(raw, stop, vectors):
