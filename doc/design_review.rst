@@ -141,7 +141,7 @@ The plan was reviewed for faults that could be shown with a concrete case before
      - CI took 13,478 CPU-s and would miss 120 minutes on two cores.
      - blocks landing
      - Every mixed-signal bench at reltol 2e-3, trtol 10 and a 200 ps largest step; reset released at the first rising edge, accesses started after the short search where REP_WL is at ground, bench inputs moved with the falling clock edge, and the sense timer's dummy junctions merged nine to a device. Each step was checked at every corner against the figures before it (design failures).
-     - The clean-clone CI run of commit b178a31: 7,673 CPU-s in 1,034 s on 8 cores (README, Run times).
+     - The clean-clone CI run of commit b178a31: 7,673 CPU-s in 1,034 s on 8 cores. On a slower machine, after the posts' OpenBLAS was held to one thread, the runs of commit 8389ec1 on 8 cores (10,380 CPU-s in 1,378 s) and of be53cb2 on 2 cores (9,356 CPU-s in 79.6 minutes) are over the budget, which stays open on the pending list (README, Run times; design failures).
    * - R27
      - macro_pattern's last launch-gap window ended on the exact stop time, so another sequence length failed by rounding.
      - breaks the bench on a new sequence

@@ -111,15 +111,17 @@ Our cell is drawn under ordinary logic rules, without the kit's SRAM rule set, a
 
 | Run | CPU | Wall time | Conditions |
 |---|---|---|---|
-| whole CI (`.ci/run` on a fresh clone, empty HOME) | 7,673 s (7,505.5 user and 167.8 system) | 1,034 s (17 min 14 s) | commit b178a31 on 8 cores, `/usr/bin/time` around `.ci/run`; spread over 2 cores the CPU figure alone is 64 minutes, inside the 120-minute limit |
-| macro_pattern, one corner | 732 to 775 s | 734 to 776 s | commit f31439e, up to seven runs sharing the 8 cores |
-| macro_power at typical | 324 s | 325 s | the same |
-| column_read, one corner | 45 to 56 s | | the same |
-| column_code7, one corner | 62 to 74 s | | the same |
-| replica_cal, one corner | 72 to 92 s | | the same |
-| read_order at sf, 40 samples | 272 s | 67 s | the same, with its own samples in parallel |
+| whole CI (`.ci/run` on a fresh clone, empty HOME) on 2 cores | 9,356 s (9,207.3 user and 148.9 system) | 4,773 s (79.6 min) | commit be53cb2, `/usr/bin/time` around `.ci/run`, confined to two of this machine's cores with taskset |
+| the same on 8 cores | 10,380 s (10,200.5 user and 179.4 system) | 1,378 s (23 min) | commit 8389ec1, whose cells and benches are those of be53cb2 |
+| the same on 8 cores of an earlier, faster machine | 7,673 s (7,505.5 user and 167.8 system) | 1,034 s | commit b178a31 |
+| macro_pattern, one corner | | 936 to 991 s | the 2-core CI run of be53cb2, two runs sharing the two cores |
+| macro_power at typical | | 380 s | the same |
+| column_read, one corner | | 70 to 77 s | the same |
+| column_code7, one corner | | 94 to 112 s | the same |
+| replica_cal, one corner | | 111 to 146 s | the same |
+| read_order at sf, 40 samples | | 212 s | the same |
 
-A whole-macro run is one ngspice thread, so the main job, `make pattern`, takes about 13 minutes on a 2-core machine as on this one, plus about a minute for the set-up, the controller image and the drawn column. Every mixed-signal bench runs at reltol 2e-3, trtol 10 and a 200 ps largest step (gear, KLU); the design failures hold the comparisons at every corner.
+The whole of CI is over its budget of 9,000 CPU-s on this machine, on two cores as on eight, and stands on the pending list; the design failures hold the causes, the three changes tried and their runs. On two cores it ends 40 minutes inside CI's 120. A whole-macro run is one ngspice thread, so the main job, `make pattern`, takes about 16 minutes on a 2-core machine as on this one, plus about a minute for the set-up, the controller image and the drawn column. Every mixed-signal bench runs at reltol 2e-3, trtol 10 and a 200 ps largest step (gear, KLU); the design failures hold the comparisons at every corner.
 
 ## Commands
 

@@ -146,3 +146,15 @@ Each was checked at every corner against the runs before it (`signoff sim`, comm
 The droop at fast read 15.9 and 14.8 mV. macro_power at typical read 195.58 and 195.62 uA in 361 and 324 CPU-s. read_order at sf gave a mean of 621.2 and 609.2 ps and a sigma of 76.0 and 73.5 ps in 328 and 267 CPU-s (40 samples); at slow the looser columns alone (commit 03fefda) gave 869.9 and 98.7 ps against 871.8 and 103.1 ps. The planted timer fault still failed column_code7 at all five corners, with sense orders of -983 ps at slow, -835 at sf, -578 at fs, -434 at typical and -293 at fast (4 read errors at typical and fast). The looser column settings moved the access by up to 55 ps (1.5%) and the sense order by up to 33 ps, both against limits with over 0.8 ns and 200 ps to spare; the CI CPU figure is in the README's run times.
 
 A reltol of 3e-3 with a 400 ps step, also tried for the whole macro, read the launch gap at 0.087 ns at fast and 0.161 ns at sf instead of 0.149 and 0.325 ns, and was dropped.
+
+## CI over its CPU budget on a slower machine
+
+The clean-clone CI run of commit e74c74b (empty HOME, 8 cores) took 11,595 CPU-s (11,380 user and 215 system) in 1,550 s, against 7,673 CPU-s for commit b178a31, whose cells and benches it shares. The machine had changed under it: column_read at typical took 67 CPU-s alone (`signoff sim` at commit fa44e27), where the runs of f31439e took 45 to 56 s with up to seven sharing the cores, and each macro_pattern run took 1,182 to 1,250 s against 732 to 775 s. Three changes were tried:
+
+- The posts import numpy, whose OpenBLAS started a thread for every core at import, and those threads spin: a write_trip post took 1.19 user-s, and 0.24 user-s with OPENBLAS_NUM_THREADS=1, printing the same figures. CI runs about 1,300 posts. The package now holds OpenBLAS to one thread (commit 8389ec1), and the clean-clone CI run of 8389ec1 took 10,380 CPU-s (10,200 user and 179 system) in 1,378 s, with macro_pattern at 1,010 to 1,156 s a corner. Its figures equalled those of e74c74b.
+- A 200 ns copy of macro_pattern at typical, run alone, took 241 s: 1,707 timepoints, 7,546 Newton iterations, and 209 s of it in loading the matrix. `perf` on a 60 ns copy put 45% of the time in PSP's evaluation and another 12% in libm's pow, log and exp, for 3,733 PSP devices, 2,048 of them in the cells. Looser settings on the same copy gave these iteration counts: reltol 4e-3, 7,005; trtol 30, 7,244; the trapezoidal rule, 7,307; vntol 1e-5 with abstol 1e-10, 7,484; a 500 ps largest step, 6,929; 500 ps with trtol 30, 6,475; 1 ns, 6,765. Half of the timepoints sat at the 200 ps limit between the clock edges.
+- 500 ps with trtol 30 (commit 26eb1e0) stopped three of the five macro_pattern runs and one read_order sample at sf with "timestep too small", read the launch gap at -0.122 ns at sf (0.325 ns before) and 0.041 ns at typical (0.225 ns), and column_code7's sense order at fs as 63 ps (498 ps). 500 ps with trtol 10 (commit fb24720, stopped once column_read had run at every corner) kept the access within 73 ps but read the sense order at sf as 480 ps (622 ps) and at slow as 842 ps (888 ps): a slow bitline ramp crossed over a long step is placed too late. Both were reverted (commits e073165 and be53cb2), and every mixed-signal bench stays at reltol 2e-3, trtol 10 and 200 ps.
+
+Most of what remains is the devices' evaluation in five whole-macro runs, which only fewer devices or fewer corners would cut, and neither serves the specification. Eight runs sharing eight cores also slow each other: the 200 ns copy took 241 s alone, and its vntol copy, at 1% fewer iterations, 284 s with six other copies beside it.
+
+Confined to two cores with taskset, the clean-clone CI run of commit be53cb2, whose cells and benches are those of 8389ec1, took 9,356 CPU-s (9,207 user and 149 system) in 4,773 s (79.6 minutes), with macro_pattern at 936 to 991 s a corner, and printed the same figures as the run on eight cores. It ends 40 minutes inside CI's 120, but both runs are over the 9,000 CPU-s budget on this machine, so the budget stands on the pending list with these figures.
