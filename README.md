@@ -113,6 +113,7 @@ Our cell is drawn under ordinary logic rules, without the kit's SRAM rule set, a
 |---|---|---|---|
 | whole CI (`.ci/run` on a fresh clone, empty HOME) on 2 cores | 9,356 s (9,207.3 user and 148.9 system) | 4,773 s (79.6 min) | commit be53cb2, `/usr/bin/time` around `.ci/run`, confined to two of this machine's cores with taskset |
 | the same on 8 cores | 10,380 s (10,200.5 user and 179.4 system) | 1,378 s (23 min) | commit 8389ec1, whose cells and benches are those of be53cb2 |
+| the same on 8 cores, again | 11,347 s (11,148.4 user and 198.8 system) | 1,511 s (25 min) | commit 446b87c, the same cells and benches and the same figures; the 9% between the two runs is this machine's own spread |
 | the same on 8 cores of an earlier, faster machine | 7,673 s (7,505.5 user and 167.8 system) | 1,034 s | commit b178a31 |
 | macro_pattern, one corner | | 936 to 991 s | the 2-core CI run of be53cb2, two runs sharing the two cores |
 | macro_power at typical | | 380 s | the same |

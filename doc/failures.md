@@ -157,4 +157,4 @@ The clean-clone CI run of commit e74c74b (empty HOME, 8 cores) took 11,595 CPU-s
 
 Most of what remains is the devices' evaluation in five whole-macro runs, which only fewer devices or fewer corners would cut, and neither serves the specification. Eight runs sharing eight cores also slow each other: the 200 ns copy took 241 s alone, and its vntol copy, at 1% fewer iterations, 284 s with six other copies beside it.
 
-Confined to two cores with taskset, the clean-clone CI run of commit be53cb2, whose cells and benches are those of 8389ec1, took 9,356 CPU-s (9,207 user and 149 system) in 4,773 s (79.6 minutes), with macro_pattern at 936 to 991 s a corner, and printed the same figures as the run on eight cores. It ends 40 minutes inside CI's 120, but both runs are over the 9,000 CPU-s budget on this machine, so the budget stands on the pending list with these figures.
+Confined to two cores with taskset, the clean-clone CI run of commit be53cb2, whose cells and benches are those of 8389ec1, took 9,356 CPU-s (9,207 user and 149 system) in 4,773 s (79.6 minutes), with macro_pattern at 936 to 991 s a corner, and printed the same figures as the run on eight cores. A later 8-core run of commit 446b87c, with the same cells and benches, took 11,347 CPU-s in 1,511 s and printed the same figures again: runs on this machine spread by about 9%. It ends 40 minutes inside CI's 120, but both runs are over the 9,000 CPU-s budget on this machine, so the budget stands on the pending list with these figures.
