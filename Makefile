@@ -67,3 +67,12 @@ test: pytest signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# MODEL SWEEP
+# Outside CI: the real-number model's committed code and access against rows and
+# temperature, from model_check's block simulations, into model/sweep.csv and
+# doc/img/model_code.png. The picture needs matplotlib, which only this target uses.
+.PHONY: model-sweep
+model-sweep: setup layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) model/sweep.py --jobs $(JOBS)

@@ -20,7 +20,7 @@ The plan was reviewed for faults that could be shown with a concrete case before
    * - R2
      - At 16 rows the replica droops a few millivolts, so CODE = 1 whatever the loop does. An inverted REP_Q, swapped keeper polarity or a late replica latch would pass every locked row.
      - blocks the calibration
-     - tk_replica has a REP_WL port (ground in the macro). The replica latch closes on LE_REP before PCHB falls, and tk_ctrl registers REP_Q at the falling edge after that, so it reads the held result (a search then takes ten cycles at most). CAL_FAIL counts as an error in macro_pattern.
+     - tk_replica has a REP_WL port (ground in the macro). The replica latch closes on LE_REP before PCHB falls, and tk_ctrl registers REP_Q at the falling edge after that, so it reads the held result (a search then commits at most nine cycles after the edge that starts it). CAL_FAIL counts as an error in macro_pattern.
      - replica_cal at three REP_WL levels, open-loop sweep against the committed code, with project rows calibration_code and calibration_flag at 0. Run at every corner by CI. The planted controller fault is not yet built.
    * - R3
      - A write-trip bench that ramps one bitline sees one side only, reads a disturbed cell as about 1 V of margin, and can print 0 for a cell that never flips.
@@ -41,17 +41,17 @@ The plan was reviewed for faults that could be shown with a concrete case before
      - A RECAL lowers READY for a search and an access issued on READY is lost.
      - blocks system use
      - READY is low only from reset to the first commit; a recalibration runs beside accesses and commits at a rising edge.
-     - In tk_ctrl. Not yet run: the logic bench is not built.
+     - The logic bench (benches/logic.py, row logic_bench): RECAL at ten offsets in the cycle (0.02 to 9.98 ns after the rising edge) during a stream of writes and reads around the real-number model, each read judged on Q against the bench's own copy of the array, READY held high and the commit at its expected rising edge. Run: ``signoff sim signoff/tomkeep.toml logic``, failures 0 (README).
    * - R7
      - A first no-flip at trial 7 commits code 7 with no margin and no flag.
      - costs margin
      - CAL_FAIL is raised when the first no-flip is 7 or 7 still flips; CODE is 7 in both cases.
-     - replica_cal's top level (flip at every code) checks code 7 with CAL_FAIL. The cases of a first no-flip at 6 and at 7 wait for the logic bench.
+     - The logic bench's calibration cases: first no-flip at 0, 3 and 6 (CODE 1, 4 and 7 without CAL_FAIL), first no-flip at 7 and a flip at 7 (CODE 7 with CAL_FAIL), each leakage set on the model and its flips checked before the controller is judged. replica_cal's top level checks a flip at every code on transistors. The planted controller fault (CAL_FAIL only when trial 7 still flips) gives 2 failures. Run: the logic bench at the README's commit.
    * - R8
      - RST_N released with no synchroniser can start the search from a split state.
      - costs margin
      - Reset asserted asynchronously, released through a two-flop synchroniser.
-     - In tk_ctrl. Not yet run: the reset test is not built.
+     - The logic bench's reset cases (RST_N asserted during a search, during accesses, during a RECAL search, near each clock edge and as a 0.3 ns pulse; READY, RD and WR low 10 ps after RST_N falls, and the search restarted from trial 0), and the reset test (row logic_reset), which counts every controller output with an X or Z bit while reset is held and for 24 cycles after its release. Run: the logic bench at the README's commit, 0 failures and 0 unknown outputs.
    * - R9
      - Whole-macro runs exceed signoff's default 30 minutes, and mismatch rows multiply the CPU time.
      - blocks CI

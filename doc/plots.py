@@ -1,7 +1,11 @@
-"""Draw the datasheet's plots from the raw files of signoff sim runs.
+"""Draw the datasheet's plots from the raw files and value tables of signoff sim runs.
 
 Usage: python3 doc/plots.py [build/signoff [butterfly] [column_read]]
+       python3 doc/plots.py --supply OUT    (signoff sim ... column_read --at vdd=... --at temp=... --out OUT)
+       python3 doc/plots.py --write-trip OUT (signoff sim ... write_trip --samples 40 --out OUT)
 """
+import csv
+import re
 import sys
 from pathlib import Path
 
@@ -68,7 +72,73 @@ def column_read(base, corner):
     save(figure, f"column_read_{corner}.png")
 
 
+# VALUE TABLES
+
+def values(out, row):
+    table = Path(out) / "spec" / "values.csv"
+    if not table.is_file():
+        raise SystemExit(f"no value table at {table}")
+    with open(table) as handle:
+        found = [line for line in csv.DictReader(handle) if line["row"] == row]
+    if not found:
+        raise SystemExit(f"no values of {row} in {table}")
+    return found
+
+
+def where(text, name):
+    match = re.search(rf"{name}=(-?[0-9.]+)", text)
+    if not match:
+        raise SystemExit(f"no {name} in '{text}'")
+    return float(match.group(1))
+
+
+# ACCESS AGAINST SUPPLY
+
+def access_supply(out):
+    curves = {}
+    for line in values(out, "read_access"):
+        corner = line["where"].split()[0]
+        key = (corner, where(line["where"], "temp"))
+        curves.setdefault(key, []).append((where(line["where"], "vdd"), float(line["value"])))
+    figure, axes = plt.subplots(figsize=(5, 3.5))
+    for (corner, temp), points in sorted(curves.items()):
+        points.sort()
+        process = corner.split("_")[0]
+        axes.plot([p[0] for p in points], [p[1] for p in points], marker="o",
+                  label=f"{process}, {temp:g} C")
+    axes.axhline(5.0, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("VDD (V)")
+    axes.set_ylabel("read access (ns)")
+    axes.set_ylim(bottom=0)
+    axes.legend(fontsize=7)
+    axes.set_title("Read access at the committed code, extracted column", fontsize=9)
+    save(figure, "access_supply.png")
+
+
+# WRITE TRIP OVER MISMATCH
+
+def write_trip(out):
+    lines = values(out, "write_trip_margin")
+    trips = [float(line["value"]) for line in lines]
+    text = lines[0]["where"]
+    label = f"{text.split('_')[0]}, {where(text, 'vdd'):g} V, {where(text, 'temp'):g} C"
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    axes.hist(trips, bins=12, color="tab:blue", edgecolor="white")
+    axes.axvline(150, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("write trip, smaller side (mV)")
+    axes.set_ylabel("samples")
+    axes.set_xlim(left=100)
+    axes.set_title(f"Write trip of {len(trips)} mismatch samples at {label}, schematic", fontsize=9)
+    save(figure, "write_trip_slow.png")
+
+
 def main(argv):
+    if len(argv) == 3 and argv[1] == "--supply":
+        access_supply(argv[2])
+        return
+    if len(argv) == 3 and argv[1] == "--write-trip":
+        write_trip(argv[2])
+        return
     base = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff"
     plots = argv[2:] or ["butterfly", "column_read"]
     if "butterfly" in plots:

@@ -21,22 +21,34 @@ module tk_ctrl (
   localparam logic [2:0] TRIAL_LAST = 3'd7;
 
   // RESET SYNCHRONISER
+  // The release stages and the RECAL edge detector hold once they match the
+  // stage before them, so they share a clock gate that opens only until
+  // then. The first two RECAL stages sample an asynchronous input and stay
+  // on the free clock.
   logic [1:0] reset_sync;
   logic       reset_n;
+  logic [2:0] recal_sync;
+  logic       sync_clk;
 
-  always_ff @(posedge clk or negedge rst_n)
+  sg13g2_lgcp_1 sync_gate (.GCLK(sync_clk), .CLK(clk),
+                           .GATE(~reset_sync[1] | (recal_sync[1] ^ recal_sync[2])));
+
+  always_ff @(posedge sync_clk or negedge rst_n)
     if (!rst_n) reset_sync <= 2'b00;
     else        reset_sync <= {reset_sync[0], 1'b1};
 
   assign reset_n = reset_sync[1];
 
   // RECAL SYNCHRONISER AND EDGE DETECT
-  logic [2:0] recal_sync;
-  logic       recal_rise;
+  logic recal_rise;
 
   always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) recal_sync <= 3'b000;
-    else          recal_sync <= {recal_sync[1:0], recal};
+    if (!reset_n) recal_sync[1:0] <= 2'b00;
+    else          recal_sync[1:0] <= {recal_sync[0], recal};
+
+  always_ff @(posedge sync_clk or negedge reset_n)
+    if (!reset_n) recal_sync[2] <= 1'b0;
+    else          recal_sync[2] <= recal_sync[1];
 
   assign recal_rise = recal_sync[1] & ~recal_sync[2];
 
@@ -76,7 +88,7 @@ module tk_ctrl (
   // the next trial is applied speculatively at the edge where the latch
   // closes, and the result is judged one edge later: a no-flip commits the
   // judged trial + 1, and the speculative trial is dropped. The search takes
-  // at most ten cycles from its start.
+  // at most nine cycles after the edge that starts it.
   logic       boot;      // first search after reset still to start
   logic       busy;
   logic       judging;   // rep_held holds the result of trial judged

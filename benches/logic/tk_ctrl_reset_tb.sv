@@ -1,0 +1,88 @@
+`timescale 1ns/1ps
+// Unknown-output test of tk_ctrl from power-up through reset and the first calibration.
+module tk_ctrl_reset_tb;
+
+  localparam real PERIOD = 10.0;   // ns
+  localparam real BRIDGE = 0.13;   // ns
+  localparam int  CYCLES = 24;     // after the release, past the longest search
+
+  logic clk = 1'b0;
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // CONTROLLER AND MODEL
+  logic        rst_n;              // unknown until the reset is asserted
+  logic        recal = 1'b0;
+  logic        ce = 1'b0;
+  logic        we = 1'b0;
+  logic [3:0]  a = 4'd0;
+  logic [15:0] d = 16'd0;
+  logic        rep_q;
+  logic [3:0]  row_a;
+  logic        rd, wr;
+  logic [15:0] wd, q;
+  logic [2:0]  code, trial;
+  logic        ready, cal_fail;
+
+  tk_ctrl ctrl (
+    .clk, .rst_n, .recal, .ce, .we, .a, .d, .rep_q,
+    .row_a, .rd, .wr, .wd, .code, .trial, .ready, .cal_fail
+  );
+
+  logic [3:0]  row_a_array;
+  logic        rd_array, wr_array;
+  logic [15:0] wd_array;
+  logic [2:0]  code_array, trial_array;
+
+  assign #(BRIDGE) row_a_array = row_a;
+  assign #(BRIDGE) rd_array    = rd;
+  assign #(BRIDGE) wr_array    = wr;
+  assign #(BRIDGE) wd_array    = wd;
+  assign #(BRIDGE) code_array  = code;
+  assign #(BRIDGE) trial_array = trial;
+
+  tk_macro_model model (
+    .clk, .row_a(row_a_array), .rd(rd_array), .wr(wr_array), .wd(wd_array),
+    .code(code_array), .trial(trial_array), .rep_q, .q
+  );
+
+  // OUTPUT CHECK
+  // A reduction XOR is X whenever any bit is X or Z.
+  logic [7:0] unknown = 8'd0;
+  string      names [8] = '{"row_a", "rd", "wr", "wd", "code", "trial", "ready", "cal_fail"};
+
+  task automatic check_outputs(input string when);
+    logic [7:0] now;
+    now = {^row_a === 1'bx, ^rd === 1'bx, ^wr === 1'bx, ^wd === 1'bx,
+           ^code === 1'bx, ^trial === 1'bx, ^ready === 1'bx, ^cal_fail === 1'bx};
+    for (int i = 0; i < 8; i++)
+      if (now[7 - i] && !unknown[7 - i]) $display("unknown %s %s at %0.2f ns", names[i], when, $realtime);
+    unknown |= now;
+  endtask
+
+  // SEQUENCE
+  // The reset falls before the first clock edge, so that only its
+  // asynchronous path can set the outputs, and is released mid-cycle.
+  initial begin
+    #1.0 rst_n = 1'b0;
+    #0.5 check_outputs("with the reset held before any clock edge");
+    repeat (3) begin
+      @(posedge clk) #0.5;
+      check_outputs("with the reset held");
+      @(negedge clk) #0.5;
+      check_outputs("with the reset held");
+    end
+
+    #2.3 rst_n = 1'b1;
+    repeat (CYCLES) begin
+      @(posedge clk) #0.5;
+      check_outputs("after the release");
+      @(negedge clk) #0.5;
+      check_outputs("after the release");
+    end
+
+    $display("unknown_outputs = %0d", $countones(unknown));
+    $finish;
+  end
+
+endmodule

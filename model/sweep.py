@@ -1,0 +1,221 @@
+import argparse
+import csv
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model_check as check  # noqa: E402
+
+CORNERS = ("slow_1p00V_m20C", "fast_1p32V_85C")
+TEMPERATURES = (-20, 27, 85)
+ROW_COUNTS = (16, 32, 64, 128)
+TABLE = ROOT / "model" / "sweep.csv"
+PICTURE = ROOT / "doc" / "img" / "model_code.png"
+COMMAND = "make model-sweep"
+SUMMARY = re.compile(r"^model_check (\S+) temp=([-+0-9.]+): (.*)$")
+
+
+def revision():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
+    if commit.returncode != 0 or status.returncode != 0:
+        raise SystemExit("sweep: git cannot name the commit")
+    return commit.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")
+
+
+def corner_supplies():
+    limits = tomllib.loads((ROOT / "signoff" / "tomkeep.limits.toml").read_text())
+    return {corner["name"]: float(corner["vdd"]) for corner in limits["corner"]}
+
+
+# BLOCK FIGURES
+# model_check's block simulations at each corner and temperature, through signoff.
+
+def block_figures(jobs, out):
+    command = ["signoff", "sim", "signoff/tomkeep.toml", "model_check", "--corner", ",".join(CORNERS),
+               "--at", "temp=" + ",".join(str(temp) for temp in TEMPERATURES), "-j", str(jobs), "--out", str(out)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    printed = {}
+    for line in result.stdout.splitlines():
+        match = SUMMARY.match(line)
+        if match:
+            pairs = dict(pair.split("=", 1) for pair in match.group(3).split(", "))
+            printed[(match.group(1), float(match.group(2)))] = {name: float(value) for name, value in pairs.items()}
+    missing = [(corner, temp) for corner in CORNERS for temp in TEMPERATURES if (corner, float(temp)) not in printed]
+    if missing:
+        raise SystemExit(f"sweep: model_check gave no figures at {missing}\n{result.stdout}{result.stderr}")
+    return printed
+
+
+def model_parameters(printed):
+    """Block figures in SI units from model_check's printed ones."""
+    figures = {}
+    for name in check.PARAMETERS.values():
+        label, factor = check.scaled(name, 1.0)
+        if label not in printed:
+            raise SystemExit(f"sweep: model_check printed no {label}")
+        figures[name] = printed[label] / factor
+    return figures
+
+
+# MODEL RUNS
+
+def leak_bench(figures, vdd, rows, code):
+    """Smallest multiple of the replica's leakage at which the search commits
+    another code than at the kit's leakage, by bisection on a log scale."""
+    return f"""`timescale 1ns/1ps
+module tb;
+  logic clk = 1'b1, rd = 1'b0, wr = 1'b0;
+  logic [3:0] row_a = 4'd0;
+  logic [15:0] wd = 16'd0;
+  logic [2:0] code = 3'd0, trial = 3'd0;
+  logic rep_q;
+  logic [15:0] q;
+  real low, high, middle;
+
+  tk_macro_model #({check.overrides(figures, vdd, rows)}) dut (.*);
+
+  function automatic int committed(input real scale);
+    int first;
+    dut.rep_leak_scale = scale;
+    first = 8;
+    for (int k = 7; k >= 0; k--)
+      if (!dut.replica_flips(k[2:0])) first = k;
+    committed = (first >= 7) ? 7 : first + 1;
+  endfunction
+
+  initial begin
+    low = 1.0;
+    high = 1e15;
+    if (committed(high) == {code}) $display("leak_multiple = inf");
+    else begin
+      for (int step = 0; step < 200; step++) begin
+        middle = $sqrt(low * high);
+        if (committed(middle) == {code}) low = middle;
+        else high = middle;
+      end
+      $display("leak_multiple = %.6e", high);
+    end
+  end
+endmodule
+"""
+
+
+def model_point(folder, figures, vdd, rows, tag):
+    code, cal_fail = check.model_code(folder, figures, vdd, rows, name=f"calibration_{tag}")
+    values = check.run_model(folder, f"read_{tag}", check.read_bench(figures, vdd, code, rows))
+    reads = check.schedule.expected_reads(check.ACCESSES, check.INITIAL)
+    if len(values.get("q", [])) != len(reads):
+        raise SystemExit(f"sweep: the model printed {len(values.get('q', []))} reads at {tag}, not {len(reads)}")
+    correct = all(got == f"{word & 0b11:02b}" for (_, word), got in zip(reads, values["q"]))
+    access = max(float(value) for value in values["access_ns"]) if correct else None
+    leak = check.run_model(folder, f"leak_{tag}", leak_bench(figures, vdd, rows, code))
+    if len(leak.get("leak_multiple", [])) != 1:
+        raise SystemExit(f"sweep: no leakage multiple at {tag}")
+    return {"code": code, "cal_fail": cal_fail, "access_ns": access,
+            "le_ns": max(float(value) for value in values["le_ns"]),
+            "leak_multiple": float(leak["leak_multiple"][0])}
+
+
+# OUTPUTS
+
+def write_table(rows, run):
+    with open(TABLE, "w", newline="") as handle:
+        handle.write(f"# Generated by model/sweep.py ({COMMAND}); do not edit. Run at commit {run}.\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(["corner", "temp_c", "rows", "code", "cal_fail", "access_ns", "le_ns", "leak_multiple",
+                         "i_leak_pa", "c_rbl_ff"])
+        for row in rows:
+            access = "" if row["access_ns"] is None else f"{row['access_ns']:.4f}"
+            writer.writerow([row["corner"], row["temp_c"], row["rows"], row["code"], row["cal_fail"], access,
+                             f"{row['le_ns']:.4f}", f"{row['leak_multiple']:.4g}", f"{row['i_leak_pa']:.4g}",
+                             f"{row['c_rbl_ff']:.4g}"])
+
+
+def draw(rows, run):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(10, 4.2))
+    styles = {"slow_1p00V_m20C": "-", "fast_1p32V_85C": "--"}
+    colours = {-20: "tab:blue", 27: "tab:green", 85: "tab:red"}
+    for corner in CORNERS:
+        for temp in TEMPERATURES:
+            points = [row for row in rows if row["corner"] == corner and row["temp_c"] == temp]
+            label = f"{corner.split('_')[0]}, {temp} C"
+            reading = [row for row in points if row["access_ns"] is not None]
+            left.plot([row["rows"] for row in reading], [row["access_ns"] for row in reading], styles[corner],
+                      color=colours[temp], marker="o", label=label)
+            right.plot([row["rows"] for row in points], [row["leak_multiple"] for row in points], styles[corner],
+                       color=colours[temp], marker="o", label=label)
+    codes = sorted({row["code"] for row in rows})
+    for axis in (left, right):
+        axis.set_xscale("log", base=2)
+        axis.set_xticks(ROW_COUNTS, [str(count) for count in ROW_COUNTS])
+        axis.set_xlabel("rows on a read bitline")
+        axis.grid(True, which="both", alpha=0.3)
+    left.axhline(5.0, color="black", linewidth=0.8)
+    for index, corner in enumerate(CORNERS):
+        missing = sorted({row["rows"] for row in rows if row["corner"] == corner and row["access_ns"] is None})
+        if missing:
+            left.text(0.03, 0.95 - 0.07 * index, f"{corner.split('_')[0]}: no read within the half period at "
+                      f"{', '.join(str(count) for count in missing)} rows", transform=left.transAxes, fontsize=8,
+                      verticalalignment="top")
+    left.set_ylabel("read access (ns)")
+    left.set_title("Access at the committed code")
+    right.set_yscale("log")
+    right.set_ylabel("replica leakage multiple")
+    right.set_title("Leakage at which the committed code moves")
+    right.legend(fontsize=8)
+    figure.suptitle(f"Real-number model: committed keeper code {', '.join(str(code) for code in codes)} "
+                    "at every point")
+    figure.text(0.01, 0.01, f"model/sweep.py, {COMMAND}, commit {run}", fontsize=7)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    PICTURE.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(PICTURE, dpi=110)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "model_sweep")
+    arguments = parser.parse_args(argv)
+    run = revision()
+    supplies = corner_supplies()
+    printed = block_figures(arguments.jobs, arguments.out / "signoff")
+    folder = arguments.out / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+
+    rows = []
+    for corner in CORNERS:
+        for temp in TEMPERATURES:
+            figures = model_parameters(printed[(corner, float(temp))])
+            for count in ROW_COUNTS:
+                try:
+                    point = model_point(folder, figures, supplies[corner], count, f"{corner}_{temp}_{count}")
+                except check.CheckError as error:
+                    raise SystemExit(f"sweep: {error}")
+                point.update(corner=corner, temp_c=temp, rows=count, i_leak_pa=figures["i_leak"] * 1e12,
+                             c_rbl_ff=(figures["c_rbl_fixed"] + count * figures["c_rbl_row"]) * 1e15)
+                rows.append(point)
+    write_table(rows, run)
+    draw(rows, run)
+
+    smallest = min(rows, key=lambda row: row["leak_multiple"])
+    failing = [row for row in rows if row["access_ns"] is None]
+    print(f"codes committed: {sorted({row['code'] for row in rows})}")
+    print(f"the code first moves at {smallest['leak_multiple']:.3g} times the kit's leakage "
+          f"({smallest['corner']}, {smallest['temp_c']} C, {smallest['rows']} rows)")
+    for row in failing:
+        print(f"no read within the half period at {row['corner']}, {row['temp_c']} C, {row['rows']} rows")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

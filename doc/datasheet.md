@@ -43,7 +43,7 @@ Q     ====== last read ================================X=== this read =====
 
 ## Calibration
 
-After reset the controller precharges the replica bitline, whose sixteen stacks hold the discharging value, and floats it for one low half with the keeper at the trial code. The trial starts at 0 and steps up while the replica's latch shows a flip. The controller registers the latch's output at the falling edge, half a cycle after the latch has closed, and applies the next trial one edge ahead, so each trial still takes one cycle. The first trial with no flip commits CODE = trial + 1. Where that trial is 7, or 7 still flips, code 7 is committed with CAL_FAIL. A search takes at most ten cycles. A RECAL search runs beside accesses, and the columns keep the old code until the new one is committed.
+After reset the controller precharges the replica bitline, whose sixteen stacks hold the discharging value, and floats it for one low half with the keeper at the trial code. The trial starts at 0 and steps up while the replica's latch shows a flip. The controller registers the latch's output at the falling edge, half a cycle after the latch has closed, and applies the next trial one edge ahead, so each trial still takes one cycle. The first trial with no flip commits CODE = trial + 1. Where that trial is 7, or 7 still flips, code 7 is committed with CAL_FAIL. A search commits at most nine cycles after the rising edge that starts it (the logic bench checks the commit edge of every case). A RECAL search runs beside accesses, and the columns keep the old code until the new one is committed.
 
 At 16 rows the replica's leakage is far below one keeper unit, so the committed code is 1 at every corner. The replica_cal bench raises the replica's access gates (REP_WL) to show the loop at work: at no leakage, at a level where some codes flip and at a level where every code flips, the committed code and CAL_FAIL must equal what an open-loop sweep of the eight codes asks for.
 
