@@ -158,3 +158,17 @@ The clean-clone CI run of commit e74c74b (empty HOME, 8 cores) took 11,595 CPU-s
 Most of what remains is the devices' evaluation in five whole-macro runs, which only fewer devices or fewer corners would cut, and neither serves the specification. Eight runs sharing eight cores also slow each other: the 200 ns copy took 241 s alone, and its vntol copy, at 1% fewer iterations, 284 s with six other copies beside it.
 
 Confined to two cores with taskset, the clean-clone CI run of commit be53cb2, whose cells and benches are those of 8389ec1, took 9,356 CPU-s (9,207 user and 149 system) in 4,773 s (79.6 minutes), with macro_pattern at 936 to 991 s a corner, and printed the same figures as the run on eight cores. A later 8-core run of commit 446b87c, with the same cells and benches, took 11,347 CPU-s in 1,511 s and printed the same figures again: runs on this machine spread by about 9%. It ends 40 minutes inside CI's 120, but both runs are over the 9,000 CPU-s budget on this machine, so the budget stands on the pending list with these figures.
+
+## Model reading the controller a cycle late
+
+The first cut of the real-number model registered the controller's outputs at the rising edge, where the controller itself moves them, so it saw the last cycle's address, enables and data. A write registered at 75 ns landed at 90 ns instead of 80 ns, a read registered at 85 ns put its word on Q at 102 ns, and the replica's result lagged its trial by one, so a search would have committed one code too high. The logic bench showed the late write and read. The model now takes the controller's outputs at the falling edge, as the array's input latches close, and the replica's decision belongs to the trial applied at the edge before the one that closes its latch (commit 3deae71).
+
+## Model reading 22% fast against the drawn column
+
+With the sense timer at its designed 2(1 + r) = 3.5 column loads and the discharges started at the wordlines' half swing, model_check read 22% fast at typical. Two block runs showed why. The timer's bitline (TRBL) charges at 80 to 84 fF across the corners, 4.1 to 4.5 loads of the extracted column's bitline (18.9 fF at typical). Its 41 fF MIM holds an estimate of 12 fF for the keepers, sense inverters and drawn junctions that the copy leaves out, and the whole comes out about 15 fF over 3.5 loads. And a read stack draws most of its current only near the top of its wordline's swing, which is slow at the array's load. The model now takes TRBL's capacitance from its own block run (TIMER_LOADS) and starts each discharge as its wordline passes 75% of VDD, a point set once against the extracted column at typical. model_check then reads within 1.4 to 3.2% at every corner (commit 3deae71).
+
+The heavier timer leaves a ratio margin of about 1.05 to 1.25 instead of 0.75, which costs about 0.2 ns of access at slow. It is kept for now, because the sense order under mismatch (read_order, mean 867 ps at slow against a bound of 650) was measured with it, and a MIM of about 24 fF instead of 41 fF would bring it back to 3.5 loads only with read_order, read_spread and every read bench run again.
+
+## Planted model fault that the model did not notice
+
+The first candidate for the planted circuit fault drew the bitcell's read devices at minimum width (0.15 um) in the schematic. In this kit that cut the stack's current by only about 21% and moved access_error_pct to 5.7% at most, well inside the 15% of model_access, so it was not caught. The planted fault gives the read stack the pull-ups' size (0.15 um by 0.26 um) instead, which model_check catches at typical, fast and fs (tests/faults/read_stack_pullup_size.patch).
