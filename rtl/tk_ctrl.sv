@@ -22,18 +22,15 @@ module tk_ctrl (
 
   // RESET SYNCHRONISER
   // The release stages and the RECAL edge detector hold once they match the
-  // stage before them, so they share a clock gate that opens only until
-  // then. The first two RECAL stages sample an asynchronous input and stay
-  // on the free clock.
+  // stage before them, so they run on the calibration's clock gate, which
+  // also opens until then. The first two RECAL stages sample an asynchronous
+  // input and stay on the free clock.
   logic [1:0] reset_sync;
   logic       reset_n;
   logic [2:0] recal_sync;
-  logic       sync_clk;
+  logic       cal_clk;
 
-  sg13g2_lgcp_1 sync_gate (.GCLK(sync_clk), .CLK(clk),
-                           .GATE(~reset_sync[1] | (recal_sync[1] ^ recal_sync[2])));
-
-  always_ff @(posedge sync_clk or negedge rst_n)
+  always_ff @(posedge cal_clk or negedge rst_n)
     if (!rst_n) reset_sync <= 2'b00;
     else        reset_sync <= {reset_sync[0], 1'b1};
 
@@ -46,7 +43,7 @@ module tk_ctrl (
     if (!reset_n) recal_sync[1:0] <= 2'b00;
     else          recal_sync[1:0] <= {recal_sync[0], recal};
 
-  always_ff @(posedge sync_clk or negedge reset_n)
+  always_ff @(posedge cal_clk or negedge reset_n)
     if (!reset_n) recal_sync[2] <= 1'b0;
     else          recal_sync[2] <= recal_sync[1];
 
@@ -95,11 +92,11 @@ module tk_ctrl (
   logic [2:0] judged;
   logic       rep_held;
   logic       cal_start;
-  logic       cal_clk;
 
   assign cal_start = boot | recal_rise;
 
-  sg13g2_lgcp_1 cal_gate (.GCLK(cal_clk), .CLK(clk), .GATE(cal_start | busy));
+  sg13g2_lgcp_1 cal_gate (.GCLK(cal_clk), .CLK(clk),
+                          .GATE(cal_start | busy | ~reset_sync[1] | (recal_sync[1] ^ recal_sync[2])));
 
   always_ff @(negedge cal_clk or negedge reset_n)
     if (!reset_n) rep_held <= 1'b0;
