@@ -21,7 +21,7 @@ The plan was reviewed for faults that could be shown with a concrete case before
      - At 16 rows the replica droops a few millivolts, so CODE = 1 whatever the loop does. An inverted REP_Q, swapped keeper polarity or a late replica latch would pass every locked row.
      - blocks the calibration
      - tk_replica has a REP_WL port (ground in the macro). The replica latch closes on LE_REP before PCHB falls, and tk_ctrl registers REP_Q at the falling edge after that, so it reads the held result (a search then commits at most nine cycles after the edge that starts it). CAL_FAIL counts as an error in macro_pattern.
-     - replica_cal at three REP_WL levels, open-loop sweep against the committed code, with project rows calibration_code and calibration_flag at 0. Run at every corner by CI. The planted controller fault is not yet built.
+     - replica_cal at three REP_WL levels, open-loop sweep against the committed code, with project rows calibration_code and calibration_flag at 0. Run at every corner by CI. The planted controller fault (CAL_FAIL only when trial 7 still flips) is aimed at the logic bench, which runs the first no-flip at 7 that replica_cal's three levels do not reach.
    * - R3
      - A write-trip bench that ramps one bitline sees one side only, reads a disturbed cell as about 1 V of margin, and can print 0 for a cell that never flips.
      - blocks write_trip_margin
@@ -60,8 +60,8 @@ The plan was reviewed for faults that could be shown with a concrete case before
    * - R10
      - Unclocked controller flip-flops draw about 110 uA and push the macro near 300 uA.
      - blocks active_current
-     - Clock gates (sg13g2_lgcp_1) on the data register outside writes and on the calibration state after commit. macro_power discharges all 16 RBLs and toggles every write bitline.
-     - macro_power at typical (transistors only). The flow's power report is not yet run.
+     - Clock gates (sg13g2_lgcp_1) on the data register outside writes, and on the calibration state and the synchronisers' holding stages once they settle. macro_power discharges all 16 RBLs and toggles every write bitline.
+     - macro_power at typical (transistors only, 195.6 uA) and the flow bench's power at the same workload, from a gate-level run of the routed controller (155.7 uA, commit 392338f). The sum, 351.3 uA, is the project goal supply_current_total_ua, open on the pending list after three recorded cuts of the controller's power (design failures).
    * - R11
      - A keeper gated by SNS on long devices loads SNS with about 130 fF and slows the slow-corner read to about 5.4 ns.
      - blocks read_access
@@ -76,7 +76,7 @@ The plan was reviewed for faults that could be shown with a concrete case before
      - The flow's slow library is at 1.08 V and does not cover 1.0 V.
      - minor
      - A setup derate from a kit inverter chain at 1.0 V and 1.08 V.
-     - Not yet run: the flow is not built.
+     - The flow bench (benches entry flow, flow/voltage_ratio.py) simulates the kit's sg13g2_inv_1 chain at ss: 910.9 ps at 1.0 V and -20 C against 715.7 ps at the slow Liberty's 1.08 V and 125 C, a ratio of 1.273 (856.4 ps at 1.0 V and 125 C). The late derate of 1.05 is multiplied by it at both corners, since the derate takes no corner. Setup slack 1.45 ns at slow, hold slack 0.124 ns at fast, 0 route violations. Run: ``signoff sim signoff/tomkeep.toml flow`` at commit 3deae71.
    * - R14
      - LE opens before SNS crosses VDD/2 on a read of the discharging value at every corner, and with code 7 forced a repeated read of the discharging value puts a wrong value on Q at slow and sf.
      - blocks reads at high keeper codes
@@ -136,7 +136,7 @@ The plan was reviewed for faults that could be shown with a concrete case before
      - The model fits leakage, keeper and read current but not what sets LE, so it reads 15 to 25% fast.
      - blocks model_access
      - The model carries TRBL at 2(1 + r) loads and the inverter-to-LE delay from a block simulation.
-     - Not yet run: the model is not built.
+     - model_check at every corner: the model's access against a read of the extracted column, 2.87% at typical, 3.01% at slow, 2.97% at fast, 3.20% at sf and 1.41% at fs. The timer's bitline measured 4.1 to 4.5 column loads, not the 3.5 built for, and the model takes the measured figure (design failures). The planted circuit fault (read stack at the pull-ups' size in the bitcell schematic) moves I_READ from 58.3 to 30.0 uA at typical and the error to 22.1%. Run: ``signoff sim signoff/tomkeep.toml model_check`` at commit 3deae71.
    * - R26
      - CI took 13,478 CPU-s and would miss 120 minutes on two cores.
      - blocks landing

@@ -30,7 +30,7 @@ Tomkeep is a 16-word by 16-bit 8T SRAM macro on IHP SG13G2 (sg13_lv devices) for
 
 ## Results
 
-Figures at the typical corner (tt, 1.2 V, 27 C) unless the row names another corner; the column *every corner* gives the worst of the five corners. Rows of the bitcell are taken at 1.0 V at both ends of the temperature range over 40 fixed-seed mismatch samples, as the specification asks. *Extracted column* means the drawn read column after extraction (capacitance only) driven by the schematic decoder, clock, sense timer and replica; *schematic* means transistor blocks with estimated wire loads. The figures come from `signoff sim signoff/tomkeep.toml BENCH --corner CORNER`, one bench at one corner, at commit f31439e (2026-12-25), except four benches; read_order at slow comes from the CI run of commit b178a31, which differs from f31439e in its documents and deck comments only, and three benches whose decks and cells have not changed since their runs: read_spread and array_standby at commit e8c42c1, and the bitcell rows at commit ab0c1d4 (`--samples 40`). The rows of the drawn column come from `signoff run signoff/column.toml` at the same commit.
+Figures at the typical corner (tt, 1.2 V, 27 C) unless the row names another corner; the column *every corner* gives the worst of the five corners. Rows of the bitcell are taken at 1.0 V at both ends of the temperature range over 40 fixed-seed mismatch samples, as the specification asks. *Extracted column* means the drawn read column after extraction (capacitance only) driven by the schematic decoder, clock, sense timer and replica; *schematic* means transistor blocks with estimated wire loads. The figures come from `signoff sim signoff/tomkeep.toml BENCH --corner CORNER`, one bench at one corner, at commit f31439e (2026-12-25), except the model rows, which come from `signoff sim signoff/tomkeep.toml model_check` at commit 3deae71, the logic and flow rows, from `signoff sim signoff/tomkeep.toml logic flow` at commit 392338f, and four benches; read_order at slow comes from the CI run of commit b178a31, which differs from f31439e in its documents and deck comments only, and three benches whose decks and cells have not changed since their runs: read_spread and array_standby at commit e8c42c1, and the bitcell rows at commit ab0c1d4 (`--samples 40`). The rows of the drawn column come from `signoff run signoff/column.toml` at the same commit.
 
 | Row | Limit | Figure | From | Bench | Every corner | State |
 |---|---|---|---|---|---|---|
@@ -42,10 +42,13 @@ Figures at the typical corner (tt, 1.2 V, 27 C) unless the row names another cor
 | hold_snm: worst of 40 at 1.0 V | at least 180 mV | 344.1 mV | schematic | hold_snm, typ | 316.2 mV at fast, 85 C | met |
 | write_at_0v9 (stretch): every sample writes at 0.9 V | at least 0 mV | 209.4 mV | schematic | write_trip, typ | 157.3 mV at slow, -20 C | printed, gates nothing |
 | array_standby | 3 uA at fast | 0.86 uA at fast | schematic | array_standby, fast | | met |
-| active_current: alternating reads and writes at 100 MHz | 200 uA at typical | 195.6 uA, transistors only | extracted column | macro_power, typ | | met; the controller's share waits for its flow |
-| model_access: model against the extracted column | 15% | none | | | | pending: model not built |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | none | | | | pending: not built |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0 markers, slack at least 0 | none | | | | pending: flow not built |
+| active_current: alternating reads and writes at 100 MHz | 200 uA at typical | 195.6 uA, transistors only | extracted column | macro_power, typ | | met on the transistors; with the controller see the goal below |
+| model_access: real-number model against the extracted column | 15% | 2.87% | model against extracted column | model_check, typ | 3.20% at sf | met |
+| logic_bench: controller around the model, RECAL at ten offsets, calibration cases, reset at six phases | 0 failures | 0 | RTL and model (Icarus) | logic (commit 392338f) | | met |
+| logic_reset: controller outputs unknown after reset | 0 | 0 | RTL (Icarus) | logic (commit 392338f) | | met |
+| flow_violations, flow_setup_slack, flow_hold_slack: controller through the stock OpenROAD flow, slow and fast, 5% derate and 1.273 for 1.0 V | 0 markers, slack at least 0 | 0; 1.51 ns (slow); 0.123 ns (fast) | routed controller | flow (commit 392338f) | | met |
+| controller_current (project, stretch): routed controller at the macro_power workload | 40 uA (the architecture's budget) | 155.7 uA | routed controller, typical library | flow (commit 392338f) | | printed, gates nothing |
+| supply_current_total_ua (project goal): macro_power plus the routed controller | 200 uA | 351.3 uA | extracted column and routed controller | macro_power, flow | | pending: out of reach, three recorded attempts |
 | launch_gap (project): last wordline below 10% to the first move of latched address or data | at least 0 ns | 0.22 ns | extracted column | macro_pattern, typ | 0.15 ns at fast | met |
 | calibration_code, calibration_flag (project): committed code and CAL_FAIL against the open-loop sweep, three REP_WL levels | 0 | 0 and 0 | schematic | replica_cal, typ | 0 and 0 at every corner | met |
 | sense_order (project): latest SNS through VDD/2 to LE through VDD/2 on reads of 1 | above 0 ps | 288 ps | extracted column | column_read, typ | 210 ps at fast | met |
@@ -89,7 +92,9 @@ At 16 rows the replica's leakage is far below one keeper unit, so the search sto
 
 ## Supply current
 
-macro_power reads 195.6 uA at typical on the transistors alone (macro_power, commit f31439e), against 102.7 uA on the schematic column before the sense timer and the drawing. The clock, precharge and sense timer draw 73 uA in a cycle without an access (the run at commit e8c42c1); a read adds about 140 uA and a write about 100 uA. The drawn column's wire is the largest part of the rise: 10.45 fF of PCHB and 21.7 fF on each write bitline a column, against the 8 fF estimates of the first cut, and the timer's bitline of 3.5 column loads discharges in every cycle. That leaves no room for the controller inside the specification's 200 uA, so its flow must come with cuts here: a shorter PCHB spine and lighter write bitlines in the drawing, and a timer wordline taken from the read phase, so that the timer discharges only in reads.
+macro_power reads 195.6 uA at typical on the transistors alone (macro_power, commit f31439e), against 102.7 uA on the schematic column before the sense timer and the drawing. The clock, precharge and sense timer draw 73 uA in a cycle without an access (the run at commit e8c42c1); a read adds about 140 uA and a write about 100 uA. The drawn column's wire is the largest part of the rise: 10.45 fF of PCHB and 21.7 fF on each write bitline a column, against the 8 fF estimates of the first cut, and the timer's bitline discharges in every cycle.
+
+The routed controller adds 155.7 uA at the same workload (186.8 uW at the typical library and 1.2 V, from a gate-level run of the routed netlist on macro_power's accesses; `signoff sim signoff/tomkeep.toml flow`, commit 392338f). Its 42 registers take 152.4 uW of it, because every cycle of that workload is an access and the write data alternates between all zeros and all ones. The macro therefore draws 351.3 uA against the specification's 200 uA, and the project's goal on the sum (supply_current_total_ua) stands on the pending list. The cuts made and tried in the controller are in the design failures, "Controller current over the macro's budget". Since the transistors alone leave the controller 4.4 uA, the sum can only come near 200 uA with a much smaller transistor share as well: a shorter PCHB spine and lighter write bitlines in the drawing, and a timer wordline taken from the read phase, so that the timer discharges only in reads.
 
 ## Drawn column
 
@@ -121,6 +126,10 @@ Our cell is drawn under ordinary logic rules, without the kit's SRAM rule set, a
 | column_code7, one corner | | 94 to 112 s | the same |
 | replica_cal, one corner | | 111 to 146 s | the same |
 | read_order at sf, 40 samples | | 212 s | the same |
+| model_check, one corner | 45 to 56 s | about 50 s | `signoff sim` at commit 27c97a8 with the model's files not yet committed, two runs sharing the cores with other work |
+| logic | 2.2 s | 1.5 s | the same |
+| flow (OpenROAD on two threads, power run) | 126 s (109 user and 17 system) | 103 s | `signoff sim ... flow` on the tree of commit 3deae71 |
+| `make model-sweep` (outside CI) | 341 s | 125 s | commit 3deae71, three jobs |
 
 The whole of CI is over its budget of 9,000 CPU-s on this machine, on two cores as on eight, and stands on the pending list; the design failures hold the causes, the three changes tried and their runs. On two cores it ends 40 minutes inside CI's 120. A whole-macro run is one ngspice thread, so the main job, `make pattern`, takes about 16 minutes on a 2-core machine as on this one, plus about a minute for the set-up, the controller image and the drawn column. Every mixed-signal bench runs at reltol 2e-3, trtol 10 and a 200 ps largest step (gear, KLU); the design failures hold the comparisons at every corner.
 
@@ -132,6 +141,7 @@ The whole of CI is over its budget of 9,000 CPU-s on this machine, on two cores 
 | Tests, as CI runs them | `make test` |
 | The drawn column, `build/gds/tk_column.gds` | `make layout` |
 | Each block's shortest bench at the crossings of the ranges, outside CI, into `doc/crossings.md` | `make crossings` |
+| The real-number model's keeper code and access against rows and temperature at slow and fast, outside CI, into `model/sweep.csv` and `doc/img/model_code.png` | `make model-sweep` |
 
 Both main commands do their own set-up: they install the Python packages that the project imports (numpy, spicelib, pytest and gdstk, by name from the registry), build the controller image and draw the column. `make test` also writes the generated files, runs the tests with pytest, and then `signoff run` on each configuration in `signoff/`. CI calls it through `.ci/run`, which installs the system packages first.
 
@@ -156,7 +166,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 |---|---|
 | `cells/` | one SPICE subcircuit per block; `levels.py` writes the column, array and macro levels |
 | `rtl/` | `tk_ctrl.sv` and the single-vector wrapper for d_cosim |
-| `benches/` | ngspice decks, the replica_cal and column_wire command benches, `decks.py`, which writes the regular decks, and the crossings script with its corners |
+| `model/` | the real-number SystemVerilog model (`tk_macro.sv`) and its sweep against rows and temperature |
+| `flow/` | the controller's OpenROAD flow: configuration, constraints, the 1.0 V derate run, the gate-level power run and the figures |
+| `benches/` | ngspice decks, the replica_cal, model_check, logic and column_wire command benches (the logic testbenches in `benches/logic/`), `decks.py`, which writes the regular decks, and the crossings script with its corners |
 | `layout/` | the column's gdstk script, its rule script, the abutment check and the picture's generator |
 | `tomkeep/` | measurements, raw-file reader, access schedule and bench posts |
 | `sizing/` | gm/ID, device and FO4 tables from ngspice sweeps, with their generator |

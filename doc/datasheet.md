@@ -2,7 +2,7 @@
 
 Tomkeep is a 16-word by 16-bit SRAM macro with 8T cells on IHP SG13G2 sg13_lv devices, for line buffers of an image sensor. It performs one read or one write in each 10 ns clock cycle from 1.0 to 1.32 V and -20 to 85 C. The read port of each cell is a two-transistor stack on a single-ended read bitline, so reads never disturb the stored data. Every read bitline has a three-bit binary-weighted keeper whose code is set by a replica column at reset and whenever RECAL rises.
 
-The read column is drawn, and the read-path figures below come from its extraction (capacitance only) driven by the schematic decoder, clock, sense timer and replica. The bitcell rows and the replica's calibration are from the schematic, with estimated wire loads.
+The read column is drawn, and the read-path figures below come from its extraction (capacitance only) driven by the schematic decoder, clock, sense timer and replica. The bitcell rows and the replica's calibration are from the schematic, with estimated wire loads. The controller's figures come from its routed netlist, and the model's from the real-number model against the extracted column.
 
 ## Pins
 
@@ -73,7 +73,50 @@ Figures from `signoff sim signoff/tomkeep.toml BENCH --corner CORNER`, one bench
 | the same | read_order | extracted column | sf | 609.2 and 73.5 | mean at least 450, sigma at most 90 (project) |
 | RBL discharge from RWL to VDD/2 at code 7 (ns) | column_rbl | extracted column | typ, slow, fast | 0.418, 0.837, 0.326 | 0.9 (project) |
 
-The supply current covers the transistor blocks only. The controller runs as RTL under d_cosim and draws nothing in ngspice; its share waits for the controller's flow, and it will not fit inside 200 uA until the transistors' share is cut (see the README's section on supply current). The crossings of the ranges (slow and hot, fast and cold, fast at low supply, sf and fs at high supply, passives against transistors) are in `doc/crossings.md`; every block worked and met its limits there.
+The supply current in the table covers the transistor blocks only, since the controller runs as RTL under d_cosim. The routed controller draws 155.7 uA more at the same workload (see Controller below), so the macro draws 351.3 uA in all, against the specification's 200 uA. That sum is a goal of the project and is not met. The crossings of the ranges (slow and hot, fast and cold, fast at low supply, sf and fs at high supply, passives against transistors) are in `doc/crossings.md`; every block worked and met its limits there.
+
+## Real-number model
+
+`model/tk_macro.sv` models the array, the replica and the read timing in SystemVerilog with real numbers. A read of the discharging value takes
+
+t_cell = C_RBL (VDD - V_TRIP) / (I_READ - I_KEEP(code))
+
+after its wordline passes 75% of VDD, and then T_SENSE to the sense output. LE opens when the sense timer's bitline reaches the same trip, by the same equation with TIMER_LOADS column loads against two stacks and two keepers, plus T_TIMER_LE. Q settles T_Q_RISE after the later of LE and the sense output on a read of 1, and T_Q_FALL after LE on a read of 0. The replica flips at a trial when its sixteen leaking stacks, less the keeper at that trial, take its bitline to the trip within the 5 ns low half. Every parameter is printed by a block run at the corner in question: the read-stack current (mean from VDD to the trip), the leakage of an off stack at full drain bias, the keeper current of each code, the sense trip, the bitline capacitances of the extracted column and of the sense timer, and the fixed delays. The 75% point is the model's own choice, set once against the extracted column at typical.
+
+model_check runs those block simulations, a four-cycle read of the extracted column at the committed code, and the model in Icarus, at each corner (`signoff sim signoff/tomkeep.toml model_check`, commit 3deae71):
+
+| Corner | Model access (ns) | Extracted column (ns) | Error (%) | I_READ (uA) | I_LEAK (pA) | I_KEEP at code 1 (uA) | C_RBL (fF) | TIMER_LOADS |
+|---|---|---|---|---|---|---|---|---|
+| typ 1.2 V 27 C | 1.563 | 1.609 | 2.87 | 58.3 | 5.68 | 0.538 | 18.9 | 4.40 |
+| slow 1.0 V -20 C | 3.617 | 3.729 | 3.01 | 22.4 | 0.032 | 0.333 | 18.8 | 4.47 |
+| fast 1.32 V 85 C | 1.096 | 1.129 | 2.97 | 84.6 | 528 | 0.597 | 19.5 | 4.08 |
+| sf 1.0 V -20 C | 2.630 | 2.717 | 3.20 | 26.1 | 0.095 | 0.416 | 18.6 | 4.33 |
+| fs 1.0 V 85 C | 2.442 | 2.477 | 1.41 | 34.3 | 181 | 0.274 | 18.7 | 4.36 |
+
+The sense timer's bitline is built for 3.5 column loads and measures 4.1 to 4.5, so its margin ratio is about 1.05 to 1.25 rather than the 0.75 that the mismatch asks for. This costs about 0.2 ns of access at slow.
+
+`make model-sweep` runs the same block simulations at -20, 27 and 85 C at the slow and fast corners and scales the bitline to 16, 32, 64 and 128 rows (model/sweep.csv, commit 3deae71). The committed code is 1 at every point: the bitline's capacitance grows with the rows as fast as its leakage does, and the replica flips at code 0 only at 232 times the kit's leakage or more (fast, 85 C, 128 rows), and at about 18,000 times or more at slow. The calibration therefore moves the code only for a die far leakier than the kit's fast corner. At slow, from 64 rows on, a read no longer settles inside the 5 ns half period, so a taller array needs a faster read path, not a stronger keeper.
+
+![Model code and access against rows](img/model_code.png)
+
+## Controller
+
+tk_ctrl was run through the kit's stock OpenROAD flow with sg13g2_stdcell (`signoff sim signoff/tomkeep.toml flow`, commit 392338f). It is timed at the slow (1.08 V, 125 C) and fast libraries with a 5% derate, and with the late derate multiplied by 1.273, the delay of the kit's inverter chain at ss and 1.0 V against 1.08 V (910.9 ps at -20 C against 715.7 ps). Its power comes from a gate-level run of the routed netlist on the macro_power workload, read at the typical library at 1.2 V.
+
+| Figure | Value |
+|---|---|
+| cell area | 2,807 um2 |
+| flip-flops, clock gates | 42, 2 |
+| clock buffers, hold buffers | 13, 3 |
+| detailed-route violations | 0 |
+| worst setup slack (slow) | 1.51 ns |
+| worst hold slack (fast) | 0.123 ns |
+| power at the macro_power workload | 186.8 uW (155.7 uA at 1.2 V) |
+| of which registers, clock tree, clock gates, logic | 152.4, 25.2, 6.7, 2.4 uW |
+
+The registers dominate because every cycle of macro_power is an access, so the address and enable registers clock in every cycle, and the sixteen write-data registers take alternating all-zero and all-one words. The calibration state and the synchronisers' holding stages are clock gated once they settle.
+
+The logic bench runs the controller around the real-number model in Icarus: RECAL at ten offsets in the cycle during writes and reads, the calibration cases with a first trial without a flip at 0, 3, 6 and 7 and a flip at 7, and reset at six phases. It reported 0 failures, and the reset test 0 outputs with an unknown value (`signoff sim signoff/tomkeep.toml logic`, commit 392338f).
 
 ## Layout
 
@@ -93,9 +136,17 @@ Reads of row 15 in two columns at ss, 1.0 V and -20 C (extracted column, `signof
 
 Both plots are drawn by `doc/plots.py` from the raw files of those runs (the butterfly from a run of the first cut, commit 540e714, whose bitcell is the same).
 
+![Read access against supply](img/access_supply.png)
+
+Read access at the committed code against the supply at both ends of the temperature range, at tt and at ss with wcs passives (extracted column, `signoff sim signoff/tomkeep.toml column_read --corner slow_1p00V_m20C,typ_1p20V_27C --at vdd=1.0,1.1,1.2,1.32 --at temp=-20,85` at commit 27c97a8, whose cells and benches are those of 3deae71). The slowest read, 3.73 ns, is at ss, 1.0 V and -20 C. At 1.0 V the read is slower cold than hot, and from 1.2 V up it is slower hot.
+
+![Write trip distribution](img/write_trip_slow.png)
+
+The write trip of the 40 mismatch samples at the worst corner, ss at 1.0 V and -20 C (schematic, `signoff sim signoff/tomkeep.toml write_trip --corner slow_1p00V_m20C --samples 40 --at vdd=1.0 --at temp=-20` at commit 27c97a8). The smallest is 217.4 mV, against 150 mV. Both plots are drawn by `python3 doc/plots.py --supply` and `--write-trip` from the runs' value tables. The model's picture above is drawn by `model/sweep.py`.
+
 ## Limitations
 
-- The real-number model, the logic bench and the controller's flow are not built yet, so the controller's area, slack and power are not given.
-- The controller's own supply current is not in the macro's figure, since it runs as RTL.
-- The read takes longer than the architecture's 2.5 ns budget at slow (3.73 ns at the committed code, 4.13 ns at code 7), mostly in the latch-enable path and the sense latch's held-value path; the 5 ns limit is met.
-- Only one column is drawn. The decoder, clock, sense timer, replica and controller drivers are schematic, with their wire as estimates.
+- The macro's supply current with its controller is 351.3 uA at typical, against 200 uA (195.6 uA in the transistors, 155.7 uA in the routed controller). The transistors alone leave the controller 4.4 uA, and three cuts of the controller's power are recorded in the design failures.
+- The read takes longer than the architecture's 2.5 ns budget at slow (3.73 ns at the committed code, 4.13 ns at code 7), mostly in the latch-enable path and the sense latch's held-value path, and in a sense timer heavier than designed; the 5 ns limit is met.
+- At 16 rows the calibration commits code 1 at every corner; the keeper code moves only for a die far leakier than the kit's fast corner.
+- Only one column is drawn. The decoder, clock, sense timer, replica and controller drivers are schematic, with their wire as estimates. The controller is routed on its own, not beside the array.
