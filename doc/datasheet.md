@@ -93,9 +93,9 @@ model_check runs those block simulations, a four-cycle read of the extracted col
 | sf 1.0 V -20 C | 2.630 | 2.717 | 3.20 | 26.1 | 0.095 | 0.416 | 18.6 | 4.33 |
 | fs 1.0 V 85 C | 2.442 | 2.477 | 1.41 | 34.3 | 181 | 0.274 | 18.7 | 4.36 |
 
-The sense timer's bitline is built for 3.5 column loads and measures 4.1 to 4.5, so its margin ratio is about 1.05 to 1.25 rather than the 0.75 that the mismatch asks for. This costs about 0.2 ns of access at slow.
+The sense timer's bitline is built for 3.5 column loads and measures 4.1 to 4.5, so its margin ratio is about 1.05 to 1.25 rather than the 0.75 that the mismatch asks for. By the model's equation this costs about 0.2 ns of access at slow.
 
-`make model-sweep` runs the same block simulations at -20, 27 and 85 C at the slow and fast corners and scales the bitline to 16, 32, 64 and 128 rows (model/sweep.csv, commit 3deae71). The committed code is 1 at every point: the bitline's capacitance grows with the rows as fast as its leakage does, and the replica flips at code 0 only at 232 times the kit's leakage or more (fast, 85 C, 128 rows), and at about 18,000 times or more at slow. The calibration therefore moves the code only for a die far leakier than the kit's fast corner. At slow, from 64 rows on, a read no longer settles inside the 5 ns half period, so a taller array needs a faster read path, not a stronger keeper.
+`make model-sweep` runs the same block simulations at -20, 27 and 85 C at the slow and fast corners and scales the bitline to 16, 32, 64 and 128 rows (model/sweep.csv, commit 3deae71). The committed code is 1 at every point: the bitline's capacitance grows with the rows as fast as its leakage does, and the committed code moves only when the replica leaks 232 times the kit's figure or more (fast, 85 C, 128 rows), and about 18,000 times or more at slow. The calibration therefore moves the code only for a die far leakier than the kit's fast corner. At slow, from 64 rows on, a read no longer settles inside the 5 ns half period, so a taller array needs a faster read path, not a stronger keeper.
 
 ![Model code and access against rows](img/model_code.png)
 
