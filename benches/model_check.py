@@ -1,4 +1,3 @@
-import os
 import re
 import subprocess
 import sys
@@ -11,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "layout"))
 
-from tomkeep import measure, raw, schedule  # noqa: E402
+from tomkeep import command, measure, raw, schedule  # noqa: E402
 from tomkeep.post import check_reads, clock_fall, report  # noqa: E402
 from column_wire import value as capacitance  # noqa: E402
 from decks import (RELTOL, ROWS, STEP, TRTOL, bus, clock_source, gate_loads, level, mos, ns,  # noqa: E402
@@ -44,25 +43,11 @@ class CheckError(Exception):
     pass
 
 
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"model_check: {', '.join(missing)} not set")
-    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
-
-
 def simulate(folder, name, deck):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or "Error" in text or "error:" in text:
-        raise CheckError(f"ngspice failed on {name}, see {log}")
-    return raw.read(folder / f"{name}.raw")
+    try:
+        return command.simulate(folder, name, deck)[0]
+    except command.SimulationError as error:
+        raise CheckError(str(error))
 
 
 def solver(raw_name, stop, vectors, step=STEP):
@@ -514,9 +499,8 @@ def run_model(folder, name, testbench):
     return values
 
 
-def calibration_bench(figures, vdd, rows=DRAWN_ROWS, scale=1.0):
-    """The controller's search on the model's replica: code after the first
-    trial with no flip, 7 when that is 7 or every trial flips."""
+def testbench_top(figures, vdd, rows):
+    """Opening of a testbench module tb around the model, with its ports idle."""
     return f"""`timescale 1ns/1ps
 module tb;
   logic clk = 1'b1, rd = 1'b0, wr = 1'b0;
@@ -525,9 +509,16 @@ module tb;
   logic [2:0] code = 3'd0, trial = 3'd0;
   logic rep_q;
   logic [15:0] q;
-  int first;
 
   tk_macro_model #({overrides(figures, vdd, rows)}) dut (.*);
+"""
+
+
+def calibration_bench(figures, vdd, rows=DRAWN_ROWS, scale=1.0):
+    """The controller's search on the model's replica: code after the first
+    trial with no flip, 7 when that is 7 or every trial flips."""
+    return f"""{testbench_top(figures, vdd, rows)}
+  int first;
 
   initial begin
     dut.rep_leak_scale = {scale!r};
@@ -555,23 +546,15 @@ def read_bench(figures, vdd, code, rows=DRAWN_ROWS):
             steps.append(f"    $display(\"droop_mv = %.6f\", dut.droop_mv);")
             steps.append(f"    $display(\"q = %b\", q[1:0]);")
     others = sum((1 - ((INITIAL[ROW] >> bit) & 1)) << bit for bit in (0, 1))
-    return f"""`timescale 1ns/1ps
-module tb;
-  logic clk = 1'b1, rd = 1'b0, wr = 1'b0;
-  logic [3:0] row_a = 4'd{ROW};
-  logic [15:0] wd = 16'd0;
-  logic [2:0] code = 3'd{code}, trial = 3'd0;
-  logic rep_q;
-  logic [15:0] q;
-
-  tk_macro_model #({overrides(figures, vdd, rows)}) dut (.*);
-
+    return f"""{testbench_top(figures, vdd, rows)}
   initial begin
     #({(schedule.fall(0) - schedule.PERIOD / 2) * 1e9:.4f});
     forever #({schedule.PERIOD / 2 * 1e9:.4f}) clk = ~clk;
   end
 
   initial begin
+    row_a = 4'd{ROW};
+    code = 3'd{code};
     for (int r = 0; r < {rows}; r++) dut.array[r] = 16'd{others};
     dut.array[{ROW}] = 16'd{INITIAL[ROW]};
 {chr(10).join(steps)}
@@ -624,7 +607,7 @@ def scaled(name, value):
 
 
 def main():
-    header, netlist, folder, vdd = environment()
+    header, netlist, folder, vdd = command.environment("model_check")
     folder.mkdir(parents=True, exist_ok=True)
     try:
         figures, code = parameters(header, netlist, folder, vdd)

@@ -6,16 +6,14 @@ that the controller should commit, and then closed loop with tk_ctrl
 through d_cosim from reset. The middle level is found by bisection on the
 open-loop result, since the leakage that it needs moves with the corner.
 """
-import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tomkeep import measure, raw, schedule  # noqa: E402
+from tomkeep import command, measure, schedule  # noqa: E402
 from tomkeep.post import check_cosim, logic_level, report  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
@@ -29,15 +27,6 @@ IMAGE = "tk_ctrl.vvp"      # controller image in the run folder
 # No access runs: enables, address and data are tied low.
 CLOSED_INPUTS = f"clk rst_n 0 0 0 0 0 0 0 {' '.join(['0'] * 16)} rep_q"
 SAMPLE_LEAD = 100e-12     # open-loop sample ahead of the falling edge at which tk_ctrl registers REP_Q
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"replica_cal: {', '.join(missing)} not set")
-    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
 
 
 def clock_and_replica(header, netlist, rep_wl):
@@ -81,16 +70,12 @@ def code_sources():
 
 
 def simulate(folder, name, deck):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or "Error" in text or "error:" in text:
-        raise SystemExit(f"replica_cal: ngspice failed on {name}, see {log}")
+    try:
+        result, log = command.simulate(folder, name, deck)
+    except command.SimulationError as error:
+        raise SystemExit(f"replica_cal: {error}")
     check_cosim(log)
-    return raw.read(folder / f"{name}.raw").plot
+    return result.plot
 
 
 def open_loop(header, netlist, folder, rep_wl, vdd, tag, undecided_ok=False):
@@ -215,7 +200,7 @@ def middle_level(header, netlist, folder, vdd):
 
 
 def main():
-    header, netlist, folder, vdd = environment()
+    header, netlist, folder, vdd = command.environment("replica_cal")
     folder.mkdir(parents=True, exist_ok=True)
     copy_image(folder)
     none = open_loop(header, netlist, folder, 0.0, vdd, "none")

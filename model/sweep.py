@@ -69,17 +69,8 @@ def model_parameters(printed):
 def leak_bench(figures, vdd, rows, code):
     """Smallest multiple of the replica's leakage at which the search commits
     another code than at the kit's leakage, by bisection on a log scale."""
-    return f"""`timescale 1ns/1ps
-module tb;
-  logic clk = 1'b1, rd = 1'b0, wr = 1'b0;
-  logic [3:0] row_a = 4'd0;
-  logic [15:0] wd = 16'd0;
-  logic [2:0] code = 3'd0, trial = 3'd0;
-  logic rep_q;
-  logic [15:0] q;
+    return f"""{check.testbench_top(figures, vdd, rows)}
   real low, high, middle;
-
-  tk_macro_model #({check.overrides(figures, vdd, rows)}) dut (.*);
 
   function automatic int committed(input real scale);
     int first;

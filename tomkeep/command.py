@@ -1,0 +1,36 @@
+"""Run folder, supply and ngspice runs of the command benches that signoff starts once a corner."""
+import os
+import subprocess
+from pathlib import Path
+
+from tomkeep import raw
+
+
+class SimulationError(Exception):
+    pass
+
+
+def environment(bench):
+    """Header, netlist, run folder and supply that signoff gives a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"{bench}: {', '.join(missing)} not set")
+    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+
+
+def simulate(folder, name, deck):
+    """Write the deck, run ngspice in the folder and read its raw file.
+
+    ngspice can print an error and still exit with 0, so the log is read too.
+    """
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "Error" in text or "error:" in text:
+        raise SimulationError(f"ngspice failed on {name}, see {log}")
+    return raw.read(folder / f"{name}.raw"), log
