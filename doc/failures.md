@@ -178,7 +178,7 @@ The first candidate for the planted circuit fault drew the bitcell's read device
 The first flow run of the controller at the macro_power workload (a gate-level run of the routed netlist on that bench's accesses, read at the typical library and 1.2 V) reported 267.3 uW, 222.7 uA, beside the transistors' 195.6 uA: the macro would draw 418 uA against 200. At this workload every cycle is an access, so the address and enable registers clock and toggle in every cycle, and the sixteen write-data registers take alternating all-zero and all-one words. Three cuts were made or tried, each measured with the flow bench on a copy of the project:
 
 - Flow settings: the ports are left unbuffered (each output drives one of the macro's own drivers a few microns away), the clock tree is not balanced against the clock gates' latency, and it is built from the two smallest buffers. 267.3 to 206.3 uW (171.9 uA), with no hold buffer on the inputs, which the SDC times from the falling edge as the benches drive them.
-- Clock gates on the synchronisers' holding stages: the reset release stages and the RECAL edge detector's last stage hold once they equal the stage before them, so they are clocked only until then, first through a gate of their own (189.2 uW, 157.6 uA, commit 3deae71), then through the calibration's gate (186.8 uW, 155.7 uA). Each was compared with the RTL before it in Icarus over 200,000 random cycles with RECAL and resets at random times, with no output differing, and the logic bench passed.
+- Clock gates on the synchronisers' holding stages: the reset release stages and the RECAL edge detector's last stage hold once they equal the stage before them, so they are clocked only until then, first through a gate of their own (189.2 uW, 157.6 uA, commit 3deae71), then through the calibration's gate (186.8 uW, 155.7 uA, commit 392338f). Each was compared with the RTL before it in Icarus over 200,000 random cycles with RECAL and resets at random times, with no output differing, and the logic bench passed.
 - The write data in the kit's latches (sg13g2_dllrq_1), transparent while the write-gated clock is low: 154.3 uW (128.6 uA). It was dropped, because macro_pattern at slow then read 240 wrong bits. WD followed D from the falling edge, exactly when the array's input latches close as PCHB rises (221 to 627 ps after the clock falls at the corners), so back-to-back writes of opposite data stored the next word. Only a flip-flop launches WD half a cycle away from both the host's edge and the array's.
 
 What remains at 186.8 uW is 82.2 uW in the write-data registers, 39.9 uW in the address registers, 19.8 uW in RD and WR, 10.5 uW in the two free-running RECAL stages, 26.5 uW in the clock tree and 8.1 uW in the clock gates (the breakdown of the 189.2 uW run). None of it is idle power at this workload. For one sg13g2_dfrbpq_1 with a running clock and steady data, OpenSTA reports 63 fJ a cycle where the Liberty's matching conditional table holds 32 fJ and ngspice on the kit's netlist gives about 23 fJ, so the registers' share may be about twice what the cells draw. Even at half, the controller's share is far over the 4.4 uA that the transistors leave, so the goal on the sum stays open with the figure of the last run.
