@@ -252,6 +252,17 @@ def static_loads(others, rows):
 
 # COLUMN
 
+def timing_and_decoder(write="wri"):
+    """tk_clock, tk_sense_timer and the schematic decoder on the driven address
+    ai3..ai0, with the write enable on the net `write`."""
+    return f"""XCLK clk rdi {write} pchb rd_ph wr_ph sense_le le_rep dwl tsns vdd 0 tk_clock
+XTIM dwl pchb kb2 kb1 kb0 tsns vdd 0 tk_sense_timer
+XDEC ai3 ai2 ai1 ai0 pchb rd_ph wr_ph
++ {bus('rwl', ROWS)}
++ {bus('wwl', ROWS)}
++ vdd 0 tk_decoder"""
+
+
 def column_read(rep_wl=None):
     """Two columns of the array on the schematic decoder, clock, sense timer
     and replica, with tk_ctrl through d_cosim. With rep_wl set, the replica's
@@ -313,12 +324,7 @@ XDCS wr cs vdd 0 tk_ctrl_driver
 {trial}
 
 * TIMING, DECODE, COLUMNS AND REPLICA
-XCLK clk rdi wri pchb rd_ph wr_ph sense_le le_rep dwl tsns vdd 0 tk_clock
-XTIM dwl pchb kb2 kb1 kb0 tsns vdd 0 tk_sense_timer
-XDEC ai3 ai2 ai1 ai0 pchb rd_ph wr_ph
-+ {bus('rwl', ROWS)}
-+ {bus('wwl', ROWS)}
-+ vdd 0 tk_decoder
+{timing_and_decoder()}
 {columns}
 {replica}
 

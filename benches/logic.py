@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "rtl" / "tk_ctrl.sv", ROOT / "model" / "tk_macro.sv"]
+SOURCES = [ROOT / "benches" / "logic" / "tk_ctrl_harness.sv", ROOT / "rtl" / "tk_ctrl.sv", ROOT / "model" / "tk_macro.sv"]
 TESTBENCHES = {
     "tk_ctrl_tb": "failures",
     "tk_ctrl_reset_tb": "unknown_outputs",

@@ -14,7 +14,7 @@ from tomkeep import command, measure, raw, schedule  # noqa: E402
 from tomkeep.post import check_reads, clock_fall, report  # noqa: E402
 from column_wire import value as capacitance  # noqa: E402
 from decks import (RELTOL, ROWS, STEP, TRTOL, bus, clock_source, gate_loads, level, mos, ns,  # noqa: E402
-                   static_loads, wire_loads)
+                   static_loads, timing_and_decoder, wire_loads)
 from tk_column import CELL_HEIGHT, RBL_ROW  # noqa: E402
 from tk_column import ROWS as DRAWN_ROWS  # noqa: E402
 
@@ -41,6 +41,17 @@ ACCESSES = [schedule.Access(0, False, ROW), schedule.Access(1, True, ROW, 0b01),
 
 class CheckError(Exception):
     pass
+
+
+def other_loads(gates, nets, row, others):
+    """The other columns' gates and wire, and the replica's gates on PCHB and LE_REP."""
+    return f"""{gate_loads()}
+{gates}
+{static_loads(others, [r for r in range(16) if r != row])}
+{mos("REPPC", "vdd", "pchb", "vdd", "pmos", 0.6)}
+{mos("REPLP", "vdd", "le_rep", "vdd", "pmos", 0.45)}
+{mos("REPLN", "0", "le_rep", "0", "nmos", 0.3)}
+{wire_loads(others, nets)}"""
 
 
 def simulate(folder, name, deck):
@@ -310,12 +321,7 @@ XDRD rd rdi vdd 0 tk_ctrl_driver
 {codes}
 
 * TIMING AND DECODE
-XCLK clk rdi 0 pchb rd_ph wr_ph sense_le le_rep dwl tsns vdd 0 tk_clock
-XTIM dwl pchb kb2 kb1 kb0 tsns vdd 0 tk_sense_timer
-XDEC ai3 ai2 ai1 ai0 pchb rd_ph wr_ph
-+ {bus('rwl', ROWS)}
-+ {bus('wwl', ROWS)}
-+ vdd 0 tk_decoder
+{timing_and_decoder(write="0")}
 
 * EXTRACTED COLUMN, RBL DRIVEN
 Vrbl rbl 0 {pwl_steps(f'{vdd}', rbl, ramp=ramp)}
@@ -325,13 +331,7 @@ XCOL {bus('rwl', ROWS)}
 XLQ ql q vdd 0 sg13g2_inv_1
 
 * OTHER COLUMNS AND THE REPLICA
-{gate_loads()}
-{gates}
-{static_loads(len(others), [r for r in range(16) if r != ROW])}
-{mos("REPPC", "vdd", "pchb", "vdd", "pmos", 0.6)}
-{mos("REPLP", "vdd", "le_rep", "vdd", "pmos", 0.45)}
-{mos("REPLN", "0", "le_rep", "0", "nmos", 0.3)}
-{wire_loads(len(others), nets)}
+{other_loads(gates, nets, ROW, len(others))}
 
 {solver("periphery.raw", stop, vectors)}"""
     plot = simulate(folder, "periphery", deck).plot
@@ -425,22 +425,11 @@ XDWD1 wd1 wdi1 vdd 0 tk_ctrl_driver
 {codes}
 
 * TIMING, DECODE AND COLUMNS
-XCLK clk rdi wri pchb rd_ph wr_ph sense_le le_rep dwl tsns vdd 0 tk_clock
-XTIM dwl pchb kb2 kb1 kb0 tsns vdd 0 tk_sense_timer
-XDEC ai3 ai2 ai1 ai0 pchb rd_ph wr_ph
-+ {bus('rwl', ROWS)}
-+ {bus('wwl', ROWS)}
-+ vdd 0 tk_decoder
+{timing_and_decoder()}
 {columns}
 
 * OTHER COLUMNS AND THE REPLICA
-{gate_loads()}
-{gates}
-{static_loads(len(others), [r for r in range(16) if r != row])}
-{mos("REPPC", "vdd", "pchb", "vdd", "pmos", 0.6)}
-{mos("REPLP", "vdd", "le_rep", "vdd", "pmos", 0.45)}
-{mos("REPLN", "0", "le_rep", "0", "nmos", 0.3)}
-{wire_loads(len(others), nets)}
+{other_loads(gates, nets, row, len(others))}
 
 * OUTPUT LOADS
 XLQ0 ql0 q0 vdd 0 sg13g2_inv_1

@@ -24,26 +24,9 @@ module tk_ctrl_reset_tb;
   logic [2:0]  code, trial;
   logic        ready, cal_fail;
 
-  tk_ctrl ctrl (
+  tk_ctrl_harness #(.BRIDGE(BRIDGE)) harness (
     .clk, .rst_n, .recal, .ce, .we, .a, .d, .rep_q,
-    .row_a, .rd, .wr, .wd, .code, .trial, .ready, .cal_fail
-  );
-
-  logic [3:0]  row_a_array;
-  logic        rd_array, wr_array;
-  logic [15:0] wd_array;
-  logic [2:0]  code_array, trial_array;
-
-  assign #(BRIDGE) row_a_array = row_a;
-  assign #(BRIDGE) rd_array    = rd;
-  assign #(BRIDGE) wr_array    = wr;
-  assign #(BRIDGE) wd_array    = wd;
-  assign #(BRIDGE) code_array  = code;
-  assign #(BRIDGE) trial_array = trial;
-
-  tk_macro_model model (
-    .clk, .row_a(row_a_array), .rd(rd_array), .wr(wr_array), .wd(wd_array),
-    .code(code_array), .trial(trial_array), .rep_q, .q
+    .row_a, .rd, .wr, .wd, .code, .trial, .ready, .cal_fail, .q
   );
 
   // OUTPUT CHECK

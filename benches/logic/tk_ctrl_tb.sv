@@ -36,31 +36,13 @@ module tk_ctrl_tb;
   logic        rep_q;
   logic [3:0]  row_a;
   logic        rd, wr;
-  logic [15:0] wd;
+  logic [15:0] wd, q;
   logic [2:0]  code, trial;
   logic        ready, cal_fail;
 
-  tk_ctrl ctrl (
+  tk_ctrl_harness #(.BRIDGE(BRIDGE)) harness (
     .clk, .rst_n, .recal, .ce, .we, .a, .d, .rep_q,
-    .row_a, .rd, .wr, .wd, .code, .trial, .ready, .cal_fail
-  );
-
-  // BRIDGES AND MODEL
-  logic [3:0]  row_a_array;
-  logic        rd_array, wr_array;
-  logic [15:0] wd_array, q;
-  logic [2:0]  code_array, trial_array;
-
-  assign #(BRIDGE) row_a_array = row_a;
-  assign #(BRIDGE) rd_array    = rd;
-  assign #(BRIDGE) wr_array    = wr;
-  assign #(BRIDGE) wd_array    = wd;
-  assign #(BRIDGE) code_array  = code;
-  assign #(BRIDGE) trial_array = trial;
-
-  tk_macro_model model (
-    .clk, .row_a(row_a_array), .rd(rd_array), .wr(wr_array), .wd(wd_array),
-    .code(code_array), .trial(trial_array), .rep_q, .q
+    .row_a, .rd, .wr, .wd, .code, .trial, .ready, .cal_fail, .q
   );
 
   // FAILURES
@@ -147,10 +129,10 @@ module tk_ctrl_tb;
     if (want_write) writes_judged++;
     if (want_read && known) reads_judged++;
     if (host_ce && !accept) ignored_judged++;
-    if (want_write && model.array[address] !== data)
-      fail($sformatf("write of %h to row %0d did not land (row holds %h)", data, address, model.array[address]));
-    if (host_ce && host_we && !accept && model.array[address] !== stored)
-      fail($sformatf("ignored write changed row %0d from %h to %h", address, stored, model.array[address]));
+    if (want_write && harness.model.array[address] !== data)
+      fail($sformatf("write of %h to row %0d did not land (row holds %h)", data, address, harness.model.array[address]));
+    if (host_ce && host_we && !accept && harness.model.array[address] !== stored)
+      fail($sformatf("ignored write changed row %0d from %h to %h", address, stored, harness.model.array[address]));
     if (want_read && known && q !== expect_word)
       fail($sformatf("read of row %0d gave Q %h, expected %h", address, q, expect_word));
   endtask
@@ -164,7 +146,7 @@ module tk_ctrl_tb;
       known       = word_known[a];
       expect_word = expected_word[a];
       fork
-        check_access(ce, we, a, d, accept, known, expect_word, model.array[a], reset_epoch);
+        check_access(ce, we, a, d, accept, known, expect_word, harness.model.array[a], reset_epoch);
       join_none
       if (ce && we && accept) begin
         expected_word[a] = d;
@@ -196,9 +178,9 @@ module tk_ctrl_tb;
   // The replica's leakage is placed from the model's own flip function, so
   // that the flips stop exactly at the code a case needs.
   function automatic int first_no_flip(input real scale);
-    model.rep_leak_scale = scale;
+    harness.model.rep_leak_scale = scale;
     for (int k = 0; k < 8; k++)
-      if (!model.replica_flips(k)) return k;
+      if (!harness.model.replica_flips(k)) return k;
     return 8;
   endfunction
 
@@ -206,7 +188,7 @@ module tk_ctrl_tb;
     int first;
     first = 8;
     for (int k = 0; k < 8; k++)
-      if (!model.replica_flips(k)) begin
+      if (!harness.model.replica_flips(k)) begin
         if (first == 8) first = k;
       end else if (first != 8) return 1'b0;
     return 1'b1;
@@ -353,6 +335,15 @@ module tk_ctrl_tb;
     end
   endtask
 
+  // SEARCH FROM RESET, THEN ACCESSES WITH READY HELD
+  task automatic search_then_access(input int target);
+    follow_search(target, 1'b1);
+    hold_ready = 1'b1;
+    fill_array();
+    run_cycles(12);
+    hold_ready = 1'b0;
+  endtask
+
   // CALIBRATION FROM RESET
   task automatic calibrate_from_reset(input string name, input int target,
                                       input real assert_offset, input real release_offset);
@@ -360,11 +351,7 @@ module tk_ctrl_tb;
     host_mode = HOST_STREAM;
     set_replica(target);
     pulse_reset(assert_offset, 2, release_offset);
-    follow_search(target, 1'b1);
-    hold_ready = 1'b1;
-    fill_array();
-    run_cycles(12);
-    hold_ready = 1'b0;
+    search_then_access(target);
   endtask
 
   // RECALIBRATION DURING ACCESSES
@@ -398,11 +385,7 @@ module tk_ctrl_tb;
       fail($sformatf("no search in progress where the reset falls (TRIAL %0d READY %b)", trial, ready));
     pulse_reset(assert_offset, 2, release_offset);
     recal = 1'b0;
-    follow_search(target, 1'b1);
-    hold_ready = 1'b1;
-    fill_array();
-    run_cycles(12);
-    hold_ready = 1'b0;
+    search_then_access(target);
   endtask
 
   task automatic interrupt_accesses(input string name, input int target, input real assert_offset,
@@ -412,11 +395,7 @@ module tk_ctrl_tb;
     run_cycles(6);
     set_replica(target);
     pulse_reset(assert_offset, 1, release_offset, pulse);
-    follow_search(target, 1'b1);
-    hold_ready = 1'b1;
-    fill_array();
-    run_cycles(12);
-    hold_ready = 1'b0;
+    search_then_access(target);
   endtask
 
   // SEQUENCE
