@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed for faults that could be shown with a concrete case before design work began (R1 to R13), and the first cut was reviewed again by running and reading it, together with the change to the sense timing (R14 to R27). The table keeps each finding, what was changed, and the test or run that covers it. A row marked *not yet run* has its cover listed in ``signoff/pending``. A bench named in the last column was run at each of its corners with ``signoff sim`` at commit f31439e (figures in the README), and again by the clean-clone CI run of commit b178a31, which printed the same worst figures. The clean-clone CI runs of commits 96f509b and 1b4c3c1 ran every bench again, with model_check, logic and flow, and printed the same figures for the benches that they share with those runs.
+The plan was reviewed for faults that could be shown with a concrete case before design work began (R1 to R13), and the first cut was reviewed again by running and reading it, together with the change to the sense timing (R14 to R27). The table keeps each finding, what was changed, and the test or run that covers it. A row marked *not yet run* has its cover listed in ``signoff/pending``. A bench named in the last column was run at each of its corners with ``signoff sim`` at commit f31439e (figures in the README), and again by the clean-clone CI run of commit b178a31, which printed the same worst figures. The clean-clone CI runs of commits 96f509b, 1b4c3c1 and 1bf624b ran every bench again, with model_check, logic and flow, and printed the same figures for the benches that they share with those runs.
 
 .. list-table::
    :header-rows: 1

@@ -122,6 +122,7 @@ Our cell is drawn under ordinary logic rules, without the kit's SRAM rule set, a
 | the same on 8 cores of an earlier, faster machine | 7,673 s (7,505.5 user and 167.8 system) | 1,034 s | commit b178a31 |
 | the same on 8 cores, with the model_check, logic and flow benches and their two planted faults | 10,333 s (10,168.9 user and 164.5 system) | 1,522 s (25 min) | commit 96f509b; every other bench's figures equal those of the run of commit 27c97a8 |
 | the same on 8 cores, again | 11,310 s (11,099.0 user and 211.1 system) | 1,646 s (27 min) | commit 1b4c3c1, which shares the command benches' code in tomkeep.command; the same figures as the run of 96f509b |
+| the same on 8 cores, again | 11,283 s (11,066.4 user and 216.9 system) | 1,647 s (27 min) | commit 1bf624b, which shares the timing and decoder netlist and the logic benches' harness; the same figures |
 | macro_pattern, one corner | | 936 to 991 s | the 2-core CI run of be53cb2, two runs sharing the two cores |
 | macro_power at typical | | 380 s | the same |
 | column_read, one corner | | 70 to 77 s | the same |
