@@ -30,21 +30,21 @@ def level(bit):
 
 # STIMULUS
 
-def pwl(values, initial):
-    """PWL text for a pin that takes values[cycle] SETUP before each rising edge."""
+def pwl(values, initial, delay=schedule.INPUT_DELAY):
+    """PWL text for a pin that takes values[cycle] delay after each rising edge."""
     points = [f"0 {level(initial)}"]
     current = initial
     for cycle in sorted(values):
         if values[cycle] == current:
             continue
-        start = schedule.rise(cycle) - schedule.SETUP
+        start = schedule.rise(cycle) + delay
         points += [f"{ns(start)} {level(current)}", f"{ns(start + schedule.EDGE)} {level(values[cycle])}"]
         current = values[cycle]
     return "pwl(" + " ".join(points) + ")"
 
 
 def pin_values(accesses):
-    """Per pin, the value registered at each access's edge. Address and data
+    """Per pin, the value launched at each access's edge. Address and data
     hold their last value between accesses to save switching."""
     pins = {name: {} for name in ["ce", "we"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(16)]}
     previous = None
@@ -71,8 +71,8 @@ def clock_source():
 def sources(accesses, recal_cycle=None):
     lines = [
         "* CLOCK AND INPUTS",
-        f"* 100 ps edges through 100 ohm; inputs move {schedule.SETUP * 1e9:g} ns before the rising edge",
-        "* that registers them, with the falling clock edge.",
+        f"* 100 ps edges through 100 ohm; inputs move {schedule.INPUT_DELAY * 1e9:g} ns after the rising edge",
+        "* that launches them.",
         "* The clock starts high, so that no wordline can rise before the controller's",
         "* reset values have passed the input latches.",
         clock_source(),

@@ -116,7 +116,7 @@ def copy_image(folder):
 
 
 def closed_loop(header, netlist, folder, rep_wl, vdd, tag):
-    release = schedule.rise(schedule.RESET_RELEASE_CYCLE) - schedule.SETUP
+    release = schedule.rise(schedule.RESET_RELEASE_CYCLE) + schedule.INPUT_DELAY
     deck = clock_and_replica(header, netlist, rep_wl) + f"""
 .include {ROOT}/benches/lib/tk_ctrl_bridge.spice
 {controller(f"./{IMAGE}", CLOSED_INPUTS)}

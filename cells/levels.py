@@ -21,13 +21,13 @@ def column():
     return f"""{banner()}.subckt tk_column
 + {bus('RWL', ROWS)}
 + {bus('WWL', ROWS)}
-+ PCHB KB2 KB1 KB0 LE WD CS Q VDD VSS
++ PCHB KB2 KB1 KB0 LE WD WEN WCK WCKB Q VDD VSS
 
 * CELLS
 {cells}
 
 * PERIPHERY
-XWD WD CS PCHB WBL WBLB VDD VSS tk_write_driver
+XWD WD WEN WCK WCKB WBL WBLB VDD VSS tk_write_driver
 XPK RBL PCHB SNS KB2 KB1 KB0 VDD VSS tk_pch_keeper
 XSL RBL SNS LE Q VDD VSS tk_sense_latch
 .ends tk_column
@@ -36,13 +36,13 @@ XSL RBL SNS LE Q VDD VSS tk_sense_latch
 
 def array():
     columns = "\n".join(
-        f"XCOL{c} {bus('RWL', ROWS)} {bus('WWL', ROWS)} PCHB KB2 KB1 KB0 LE WD{c} CS Q{c} VDD VSS tk_column"
+        f"XCOL{c} {bus('RWL', ROWS)} {bus('WWL', ROWS)} PCHB KB2 KB1 KB0 LE WD{c} WEN WCK WCKB Q{c} VDD VSS tk_column"
         for c in range(16))
     wordlines = "\n".join(f"CRWL{r} RWL{r} VSS 1f\nCWWL{r} WWL{r} VSS 1f" for r in range(16))
     return f"""{banner()}.subckt tk_array
 + {bus('RWL', ROWS)}
 + {bus('WWL', ROWS)}
-+ PCHB KB2 KB1 KB0 LE CS
++ PCHB KB2 KB1 KB0 LE WEN WCK WCKB
 + {bus('WD', BITS)}
 + {bus('Q', BITS)}
 + VDD VSS
@@ -59,7 +59,9 @@ def array():
 {wordlines}
 CPCHB PCHB VSS 1f
 CLE LE VSS 1f
-CCS CS VSS 1f
+CWEN WEN VSS 1f
+CWCK WCK VSS 1f
+CWCKB WCKB VSS 1f
 CKB2 KB2 VSS 1f
 CKB1 KB1 VSS 1f
 CKB0 KB0 VSS 1f
@@ -68,30 +70,32 @@ CKB0 KB0 VSS 1f
 
 
 def macro():
-    address = "\n".join(f"XDA{i} ROW_A{i} A{i} VDD VSS tk_ctrl_driver" for i in range(4))
-    data = "\n".join(f"XDWD{i} WD{i} WDI{i} VDD VSS tk_ctrl_driver" for i in range(16))
+    address = "\n".join(f"XDA{i} A{i} AI{i} VDD VSS tk_ctrl_driver" for i in range(4))
+    data = "\n".join(f"XDD{i} D{i} DI{i} VDD VSS tk_ctrl_driver" for i in range(16))
     code = "\n".join(f"XDK{i} CODE{i} KB{i} VDD VSS tk_code_driver" for i in range(3))
     trial = "\n".join(f"XDT{i} TRIAL{i} TKB{i} VDD VSS tk_code_driver" for i in range(3))
     return f"""{banner()}.subckt tk_macro CLK
-+ {bus('ROW_A', range(3, -1, -1))} RD WR
-+ {bus('WD', BITS)}
-+ CODE2 CODE1 CODE0 TRIAL2 TRIAL1 TRIAL0 REP_WL REP_Q
++ {bus('A', range(3, -1, -1))}
++ {bus('D', BITS)}
++ RD WR CAL CODE2 CODE1 CODE0 TRIAL2 TRIAL1 TRIAL0 REP_WL REP_Q
 + {bus('Q', BITS)}
 + VDD VSS
 
-* CONTROLLER OUTPUT DRIVERS
+* PIN DRIVERS
 {address}
+{data}
+
+* CONTROLLER OUTPUT DRIVERS
 XDRD RD RDI VDD VSS tk_ctrl_driver
 XDWR WR WRI VDD VSS tk_ctrl_driver
-XDCS WR CS VDD VSS tk_ctrl_driver
-{data}
+XDCAL CAL CALI VDD VSS tk_ctrl_driver
 {code}
 {trial}
 
 * TIMING AND DECODE
-XCLK CLK RDI WRI PCHB RD_PH WR_PH SENSE_LE LE_REP DWL TSNS VDD VSS tk_clock
-XTIM DWL PCHB KB2 KB1 KB0 TSNS VDD VSS tk_sense_timer
-XDEC A3 A2 A1 A0 PCHB RD_PH WR_PH
+XCLK CLK RDI WRI CALI PCHB RD_PH WR_PH SENSE_LE LE_REP TWL TSNS WEN WCK WCKB VDD VSS tk_clock
+XTIM TWL PCHB KB2 KB1 KB0 TSNS VDD VSS tk_sense_timer
+XDEC AI3 AI2 AI1 AI0 PCHB RD_PH WR_PH
 + {bus('RWL', ROWS)}
 + {bus('WWL', ROWS)}
 + VDD VSS tk_decoder
@@ -99,8 +103,8 @@ XDEC A3 A2 A1 A0 PCHB RD_PH WR_PH
 * ARRAY AND REPLICA
 XARR {bus('RWL', ROWS)}
 + {bus('WWL', ROWS)}
-+ PCHB KB2 KB1 KB0 SENSE_LE CS
-+ {bus('WDI', BITS)}
++ PCHB KB2 KB1 KB0 SENSE_LE WEN WCK WCKB
++ {bus('DI', BITS)}
 + {bus('Q', BITS)}
 + VDD VSS tk_array
 XREP REP_WL PCHB TKB2 TKB1 TKB0 LE_REP REP_Q VDD VSS tk_replica

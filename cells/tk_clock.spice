@@ -1,4 +1,4 @@
-.subckt tk_clock CLK RD WR PCHB RD_PH WR_PH LE LE_REP DWL TSNS VDD VSS
+.subckt tk_clock CLK RD WR CAL PCHB RD_PH WR_PH LE LE_REP TWL TSNS WEN WCK WCKB VDD VSS
 
 * CLOCK BUFFER
 XC1P CKN CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -34,9 +34,8 @@ XWNA DWM1 VDD DWM2 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u 
 XWNB DWM2 VDD VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XWOP DWL DWN VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XWON DWL DWN VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* Fourteen read-access gates, lumped with the same gate area; the sense
-* timer's two stacks make up the row.
-XWL VSS DWL VSS VSS sg13_lv_nmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u
+* Sixteen read-access gates, lumped with the same gate area.
+XWL VSS DWL VSS VSS sg13_lv_nmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=10.28u pd=10.28u
 * Estimate: one wordline across sixteen columns, about 42 um of Metal1.
 CDWL DWL VSS 8f
 XWIP DWLB DWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -52,7 +51,7 @@ XPBN PM DWLB VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd
 XP1P PI PN VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XP1N PI PN VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 * PCHB carries seventeen precharge gates, the sense timer's 2.1 um of precharge
-* and every input latch, about 80 fF, and 168 fF of the drawn columns' wire.
+* and every input latch, about 40 fF, and the drawn columns' wire.
 XP2P PCHB PI VDD VDD sg13_lv_pmos w=9u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.68u
 XP2N PCHB PI VSS VSS sg13_lv_nmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.68u
 XPCP PCH PCHB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -61,6 +60,7 @@ XPCN PCH PCHB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 * ACCESS LATCHES, TRANSPARENT WHILE PCHB IS LOW
 XLRD RD PCH PCHB RDL RDQB VDD VSS tk_latch
 XLWR WR PCH PCHB WRL WRQB VDD VSS tk_latch
+XLCAL CAL PCH PCHB CALL CALQB VDD VSS tk_latch
 
 * READ AND WRITE PHASES
 XRAP RPN CKB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -92,11 +92,58 @@ XECN EM2 CKB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.6
 XEOP LE EN VDD VDD sg13_lv_pmos w=7.2u l=0.13u as=2.448p ad=2.448p ps=15.08u pd=15.08u
 XEON LE EN VSS VSS sg13_lv_nmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u
 
-* LE_REP = CKB & DWL, every cycle, so the replica latch closes before PCHB falls.
+* REPLICA LATCH ENABLE
+* LE_REP = CKB & DWL & CALL, only in the cycles of a search, so the replica
+* latch closes before PCHB falls and holds REP_Q between searches.
 XQAP QN CKB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XQBP QN DWL VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XQAN QN CKB QM VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XQBN QM DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XQCP QN CALL VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XQAN QN CKB QM1 VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XQBN QM1 DWL QM2 VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XQCN QM2 CALL VSS VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 XQOP LE_REP QN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XQON LE_REP QN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* TIMER WORDLINE
+* A copy of a row's NAND3 and driver on the read phase, so the sense
+* timer's bitline discharges only in a read, and its wordline rises as
+* late as a real row's.
+XTPA TWN VDD VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XTPB TWN VDD VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XTPP TWN RD_PH VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XTNP TWN RD_PH TWM1 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XTNA TWM1 VDD TWM2 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XTNB TWM2 VDD VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XTOP TWL TWN VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XTON TWL TWN VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* Fourteen read-access gates, lumped with the same gate area; the sense
+* timer's two stacks make up the row.
+XTL VSS TWL VSS VSS sg13_lv_nmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u
+* Estimate: a read wordline's wire, sixteen drawn columns at 1.60 fF and
+* 1 fF from the decoder to the first.
+CTWL TWL VSS 26.6f
+
+* WRITE ENABLE
+* WEN follows the latched WR and gates the bitline drivers of sixteen
+* columns, 51 um of gate and their wire (about 100 fF).
+XNEP WENN WRL VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNEN WENN WRL VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNOP WEN WENN VDD VDD sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XNON WEN WENN VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+
+* WRITE DATA LATCH CLOCK
+* WCK = PCH & WR & WRL: high while the array's latches are open in a write
+* cycle. WR, taken ahead of its latch, keeps WCK low as PCHB falls at the
+* start of a read after a write, while WRL still holds the write.
+XKAP KN PCH VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XKBP KN WR VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XKCP KN WRL VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XKAN KN PCH KM1 VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XKBN KM1 WR KM2 VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XKCN KM2 WRL VSS VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+* Each line carries sixteen data latches, about 7 um of gate, and its wire.
+XKOP WCK KN VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XKON WCK KN VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XKBOP WCKB WCK VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XKBON WCKB WCK VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends tk_clock

@@ -1,4 +1,4 @@
-.subckt tk_sense_timer DWL PCHB KB2 KB1 KB0 TSNS VDD VSS
+.subckt tk_sense_timer TWL PCHB KB2 KB1 KB0 TSNS VDD VSS
 
 * MARGIN
 * TRBL carries 2(1 + r) = 3.5 column loads against two stacks and two keepers,
@@ -15,10 +15,10 @@
 * timer_margin holds it under the 0.75 built here.
 
 * READ STACKS
-* Two copies of the cell's stack, on the dummy wordline.
-XRA1 TRBL DWL TS1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Two copies of the cell's stack, on the timer's own read wordline.
+XRA1 TRBL TWL TS1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XRD1 TS1 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XRA2 TRBL DWL TS2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRA2 TRBL TWL TS2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XRD2 TS2 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * PRECHARGE AND KEEPERS

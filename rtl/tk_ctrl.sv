@@ -1,21 +1,18 @@
-// Access registers and keeper calibration for the Tomkeep macro.
+// Access enables and keeper calibration for the Tomkeep macro.
 module tk_ctrl (
-  input  logic        clk,
-  input  logic        rst_n,
-  input  logic        recal,
-  input  logic        ce,
-  input  logic        we,
-  input  logic [3:0]  a,
-  input  logic [15:0] d,
-  input  logic        rep_q,
-  output logic [3:0]  row_a,
-  output logic        rd,
-  output logic        wr,
-  output logic [15:0] wd,
-  output logic [2:0]  code,
-  output logic [2:0]  trial,
-  output logic        ready,
-  output logic        cal_fail
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       recal,
+  input  logic       ce,
+  input  logic       we,
+  input  logic       rep_q,
+  output logic       rd,
+  output logic       wr,
+  output logic       cal,       // search running: the replica's latch opens in each low half
+  output logic [2:0] code,
+  output logic [2:0] trial,
+  output logic       ready,
+  output logic       cal_fail
 );
 
   localparam logic [2:0] TRIAL_LAST = 3'd7;
@@ -49,32 +46,12 @@ module tk_ctrl (
 
   assign recal_rise = recal_sync[1] & ~recal_sync[2];
 
-  // ACCESS REGISTERS
-  logic read_accept;
-  logic write_accept;
-
-  assign read_accept  = ce & ~we & ready;
-  assign write_accept = ce & we & ready;
-
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) begin
-      row_a <= 4'd0;
-      rd    <= 1'b0;
-      wr    <= 1'b0;
-    end else begin
-      row_a <= a;
-      rd    <= read_accept;
-      wr    <= write_accept;
-    end
-
-  // WRITE DATA
-  logic data_clk;
-
-  sg13g2_lgcp_1 data_gate (.GCLK(data_clk), .CLK(clk), .GATE(write_accept));
-
-  always_ff @(posedge data_clk or negedge reset_n)
-    if (!reset_n) wd <= 16'd0;
-    else          wd <= d;
+  // ACCESS ENABLES
+  // The host holds CE and WE from one rising edge to the next, and the
+  // array's own latches sample them as PCHB rises after the falling edge, so
+  // they pass here without a register.
+  assign rd = ce & ~we & ready;
+  assign wr = ce & we & ready;
 
   // CALIBRATION SEARCH
   // The replica evaluates the trial applied at a rising edge in the low half
@@ -86,14 +63,25 @@ module tk_ctrl (
   // closes, and the result is judged one edge later: a no-flip commits the
   // judged trial + 1, and the speculative trial is dropped. The search takes
   // at most nine cycles after the edge that starts it.
+  //
+  // The next state is written as gates, so that an unknown REP_Q while
+  // judging makes the state unknown, as the netlist would, instead of
+  // passing for a flip.
   logic       boot;      // first search after reset still to start
   logic       busy;
   logic       judging;   // rep_held holds the result of trial judged
   logic [2:0] judged;
   logic       rep_held;
   logic       cal_start;
+  logic       last;
+  logic       commit;
+  logic       step;
 
   assign cal_start = boot | recal_rise;
+  assign last      = judged == TRIAL_LAST;
+  assign commit    = ~cal_start & busy & judging & (~rep_held | last);
+  assign step      = ~cal_start & busy & ~commit;
+  assign cal       = busy;
 
   sg13g2_lgcp_1 cal_gate (.GCLK(cal_clk), .CLK(clk),
                           .GATE(cal_start | busy | ~reset_sync[1] | (recal_sync[1] ^ recal_sync[2])));
@@ -113,23 +101,15 @@ module tk_ctrl (
       code     <= 3'd0;
       ready    <= 1'b0;
       cal_fail <= 1'b0;
-    end else if (cal_start) begin
-      boot    <= 1'b0;
-      busy    <= 1'b1;
-      judging <= 1'b0;
-      trial   <= 3'd0;
-    end else if (busy) begin
-      if (judging && (!rep_held || judged == TRIAL_LAST)) begin
-        busy     <= 1'b0;
-        judging  <= 1'b0;
-        ready    <= 1'b1;
-        code     <= (judged == TRIAL_LAST) ? TRIAL_LAST : judged + 3'd1;
-        cal_fail <= (judged == TRIAL_LAST);
-      end else begin
-        judging <= 1'b1;
-        judged  <= trial;
-        if (trial != TRIAL_LAST) trial <= trial + 3'd1;
-      end
+    end else begin
+      boot     <= 1'b0;
+      busy     <= cal_start | (busy & ~commit);
+      judging  <= step;
+      judged   <= step ? trial : judged;
+      trial    <= cal_start ? 3'd0 : (step && trial != TRIAL_LAST) ? trial + 3'd1 : trial;
+      code     <= commit ? (last ? TRIAL_LAST : judged + 3'd1) : code;
+      cal_fail <= commit ? last : cal_fail;
+      ready    <= ready | commit;
     end
 
 endmodule

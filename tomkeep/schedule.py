@@ -4,11 +4,14 @@ from dataclasses import dataclass
 PERIOD = 10e-9
 FIRST_RISE = 5e-9
 EDGE = 100e-12            # bench input and clock edges
-# Inputs move with the falling clock edge before the rising edge that registers
-# them. They feed only the controller's input bridges, so sharing the clock's
-# breakpoints saves the solver a restart in every cycle.
-SETUP = PERIOD / 2
-RESET_RELEASE_CYCLE = 1   # RST_N rises SETUP before this edge, the bench's first rising one
+# The host launches its inputs on the rising edge, as the kit's fastest
+# flip-flop would, and holds them until the next one. The array's latches
+# sample them as PCHB rises after the falling edge.
+INPUT_DELAY = 0.13e-9
+# RST_N rises INPUT_DELAY after this edge. The benches start with the clock
+# high, so edge 0 is the start of the first high half, and the first real
+# rising edge, edge 1, is the synchroniser's first.
+RESET_RELEASE_CYCLE = 0
 
 # FIRST ACCESS
 # The synchroniser releases the search at edge 3. A search whose first trial
@@ -34,7 +37,7 @@ def fall(cycle):
 
 @dataclass(frozen=True)
 class Access:
-    cycle: int   # the rising edge that registers it; the array acts in the low half after
+    cycle: int   # the rising edge that launches it; the array acts in the low half after
     write: bool
     address: int
     data: int = 0
