@@ -87,7 +87,8 @@ def sources(accesses, recal_cycle=None):
     return "\n".join(lines)
 
 
-ACCESS_INPUTS = f"clk rst_n recal ce we a0 a1 a2 a3 {bus('d', range(16))} rep_q"
+ACCESS_INPUTS = "clk rst_n recal ce we rep_q"
+CONTROLLER_OUTPUTS = "rd wr cal code0 code1 code2 trial0 trial1 trial2 ready cal_fail"
 
 
 def controller(image="$ROOT/build/rtl/tk_ctrl.vvp", inputs=ACCESS_INPUTS):
@@ -95,11 +96,12 @@ def controller(image="$ROOT/build/rtl/tk_ctrl.vvp", inputs=ACCESS_INPUTS):
     path that is not known to be lowercase must be a lowercase copy beside
     the deck (signoff makes one for the decks that it runs)."""
     return f"""* CONTROLLER
-* Bridges switch 0.13 ns after the clock edge, the kit's fastest flip-flop.
+* Bridges switch 0.13 ns after their input, the kit's fastest flip-flop, so
+* RD and WR follow CE and WE that late and the registers that late after
+* the clock edge.
 .model tk_ctrl_vlog d_cosim simulation="ivlng" sim_args=["{image}"] delay=0.13n
 XCTRL {inputs}
-+ row_a0 row_a1 row_a2 row_a3 rd wr {bus('wd', range(16))}
-+ code0 code1 code2 trial0 trial1 trial2 ready cal_fail vdd 0 tk_ctrl_bridge"""
++ {CONTROLLER_OUTPUTS} vdd 0 tk_ctrl_bridge"""
 
 
 # SOLVER
@@ -150,8 +152,8 @@ Vdd vdd 0 {{vdd}}
 {controller()}
 
 * MACRO
-XMACRO clk row_a3 row_a2 row_a1 row_a0 rd wr {bus('wd', BITS)}
-+ code2 code1 code0 trial2 trial1 trial0 0 rep_q {bus('q', BITS)} vdd 0 tk_macro
+XMACRO clk a3 a2 a1 a0 {bus('d', BITS)}
++ rd wr cal code2 code1 code0 trial2 trial1 trial0 0 rep_q {bus('q', BITS)} vdd 0 tk_macro
 
 * OUTPUT LOADS
 {loads}
@@ -169,8 +171,8 @@ def macro_pattern():
     vectors += [f"v(xmacro.rwl{r})" for r in range(16)] + [f"v(xmacro.wwl{r})" for r in range(16)]
     vectors += [f"v(xmacro.xdec.al{i})" for i in range(4)]
     # The column is simulated extracted, whose flat netlist names the write
-    # driver's latched data and select xwd_d and xwd_c.
-    vectors += [f"v(xmacro.xarr.xcol{c}.xwd_d)" for c in range(16)] + ["v(xmacro.xarr.xcol0.xwd_c)"]
+    # driver's latched data xwd_d; the latched write enable is tk_clock's WRL.
+    vectors += [f"v(xmacro.xarr.xcol{c}.xwd_d)" for c in range(16)] + ["v(xmacro.xclk.wrl)"]
     return macro_deck("tomkeep whole-macro checkerboard and inverse", schedule.macro_pattern(),
                       "macro_pattern.raw", vectors)
 
@@ -197,7 +199,8 @@ def mos(name, drain, gate, source, kind, width, length=0.13):
 # benches simulate their own columns extracted and hang the others' share of
 # these on each line, beside tk_array's 1 fF outside the columns. The
 # column_wire bench fails when the drawing moves away from them.
-COLUMN_WIRE_FF = {"rbl": 11.45, "rwl": 1.60, "wwl": 1.36, "pchb": 10.45, "le": 3.73, "cs": 1.24,
+COLUMN_WIRE_FF = {"rbl": 11.45, "rwl": 1.60, "wwl": 1.36, "pchb": 10.45, "le": 3.73,
+                  "wen": 1.24, "wck": 1.24, "wckb": 1.24,
                   "kb2": 2.93, "kb1": 2.23, "kb0": 1.94}
 ARRAY_WIRE_FF = 1.0
 
@@ -218,9 +221,8 @@ def gate_loads():
     read = [
         "* read-access gate of the row that is read",
         mos("RA", "0", "RWL", "0", "nmos", 0.3),
-        "* precharge device and the write driver's latch clock",
-        mos("PP", "vdd", "PCHB", "vdd", "pmos", 0.6 + 0.3 + 0.3 + 0.3),
-        mos("PN", "0", "PCHB", "0", "nmos", 0.15 + 0.15 + 0.15),
+        "* precharge device",
+        mos("PP", "vdd", "PCHB", "vdd", "pmos", 0.6),
         "* sense latch enable",
         mos("LP", "vdd", "LE", "vdd", "pmos", 0.3 + 0.15),
         mos("LN", "0", "LE", "0", "nmos", 0.15 + 0.15),
@@ -229,12 +231,17 @@ def gate_loads():
         "* pass gates of the row that is written, one on the bitline taken low",
         mos("GA", "0", "WWL", "0", "nmos", 0.15),
         mos("GB", "vdd", "WWL", "vdd", "nmos", 0.15),
-        "* column-select latch input",
-        mos("SP", "vdd", "CS", "vdd", "pmos", 0.3),
-        mos("SN", "0", "CS", "0", "nmos", 0.15),
+        "* bitline drivers' write enable",
+        mos("EP", "vdd", "WEN", "vdd", "pmos", 0.6 + 0.6),
+        mos("EN", "0", "WEN", "0", "nmos", 1.0 + 1.0),
+        "* data latch clocks",
+        mos("KP", "vdd", "WCK", "vdd", "pmos", 0.15),
+        mos("KN", "0", "WCK", "0", "nmos", 0.15),
+        mos("KBP", "vdd", "WCKB", "vdd", "pmos", 0.3),
+        mos("KBN", "0", "WCKB", "0", "nmos", 0.15),
     ]
     return (".subckt column_read_gates RWL PCHB LE vdd\n" + "\n".join(read) + "\n.ends column_read_gates\n\n"
-            ".subckt column_write_gates WWL CS vdd\n" + "\n".join(write) + "\n.ends column_write_gates")
+            ".subckt column_write_gates WWL WEN WCK WCKB vdd\n" + "\n".join(write) + "\n.ends column_write_gates")
 
 
 def static_loads(others, rows):
@@ -252,11 +259,11 @@ def static_loads(others, rows):
 
 # COLUMN
 
-def timing_and_decoder(write="wri"):
+def timing_and_decoder(write="wri", search="cali"):
     """tk_clock, tk_sense_timer and the schematic decoder on the driven address
-    ai3..ai0, with the write enable on the net `write`."""
-    return f"""XCLK clk rdi {write} pchb rd_ph wr_ph sense_le le_rep dwl tsns vdd 0 tk_clock
-XTIM dwl pchb kb2 kb1 kb0 tsns vdd 0 tk_sense_timer
+    ai3..ai0, with the write enable on the net `write` and the search on `search`."""
+    return f"""XCLK clk rdi {write} {search} pchb rd_ph wr_ph sense_le le_rep twl tsns wen wck wckb vdd 0 tk_clock
+XTIM twl pchb kb2 kb1 kb0 tsns vdd 0 tk_sense_timer
 XDEC ai3 ai2 ai1 ai0 pchb rd_ph wr_ph
 + {bus('rwl', ROWS)}
 + {bus('wwl', ROWS)}
@@ -281,19 +288,19 @@ def column_read(rep_wl=None):
     vectors = ["v(vdd)", "v(clk)", "v(sense_le)", "v(ready)", "v(cal_fail)", "v(rd)", "v(code0)", "v(code1)", "v(code2)",
                "v(q0)", "v(q1)", "v(xcol0.rbl)", "v(xcol1.rbl)", "v(xrep.rbl)", "v(pchb)", "v(le_rep)",
                "v(xcol0.sns)", "v(xcol1.sns)",
-               "v(xtim.trbl)", "v(dwl)", f"v(rwl{row})"]
-    address = "\n".join(f"XDA{i} row_a{i} ai{i} vdd 0 tk_ctrl_driver" for i in range(4))
-    data = "\n".join(f"XDWD{i} wd{i} wdi{i} vdd 0 tk_ctrl_driver" for i in range(2))
+               "v(xtim.trbl)", "v(twl)", f"v(rwl{row})"]
+    address = "\n".join(f"XDA{i} a{i} ai{i} vdd 0 tk_ctrl_driver" for i in range(4))
+    data = "\n".join(f"XDD{i} d{i} wdi{i} vdd 0 tk_ctrl_driver" for i in range(2))
     code = "\n".join(f"XDK{i} code{i} kb{i} vdd 0 tk_code_driver" for i in range(3))
     trial = "\n".join(f"XDT{i} trial{i} tkb{i} vdd 0 tk_code_driver" for i in range(3))
     columns = "\n".join(
-        f"XCOL{c} {bus('rwl', ROWS)}\n+ {bus('wwl', ROWS)}\n+ pchb kb2 kb1 kb0 sense_le wdi{c} cs q{c} vdd 0 tk_column"
+        f"XCOL{c} {bus('rwl', ROWS)}\n+ {bus('wwl', ROWS)}\n+ pchb kb2 kb1 kb0 sense_le wdi{c} wen wck wckb q{c} vdd 0 tk_column"
         for c in (0, 1))
     others = range(2, 16)
-    gates = "\n".join(f"XRG{c} rwl{row} pchb sense_le vdd column_read_gates\nXWG{c} wwl{row} cs vdd column_write_gates"
-                      for c in others)
+    gates = "\n".join(f"XRG{c} rwl{row} pchb sense_le vdd column_read_gates\n"
+                      f"XWG{c} wwl{row} wen wck wckb vdd column_write_gates" for c in others)
     nets = {f"{kind}wl{r}": f"{kind}wl" for r in range(16) for kind in "rw"}
-    nets.update(pchb="pchb", sense_le="le", cs="cs", kb2="kb2", kb1="kb1", kb0="kb0")
+    nets.update(pchb="pchb", sense_le="le", wen="wen", wck="wck", wckb="wckb", kb2="kb2", kb1="kb1", kb0="kb0")
     if rep_wl is None:
         replica, title = "XREP 0 pchb tkb2 tkb1 tkb0 le_rep rep_q vdd 0 tk_replica", "tomkeep column read with worst-case data"
     else:
@@ -307,7 +314,8 @@ XREP rep_wl pchb tkb2 tkb1 tkb0 le_rep rep_q vdd 0 tk_replica"""
 * Two columns of the array, each reading row 15 with the opposite value in
 * the other fifteen cells: column 0 holds 0 among ones (the droop case) and
 * column 1 holds 1 among zeros (the slow read). The other fourteen columns
-* hang their gates on every shared line.
+* hang their gates on every shared line. The host drives A and D straight
+* to the pin drivers, and CE and WE through the controller.
 {includes('tk_decoder', 'tk_clock', 'tk_sense_timer', 'tk_column', 'tk_replica')}
 
 Vdd vdd 0 {{vdd}}
@@ -318,7 +326,7 @@ Vdd vdd 0 {{vdd}}
 {address}
 XDRD rd rdi vdd 0 tk_ctrl_driver
 XDWR wr wri vdd 0 tk_ctrl_driver
-XDCS wr cs vdd 0 tk_ctrl_driver
+XDCAL cal cali vdd 0 tk_ctrl_driver
 {data}
 {code}
 {trial}
@@ -340,7 +348,7 @@ XDCS wr cs vdd 0 tk_ctrl_driver
 
 * WIRE ESTIMATES
 * The other fourteen columns' extracted wire and the array's own, on every row
-* line, PCHB, LE, CS and keeper code line.
+* line, PCHB, LE, the write enable and latch clocks and every keeper code line.
 {wire_loads(len(others), nets)}
 
 * OUTPUT LOADS
@@ -426,13 +434,14 @@ XDK2 code2 kb2 vdd 0 tk_code_driver
 
 * TIMING, ROW {row} AND COLUMN
 * The address is static, so only row {row}'s NAND3 and driver act. The other
-* rows and every write wordline stay low, and so do the write data and select.
-XCLK clk rdi 0 pchb rd_ph wr_ph sense_le le_rep dwl tsns vdd 0 tk_clock
-XTIM dwl pchb kb2 kb1 kb0 tsns vdd 0 tk_sense_timer
+* rows and every write wordline stay low, and so do the write data, enable
+* and latch clock.
+XCLK clk rdi 0 0 pchb rd_ph wr_ph sense_le le_rep twl tsns wen wck wckb vdd 0 tk_clock
+XTIM twl pchb kb2 kb1 kb0 tsns vdd 0 tk_sense_timer
 XROW vdd vdd rd_ph rwl{row} vdd 0 tk_decoder_wordline
 XCOL {rwl}
 + {' '.join(['0'] * 16)}
-+ pchb kb2 kb1 kb0 sense_le 0 0 q vdd 0 tk_column
++ pchb kb2 kb1 kb0 sense_le 0 wen wck wckb q vdd 0 tk_column
 
 * REST OF THE MACRO
 * The other fifteen columns and rows one by one, the decoder's latches and the

@@ -209,10 +209,10 @@ def rbl_variants(netlist):
 def timer_variant():
     """tk_sense_timer with TRBL as a port."""
     text = (ROOT / "cells" / "tk_sense_timer.spice").read_text()
-    opening = ".subckt tk_sense_timer DWL PCHB KB2 KB1 KB0 TSNS VDD VSS"
+    opening = ".subckt tk_sense_timer TWL PCHB KB2 KB1 KB0 TSNS VDD VSS"
     if text.count(opening) != 1 or text.count(".ends tk_sense_timer") != 1:
         raise CheckError("tk_sense_timer's subcircuit line is not the one that model_check expects")
-    return (text.replace(opening, ".subckt tk_sense_timer_trbl DWL PCHB KB2 KB1 KB0 TSNS VDD VSS TRBL")
+    return (text.replace(opening, ".subckt tk_sense_timer_trbl TWL PCHB KB2 KB1 KB0 TSNS VDD VSS TRBL")
             .replace(".ends tk_sense_timer", ".ends tk_sense_timer_trbl"))
 
 
@@ -229,12 +229,12 @@ def rbl_capacitance(header, netlist, folder, vdd, trip):
 .include column_rbl.spice
 
 Vdd vdd 0 {{vdd}}
-* Precharge and keeper off, latch closed, no write.
+* Precharge and keeper off, sense and data latches closed, no write.
 Vrbl_whole rbl_whole 0 pwl(0 {vdd} {ns(start)} {vdd} {ns(stop)} {trip:.6f} {ns(stop + 1e-9)} {trip:.6f})
 Vrbl_bare rbl_bare 0 pwl(0 {vdd} {ns(start)} {vdd} {ns(stop)} {trip:.6f} {ns(stop + 1e-9)} {trip:.6f})
 Vrbl_timer rbl_timer 0 pwl(0 {vdd} {ns(start)} {vdd} {ns(stop)} {trip:.6f} {ns(stop + 1e-9)} {trip:.6f})
-XWHOLE {rows} vdd vdd vdd vdd 0 0 0 q_whole vdd 0 rbl_whole tk_column_rbl
-XBARE {rows} vdd vdd vdd vdd 0 0 0 q_bare vdd 0 rbl_bare tk_column_rbl_bare
+XWHOLE {rows} vdd vdd vdd vdd 0 0 0 0 vdd q_whole vdd 0 rbl_whole tk_column_rbl
+XBARE {rows} vdd vdd vdd vdd 0 0 0 0 vdd q_bare vdd 0 rbl_bare tk_column_rbl_bare
 XTIMER 0 vdd vdd vdd vdd tsns vdd 0 rbl_timer tk_sense_timer_trbl
 .ic {states}
 * The charge is integrated from the source's current, so the step is held at 20 ps.
@@ -301,7 +301,7 @@ def periphery(header, netlist, folder, vdd, code, trip, ramp):
                       f"XDK{bit} code{bit} kb{bit} vdd 0 tk_code_driver" for bit in range(3))
     address = "\n".join(f"XDA{bit} vdd ai{bit} vdd 0 tk_ctrl_driver" for bit in range(4))
     stop = schedule.rise(PERIPHERY_CYCLES) + 1e-9
-    vectors = ["v(clk)", "v(dwl)", f"v(rwl{ROW})", "v(xtim.trbl)", "v(sense_le)", "v(rbl)", "v(xcol.sns)", "v(q)"]
+    vectors = ["v(clk)", "v(twl)", f"v(rwl{ROW})", "v(xtim.trbl)", "v(sense_le)", "v(rbl)", "v(xcol.sns)", "v(q)"]
     deck = f"""* model_check periphery delays
 .include {header}
 .include {netlist}
@@ -321,13 +321,13 @@ XDRD rd rdi vdd 0 tk_ctrl_driver
 {codes}
 
 * TIMING AND DECODE
-{timing_and_decoder(write="0")}
+{timing_and_decoder(write="0", search="0")}
 
 * EXTRACTED COLUMN, RBL DRIVEN
 Vrbl rbl 0 {pwl_steps(f'{vdd}', rbl, ramp=ramp)}
 XCOL {bus('rwl', ROWS)}
 + {bus('wwl', ROWS)}
-+ pchb kb2 kb1 kb0 sense_le 0 0 q vdd 0 rbl tk_column_rbl
++ pchb kb2 kb1 kb0 sense_le 0 0 0 vdd q vdd 0 rbl tk_column_rbl
 XLQ ql q vdd 0 sg13g2_inv_1
 
 * OTHER COLUMNS AND THE REPLICA
@@ -345,7 +345,7 @@ XLQ ql q vdd 0 sg13g2_inv_1
             return measure.first_crossing(time, plot.trace(name), threshold, rising, start, stop)
 
         delays["t_wordline"].append(crossing(f"rwl{ROW}", onset, True) - edge)
-        delays["t_dummy"].append(crossing("dwl", onset, True) - edge)
+        delays["t_dummy"].append(crossing("twl", onset, True) - edge)
         opens = crossing("sense_le", half, True)
         delays["t_timer_le"].append(opens - crossing("xtim.trbl", trip, False))
         one = reads_one(cycle)
@@ -371,8 +371,8 @@ def column(header, netlist, folder, vdd, code):
             bit = (INITIAL[row] >> index) & 1 if r == row else 1 - ((INITIAL[row] >> index) & 1)
             states.append(f".ic v(xcol{index}.s{r})={level(bit)} v(xcol{index}.sb{r})={level(1 - bit)}")
 
-    def moments(values):
-        return [(schedule.rise(cycle) + BRIDGE_DELAY, "{vdd}" if value else "0") for cycle, value in values]
+    def moments(values, delay=schedule.INPUT_DELAY + BRIDGE_DELAY):
+        return [(schedule.rise(cycle) + delay, "{vdd}" if value else "0") for cycle, value in values]
 
     reads = [(access.cycle, int(not access.write)) for access in ACCESSES]
     writes = [(access.cycle, int(access.write)) for access in ACCESSES]
@@ -382,22 +382,22 @@ def column(header, netlist, folder, vdd, code):
                f"Vwr wr 0 {pwl_steps('0', moments(writes))}"]
     for bit in (0, 1):
         initial = "{vdd}" if (INITIAL[row] >> bit) & 1 else "0"
-        sources.append(f"Vwd{bit} wd{bit} 0 {pwl_steps(initial, moments(data[bit]))}")
+        sources.append(f"Vwd{bit} wd{bit} 0 {pwl_steps(initial, moments(data[bit], schedule.INPUT_DELAY))}")
     codes = "\n".join(f"Vcode{bit} code{bit} 0 {'{vdd}' if (code >> bit) & 1 else 0}\n"
                       f"XDK{bit} code{bit} kb{bit} vdd 0 tk_code_driver" for bit in range(3))
     address = "\n".join(f"XDA{bit} {'vdd' if (row >> bit) & 1 else '0'} ai{bit} vdd 0 tk_ctrl_driver"
                         for bit in range(4))
     columns = "\n".join(
-        f"XCOL{c} {bus('rwl', ROWS)}\n+ {bus('wwl', ROWS)}\n+ pchb kb2 kb1 kb0 sense_le wdi{c} cs q{c} vdd 0 tk_column"
+        f"XCOL{c} {bus('rwl', ROWS)}\n+ {bus('wwl', ROWS)}\n+ pchb kb2 kb1 kb0 sense_le wdi{c} wen wck wckb q{c} vdd 0 tk_column"
         for c in (0, 1))
     others = range(2, 16)
-    gates = "\n".join(f"XRG{c} rwl{row} pchb sense_le vdd column_read_gates\nXWG{c} wwl{row} cs vdd column_write_gates"
-                      for c in others)
+    gates = "\n".join(f"XRG{c} rwl{row} pchb sense_le vdd column_read_gates\n"
+                      f"XWG{c} wwl{row} wen wck wckb vdd column_write_gates" for c in others)
     nets = {f"{kind}wl{r}": f"{kind}wl" for r in range(16) for kind in "rw"}
-    nets.update(pchb="pchb", sense_le="le", cs="cs", kb2="kb2", kb1="kb1", kb0="kb0")
+    nets.update(pchb="pchb", sense_le="le", wen="wen", wck="wck", wckb="wckb", kb2="kb2", kb1="kb1", kb0="kb0")
     stop = schedule.rise(ACCESSES[-1].cycle + 1) + 1.5e-9
     vectors = ["v(vdd)", "v(clk)", "v(rd)", "v(sense_le)", "v(q0)", "v(q1)", "v(pchb)",
-               "v(xcol0.rbl)", "v(xcol1.rbl)", "v(xcol0.sns)", "v(xcol1.sns)", "v(xtim.trbl)", "v(dwl)",
+               "v(xcol0.rbl)", "v(xcol1.rbl)", "v(xcol0.sns)", "v(xcol1.sns)", "v(xtim.trbl)", "v(twl)",
                f"v(rwl{row})"]
     deck = f"""* model_check column read at keeper code {code}
 .include {header}
@@ -410,22 +410,22 @@ Vdd vdd 0 {{vdd}}
 {clock_source()}
 Rclk clks clk 100
 
-* CONTROLLER OUTPUTS
-* Read, write and data move {BRIDGE_DELAY * 1e9:g} ns after the rising edge that registers
-* them, as the controller's bridges do; row {row} and the code are static.
+* HOST AND CONTROLLER
+* The host's data moves {schedule.INPUT_DELAY * 1e9:g} ns after the rising edge, and read and
+* write {BRIDGE_DELAY * 1e9:g} ns later, as the controller's bridges pass them; row {row} and
+* the code are static.
 {chr(10).join(sources)}
 
 * DRIVERS
 {address}
 XDRD rd rdi vdd 0 tk_ctrl_driver
 XDWR wr wri vdd 0 tk_ctrl_driver
-XDCS wr cs vdd 0 tk_ctrl_driver
 XDWD0 wd0 wdi0 vdd 0 tk_ctrl_driver
 XDWD1 wd1 wdi1 vdd 0 tk_ctrl_driver
 {codes}
 
 * TIMING, DECODE AND COLUMNS
-{timing_and_decoder()}
+{timing_and_decoder(search="0")}
 {columns}
 
 * OTHER COLUMNS AND THE REPLICA

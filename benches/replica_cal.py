@@ -6,7 +6,6 @@ that the controller should commit, and then closed loop with tk_ctrl
 through d_cosim from reset. The middle level is found by bisection on the
 open-loop result, since the leakage that it needs moves with the corner.
 """
-import shutil
 import sys
 from pathlib import Path
 
@@ -23,9 +22,8 @@ OPEN_CYCLES = 9           # code k is applied in cycle k, cycle 8 closes the swe
 CLOSED_CYCLES = 16
 BISECTION_STEPS = 12
 EDGE_STEPS = 5
-IMAGE = "tk_ctrl.vvp"      # controller image in the run folder
-# No access runs: enables, address and data are tied low.
-CLOSED_INPUTS = f"clk rst_n 0 0 0 0 0 0 0 {' '.join(['0'] * 16)} rep_q"
+# No access runs: RECAL, CE and WE are tied low.
+CLOSED_INPUTS = "clk rst_n 0 0 0 rep_q"
 SAMPLE_LEAD = 100e-12     # open-loop sample ahead of the falling edge at which tk_ctrl registers REP_Q
 
 
@@ -42,8 +40,10 @@ Rclk clks clk 100
 Vrep_wl rep_wls 0 {rep_wl:.6f}
 Rrep_wl rep_wls rep_wl 1k
 
-* No access runs, so the read and write enables stay low.
-XCLK clk 0 0 pchb rd_ph wr_ph sense_le le_rep dwl 0 vdd 0 tk_clock
+* No access runs, so the read and write enables stay low; CAL opens the
+* replica's latch in every low half of a search.
+XCLK clk 0 0 cali pchb rd_ph wr_ph sense_le le_rep twl 0 wen wck wckb vdd 0 tk_clock
+XDCAL cal cali vdd 0 tk_ctrl_driver
 XREP rep_wl pchb tkb2 tkb1 tkb0 le_rep rep_q vdd 0 tk_replica
 XDT0 trial0 tkb0 vdd 0 tk_code_driver
 XDT1 trial1 tkb1 vdd 0 tk_code_driver
@@ -87,7 +87,12 @@ def open_loop(header, netlist, folder, rep_wl, vdd, tag, undecided_ok=False):
     replica's bitline at the sense trip as the latch closes, and the latch
     may then still be resolving at the sample.
     """
-    deck = clock_and_replica(header, netlist, rep_wl) + code_sources() + "\n\n" + control(
+    deck = clock_and_replica(header, netlist, rep_wl) + code_sources() + """
+* The sweep runs as a search would, with CAL high throughout.
+Vcal cals 0 {vdd}
+Rcal cals cal 100
+
+""" + control(
         f"open_{tag}.raw", schedule.rise(OPEN_CYCLES), ["v(rep_q)"])
     plot = simulate(folder, f"open_{tag}", deck)
     flips = []
@@ -101,25 +106,11 @@ def open_loop(header, netlist, folder, rep_wl, vdd, tag, undecided_ok=False):
     return flips
 
 
-def copy_image(folder):
-    """The controller image, copied into the run folder.
-
-    ngspice lowercases the d_cosim sim_args path, so an absolute path with a
-    capital letter in it names a file that does not exist: the controller
-    never runs, and one such run hung instead of ending. A lowercase name
-    beside the deck avoids it.
-    """
-    source = ROOT / "build" / "rtl" / "tk_ctrl.vvp"
-    if not source.is_file():
-        raise SystemExit(f"replica_cal: {source} is missing; run make rtl")
-    shutil.copyfile(source, folder / IMAGE)
-
-
 def closed_loop(header, netlist, folder, rep_wl, vdd, tag):
     release = schedule.rise(schedule.RESET_RELEASE_CYCLE) + schedule.INPUT_DELAY
     deck = clock_and_replica(header, netlist, rep_wl) + f"""
 .include {ROOT}/benches/lib/tk_ctrl_bridge.spice
-{controller(f"./{IMAGE}", CLOSED_INPUTS)}
+{controller(f"./{command.IMAGE}", CLOSED_INPUTS)}
 Vrst_n rst_ns 0 pwl(0 0 {ns(release)} 0 {ns(release + schedule.EDGE)} {{vdd}})
 Rrst_n rst_ns rst_n 100
 
@@ -202,7 +193,7 @@ def middle_level(header, netlist, folder, vdd):
 def main():
     header, netlist, folder, vdd = command.environment("replica_cal")
     folder.mkdir(parents=True, exist_ok=True)
-    copy_image(folder)
+    command.copy_image(folder, "replica_cal")
     none = open_loop(header, netlist, folder, 0.0, vdd, "none")
     every = open_loop(header, netlist, folder, vdd, vdd, "all")
     if any(none) or not all(every):

@@ -1,9 +1,14 @@
 """Run folder, supply and ngspice runs of the command benches that signoff starts once a corner."""
 import os
+import shutil
 import subprocess
 from pathlib import Path
 
 from tomkeep import raw
+
+
+ROOT = Path(__file__).resolve().parent.parent
+IMAGE = "tk_ctrl.vvp"      # controller image in the run folder
 
 
 class SimulationError(Exception):
@@ -34,3 +39,18 @@ def simulate(folder, name, deck):
     if result.returncode != 0 or "Error" in text or "error:" in text:
         raise SimulationError(f"ngspice failed on {name}, see {log}")
     return raw.read(folder / f"{name}.raw"), log
+
+
+def copy_image(folder, bench):
+    """The controller image, copied into the run folder.
+
+    ngspice lowercases the d_cosim sim_args path, so an absolute path with a
+    capital letter in it names a file that does not exist: the controller
+    never runs, and one such run hung instead of ending. A lowercase name
+    beside the deck avoids it.
+    """
+    source = ROOT / "build" / "rtl" / "tk_ctrl.vvp"
+    if not source.is_file():
+        raise SystemExit(f"{bench}: {source} is missing; run make rtl")
+    shutil.copyfile(source, folder / IMAGE)
+    return f"./{IMAGE}"

@@ -188,6 +188,19 @@ def first_crossing(time, values, level, rising, t_start, t_end):
     raise MeasurementError(f"nothing {direction} through {level:.4g} V between {t_start:.4g} s and {t_end:.4g} s")
 
 
+def window(time, values, t_start, t_end):
+    """Times and values inside [t_start, t_end], with both ends interpolated."""
+    time, values = _series(time=time, values=values)
+    return _window(time, values, t_start, _inside(time, t_start, t_end))
+
+
+def crossings(time, values, level, t_start, t_end):
+    """(time, rising) of every pass of values through level inside the window."""
+    time, values = _series(time=time, values=values)
+    t_end = _check_window(time, t_start, t_end)
+    return _crossings(time, values, level, t_start, t_end)
+
+
 def evaluation_window(time, pchb, le, vdd, t_edge, t_end):
     """Evaluation window of a read bitline, from PCHB rising through 90% of
     vdd after t_edge to the fall of le that closes the latch."""

@@ -130,16 +130,16 @@ def column_reads(folder, name, first_cycle=schedule.FIRST_ACCESS_CYCLE):
     return (plot, plot.trace("time"), vdd, reads) + check_reads(plot, reads, (0, 1), vdd, "sense_le")
 
 
-def column_read(folder):
-    plot, time, vdd, reads, accesses, bit_errors, missing = column_reads(folder, "column_read")
+def column_read(folder, first_cycle=schedule.FIRST_ACCESS_CYCLE):
+    plot, time, vdd, reads, accesses, bit_errors, missing = column_reads(folder, "column_read", first_cycle)
     errors = bit_errors + missing + calibration_errors(plot, vdd)
     if errors:
         raise SystemExit(f"column_read: {errors} errors in reads or calibration, so no access time is taken")
 
     # DROOP OVER THE EVALUATION WINDOW
-    # Columns on reads of the held value, and the replica on every read.
+    # Columns on reads of the held value.
     pchb = plot.trace("pchb")
-    droops, lows, replica_droops, replica_lows = [], [], [], []
+    droops, lows = [], []
     for access, word in reads:
         t_edge, t_end = clock_fall(plot, access.cycle, vdd), schedule.rise(access.cycle + 1)
         window = measure.evaluation_window(time, pchb, plot.trace("sense_le"), vdd, t_edge, t_end)
@@ -148,6 +148,13 @@ def column_read(folder):
                 rbl = plot.trace(f"xcol{column}.rbl")
                 droops.append(measure.rbl_droop(time, rbl, *window))
                 lows.append(measure.rbl_low(time, rbl, vdd, *window))
+
+    # The replica floats only in the cycles of the search, before the first access.
+    replica_droops, replica_lows = [], []
+    for cycle in range(schedule.RESET_RELEASE_CYCLE + 1, first_cycle):
+        t_edge, t_end = clock_fall(plot, cycle, vdd), schedule.rise(cycle + 1)
+        if not any(rising for _, rising in measure.crossings(time, plot.trace("le_rep"), vdd / 2, t_edge, t_end)):
+            continue
         window = measure.evaluation_window(time, pchb, plot.trace("le_rep"), vdd, t_edge, t_end)
         replica_droops.append(measure.rbl_droop(time, plot.trace("xrep.rbl"), *window))
         replica_lows.append(measure.rbl_low(time, plot.trace("xrep.rbl"), vdd, *window))
@@ -254,7 +261,7 @@ def macro_pattern(folder):
     wordlines = [plot.trace(f"xmacro.{kind}wl{row}") for kind in "rw" for row in range(16)]
     launched = [plot.trace(f"xmacro.xdec.al{bit}") for bit in range(4)]
     launched += [plot.trace(f"xmacro.xarr.xcol{column}.xwd_d") for column in range(16)]
-    launched.append(plot.trace("xmacro.xarr.xcol0.xwd_c"))
+    launched.append(plot.trace("xmacro.xclk.wrl"))
     gaps = []
     for access in accesses[1:] + [schedule.Access(schedule.last_cycle(accesses), False, 0)]:
         gap = measure.launch_gap(time, wordlines, launched, vdd,

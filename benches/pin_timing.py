@@ -1,0 +1,241 @@
+"""Setup of the host's inputs to the falling edge.
+
+One input group (A, D, WE or CE) moves toward the falling edge in a write of
+the data opposite to the last write into a new word, while an old word holds
+the opposite. Both words are read back, and every wordline that the access
+does not select is watched. With TOMKEEP_PIN_BISECT set to a number of steps,
+the bench finds each group's smallest passing setup instead (make pin-setup).
+"""
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from tomkeep import command, measure, schedule  # noqa: E402
+from tomkeep.post import calibration_errors, check_cosim, check_reads, report  # noqa: E402
+from decks import (ROWS, bus, clock_source, control, controller, gate_loads, level, mos, ns,  # noqa: E402
+                   pin_values, static_loads, timing_and_decoder, wire_loads)
+
+GROUPS = {"a": [f"a{bit}" for bit in range(4)], "d": ["d0", "d1"], "we": ["we"], "ce": ["ce"]}
+
+# DATASHEET SETUP
+# ns from an input's edge to the falling clock edge, both at 50% at their
+# sources, as the datasheet gives them; CE and WE include the routed
+# controller's enable delay. Found by make pin-setup.
+SETUP_NS = {
+    "slow_1p00V_m20C": {"a": 1.5, "d": 1.0, "we": 1.5, "ce": 1.5},
+    "fast_1p32V_85C": {"a": 1.5, "d": 1.0, "we": 1.5, "ce": 1.5},
+}
+
+OLD_ROW, NEW_ROW = 5, 10          # every address bit moves between them
+OLD_DATA, NEW_DATA = 0b01, 0b10   # bits 0 and 1, the two columns of the bench
+PROBE_CYCLE = schedule.FIRST_ACCESS_CYCLE + 4
+WATCH_FROM = 2.5e-9               # after a rising edge, when the last cycle's wordline has fallen
+BISECT_LOW = -1.0e-9              # an input this long after the falling edge is not sampled
+BISECT_HIGH = schedule.PERIOD / 2 - schedule.INPUT_DELAY
+
+
+def accesses():
+    """Both words written, the old one read, an idle cycle, then the probed
+    write of the opposite data and a read of each word."""
+    first = schedule.FIRST_ACCESS_CYCLE
+    sequence = [schedule.Access(first, True, NEW_ROW, OLD_DATA),
+                schedule.Access(first + 1, True, OLD_ROW, OLD_DATA),
+                schedule.Access(first + 2, False, OLD_ROW),
+                schedule.Access(PROBE_CYCLE, True, NEW_ROW, NEW_DATA),
+                schedule.Access(PROBE_CYCLE + 1, False, NEW_ROW),
+                schedule.Access(PROBE_CYCLE + 2, False, OLD_ROW)]
+    return sequence
+
+
+def source(name, values, late=None):
+    """PWL of one host pin. In the probe cycle a late pin moves `late`
+    seconds before the falling edge, otherwise INPUT_DELAY after the rising edge."""
+    points, current = ["0 0"], 0
+    for cycle in sorted(values):
+        if values[cycle] == current:
+            continue
+        start = schedule.rise(cycle) + schedule.INPUT_DELAY
+        if late is not None and cycle == PROBE_CYCLE:
+            start = schedule.fall(cycle) - late
+        points += [f"{ns(start)} {level(current)}", f"{ns(start + schedule.EDGE)} {level(values[cycle])}"]
+        current = values[cycle]
+    return f"V{name} {name}s 0 pwl({' '.join(points)})\nR{name} {name}s {name} 100"
+
+
+def deck(header, netlist, image, group, setup, raw):
+    sequence = accesses()
+    pins = pin_values(sequence)
+    late = set(GROUPS[group])
+    sources = [source(name, values, setup if name in late else None)
+               for name, values in pins.items() if name in ("ce", "we", "a0", "a1", "a2", "a3", "d0", "d1")]
+    release = schedule.rise(schedule.RESET_RELEASE_CYCLE) + schedule.INPUT_DELAY
+    stop = schedule.rise(schedule.last_cycle(sequence)) + schedule.PERIOD / 2
+    states = [f".ic v(xcol{column}.s{r})={level(1 - column)} v(xcol{column}.sb{r})={level(column)}"
+              for column in (0, 1) for r in range(16)]
+    others = range(2, 16)
+    loads = "\n".join(f"XRG{c} rwl{OLD_ROW} pchb sense_le vdd column_read_gates\n"
+                      f"XWG{c} wwl{OLD_ROW} wen wck wckb vdd column_write_gates\n"
+                      f"XNG{c} rwl{NEW_ROW} wwl{NEW_ROW} vdd row_gates" for c in others)
+    nets = {f"{kind}wl{r}": f"{kind}wl" for r in range(16) for kind in "rw"}
+    nets.update(pchb="pchb", sense_le="le", wen="wen", wck="wck", wckb="wckb", kb2="kb2", kb1="kb1", kb0="kb0")
+    columns = "\n".join(
+        f"XCOL{c} {bus('rwl', ROWS)}\n+ {bus('wwl', ROWS)}\n+ pchb kb2 kb1 kb0 sense_le wdi{c} wen wck wckb q{c} vdd 0 tk_column"
+        for c in (0, 1))
+    vectors = ["v(vdd)", "v(clk)", "v(sense_le)", "v(ready)", "v(cal_fail)", "v(rd)", "v(wr)", "v(q0)", "v(q1)"]
+    vectors += [f"v({kind}wl{r})" for kind in "rw" for r in range(16)]
+    return f"""* pin_timing, {group.upper()} {setup * 1e9:.4g} ns before the falling edge
+.include {header}
+.include {netlist}
+.include {ROOT}/benches/lib/tk_ctrl_bridge.spice
+.include {ROOT}/cells/tk_decoder.spice
+.include {ROOT}/cells/tk_clock.spice
+.include {ROOT}/cells/tk_sense_timer.spice
+.include {ROOT}/cells/tk_replica.spice
+
+Vdd vdd 0 {{vdd}}
+
+{controller(image)}
+
+* DRIVERS
+{chr(10).join(f"XDA{i} a{i} ai{i} vdd 0 tk_ctrl_driver" for i in range(4))}
+XDRD rd rdi vdd 0 tk_ctrl_driver
+XDWR wr wri vdd 0 tk_ctrl_driver
+XDCAL cal cali vdd 0 tk_ctrl_driver
+XDD0 d0 wdi0 vdd 0 tk_ctrl_driver
+XDD1 d1 wdi1 vdd 0 tk_ctrl_driver
+{chr(10).join(f"XDK{i} code{i} kb{i} vdd 0 tk_code_driver" for i in range(3))}
+{chr(10).join(f"XDT{i} trial{i} tkb{i} vdd 0 tk_code_driver" for i in range(3))}
+
+* TIMING, DECODE, COLUMNS AND REPLICA
+{timing_and_decoder()}
+{columns}
+XREP 0 pchb tkb2 tkb1 tkb0 le_rep rep_q vdd 0 tk_replica
+
+* OTHER COLUMNS
+* Rows {OLD_ROW} and {NEW_ROW} switch and carry the fourteen columns' gates one by
+* one; the other rows and the keeper code lines carry them lumped.
+{gate_loads()}
+
+.subckt row_gates RWL WWL vdd
+{mos("RA", "0", "RWL", "0", "nmos", 0.3)}
+{mos("GA", "0", "WWL", "0", "nmos", 0.15)}
+{mos("GB", "vdd", "WWL", "vdd", "nmos", 0.15)}
+.ends row_gates
+{loads}
+{static_loads(len(others), [r for r in range(16) if r not in (OLD_ROW, NEW_ROW)])}
+
+* WIRE ESTIMATES
+{wire_loads(len(others), nets)}
+
+* OUTPUT LOADS
+XLQ0 ql0 q0 vdd 0 sg13g2_inv_1
+XLQ1 ql1 q1 vdd 0 sg13g2_inv_1
+XLREP repl rep_q vdd 0 sg13g2_inv_1
+
+* DATA
+* Column 0 holds ones and column 1 zeros until the writes.
+{chr(10).join(states)}
+
+* CLOCK AND INPUTS
+* 100 ps edges through 100 ohm; the clock starts high.
+{clock_source()}
+Rclk clks clk 100
+Vrst_n rst_ns 0 pwl(0 0 {ns(release)} 0 {ns(release + schedule.EDGE)} {{vdd}})
+Rrst_n rst_ns rst_n 100
+Vrecal recal 0 0
+{chr(10).join(sources)}
+
+{control(raw, stop, vectors)}"""
+
+
+def wordline_faults(plot, vdd, sequence):
+    """Cycles in which a wordline that the access does not select rises
+    above 10% of vdd, from WATCH_FROM after the rising edge to the next one."""
+    time = plot.trace("time")
+    selected = {access.cycle: ("w" if access.write else "r", access.address) for access in sequence}
+    faults = []
+    for cycle in range(sequence[0].cycle, schedule.last_cycle(sequence)):
+        start, end = schedule.rise(cycle) + WATCH_FROM, schedule.rise(cycle + 1)
+        for kind in "rw":
+            for row in range(16):
+                if selected.get(cycle) == (kind, row):
+                    continue
+                _, values = measure.window(time, plot.trace(f"{kind}wl{row}"), start, end)
+                if values.max() > measure.RAIL_BAND * vdd:
+                    faults.append(f"cycle {cycle}: {kind.upper()}WL{row} reaches {values.max():.3g} V")
+    return faults
+
+
+def probe(header, netlist, folder, image, group, setup):
+    """Failures and the slowest read of one probe."""
+    name = f"{group}_{'m' if setup < 0 else ''}{abs(setup) * 1e12:.0f}ps"
+    try:
+        result, log = command.simulate(folder, name, deck(header, netlist, image, group, setup, f"{name}.raw"))
+    except command.SimulationError as error:
+        raise SystemExit(f"pin_timing: {error}")
+    check_cosim(log)
+    plot = result.plot
+    vdd = plot.trace("vdd")[0]
+    sequence = accesses()
+    reads = schedule.expected_reads(sequence)
+    times, bit_errors, missing = check_reads(plot, reads, (0, 1), vdd, "sense_le")
+    faults = wordline_faults(plot, vdd, sequence)
+    for fault in faults:
+        print(f"{name}: {fault}", file=sys.stderr)
+    failures = bit_errors + missing + calibration_errors(plot, vdd) + len(faults)
+    print(f"{name}: {bit_errors} bits wrong or unsettled, {missing} reads missing, "
+          f"{len(faults)} wordline faults", file=sys.stderr)
+    return failures, (measure.worst_access(times) if times else None)
+
+
+def bisect(header, netlist, folder, image, group, steps):
+    """Smallest setup that passes, to within (BISECT_HIGH - BISECT_LOW) / 2^steps."""
+    low, high = BISECT_LOW, BISECT_HIGH
+    if probe(header, netlist, folder, image, group, high)[0]:
+        raise SystemExit(f"pin_timing: {group.upper()} fails even at the benches' own timing")
+    if not probe(header, netlist, folder, image, group, low)[0]:
+        return low
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if probe(header, netlist, folder, image, group, middle)[0]:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+def main():
+    header, netlist, folder, vdd = command.environment("pin_timing")
+    folder.mkdir(parents=True, exist_ok=True)
+    image = command.copy_image(folder, "pin_timing")
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    steps = os.environ.get("TOMKEEP_PIN_BISECT")
+
+    if steps:
+        jobs = int(os.environ.get("TOMKEEP_PIN_JOBS", "1"))
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            found = dict(zip(GROUPS, pool.map(lambda group: bisect(header, netlist, folder, image, group, int(steps)),
+                                              GROUPS)))
+        for group, setup in found.items():
+            report(f"setup_{group}_ns", setup * 1e9)
+        return
+
+    if corner not in SETUP_NS:
+        raise SystemExit(f"pin_timing: no datasheet setup for the corner {corner!r}")
+    failures, settles = 0, []
+    for group, setup in SETUP_NS[corner].items():
+        count, settle = probe(header, netlist, folder, image, group, setup * 1e-9)
+        failures += count
+        if settle is not None:
+            settles.append(settle)
+    report("failures", failures)
+    report("q_settle_ns", measure.worst_access(settles) * 1e9)
+
+
+if __name__ == "__main__":
+    main()
