@@ -6,9 +6,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "benches" / "logic" / "tk_ctrl_harness.sv", ROOT / "rtl" / "tk_ctrl.sv", ROOT / "model" / "tk_macro.sv"]
+# Summary lines of each testbench, printed as figures. Only failures and
+# unknown_outputs hold rows; the counts show what was judged.
 TESTBENCHES = {
-    "tk_ctrl_tb": "failures",
-    "tk_ctrl_reset_tb": "unknown_outputs",
+    "tk_ctrl_tb": ("failures", "cases", "writes_judged", "reads_judged", "ignored_judged", "unknown_judged"),
+    "tk_ctrl_reset_tb": ("unknown_outputs",),
 }
 # Printed by the kit's specify blocks, which Icarus does not time.
 HARMLESS = "sorry: ifnone with an edge-sensitive path"
@@ -75,10 +77,11 @@ def main(argv):
     kit = kit_verilog()
 
     figures = {}
-    for top, name in TESTBENCHES.items():
+    for top, names in TESTBENCHES.items():
         image = compile_bench(top, folder, kit)
         text = simulate(top, image, folder)
-        figures[name] = summary(text, name)
+        for name in names:
+            figures[name] = summary(text, name)
         for line in text.splitlines():
             if line.startswith(("FAIL", "unknown ")):
                 print(f"{top}: {line}", file=sys.stderr)

@@ -492,9 +492,9 @@ def testbench_top(figures, vdd, rows):
     """Opening of a testbench module tb around the model, with its ports idle."""
     return f"""`timescale 1ns/1ps
 module tb;
-  logic clk = 1'b1, rd = 1'b0, wr = 1'b0;
-  logic [3:0] row_a = 4'd0;
-  logic [15:0] wd = 16'd0;
+  logic clk = 1'b1, rd = 1'b0, wr = 1'b0, cal = 1'b0;
+  logic [3:0] a = 4'd0;
+  logic [15:0] d = 16'd0;
   logic [2:0] code = 3'd0, trial = 3'd0;
   logic rep_q;
   logic [15:0] q;
@@ -522,12 +522,14 @@ endmodule
 
 
 def read_bench(figures, vdd, code, rows=DRAWN_ROWS):
-    """The column read's sequence on the model, with the same data."""
+    """The column read's sequence on the model, with the same data. The host
+    launches A and D, and the controller's RD and WR follow through the bridge."""
     steps = []
     for access in ACCESSES:
-        moment = schedule.rise(access.cycle) * 1e9 + BRIDGE_DELAY * 1e9
-        steps.append(f"    #({moment:.4f} - $realtime) rd = 1'b{int(not access.write)}; wr = 1'b{int(access.write)};"
-                     f" wd = 16'd{access.data};")
+        launch = (schedule.rise(access.cycle) + schedule.INPUT_DELAY) * 1e9
+        steps.append(f"    #({launch:.4f} - $realtime) a = 4'd{access.address}; d = 16'd{access.data};")
+        steps.append(f"    #({launch + BRIDGE_DELAY * 1e9:.4f} - $realtime) rd = 1'b{int(not access.write)};"
+                     f" wr = 1'b{int(access.write)};")
         steps.append(f"    #({schedule.rise(access.cycle + 1) * 1e9 - 0.01:.4f} - $realtime);")
         if not access.write:
             steps.append(f"    $display(\"access_ns = %.6f\", dut.access_ns);")
@@ -542,7 +544,6 @@ def read_bench(figures, vdd, code, rows=DRAWN_ROWS):
   end
 
   initial begin
-    row_a = 4'd{ROW};
     code = 3'd{code};
     for (int r = 0; r < {rows}; r++) dut.array[r] = 16'd{others};
     dut.array[{ROW}] = 16'd{INITIAL[ROW]};

@@ -43,10 +43,11 @@ module tk_macro_model #(
   parameter real T_REP_WINDOW  = 5.0         // ns, replica float from PCHB off to LE_REP closing
 ) (
   input  logic        clk,
-  input  logic [3:0]  row_a,
+  input  logic [3:0]  a,
+  input  logic [15:0] d,
   input  logic        rd,
   input  logic        wr,
-  input  logic [15:0] wd,
+  input  logic        cal,
   input  logic [2:0]  code,
   input  logic [2:0]  trial,
   output logic        rep_q,
@@ -106,15 +107,67 @@ module tk_macro_model #(
     droop_v = (fall > 0.0) ? fall : 0.0;
   endfunction
 
+  // UNKNOWN INPUTS
+  // An unknown enable, row or trial is resolved as the ?: operator resolves an
+  // unknown select: a bit stays known only where every possible outcome
+  // agrees. An unknown keeper code leaves the read's timing unknown, so the
+  // read puts X on every bit.
+  function automatic logic merge_bit(input logic one, input logic other);
+    merge_bit = (one === other) ? one : 1'bx;
+  endfunction
+
+  function automatic logic [15:0] merge(input logic [15:0] one, input logic [15:0] other);
+    for (int b = 0; b < 16; b++) merge[b] = merge_bit(one[b], other[b]);
+  endfunction
+
+  // Whether n is one of the values that an address or trial with unknown bits may take.
+  function automatic bit may_be(input logic [3:0] value, input int n);
+    for (int b = 0; b < 4; b++)
+      if (!$isunknown(value[b]) && value[b] !== n[b]) return 1'b0;
+    return 1'b1;
+  endfunction
+
+  function automatic logic [15:0] selected_word(input logic [3:0] row);
+    logic found;
+    found = 1'b0;
+    selected_word = 'x;
+    for (int r = 0; r < 16 && r < ROWS; r++)
+      if (may_be(row, r)) begin
+        selected_word = found ? merge(selected_word, array[r]) : array[r];
+        found = 1'b1;
+      end
+  endfunction
+
   // READ AND WRITE IN THE LOW HALF
-  // The array's input latches close at the falling edge, so the controller's
-  // outputs are taken there.
+  // The array's input latches close at the falling edge, so the host's address
+  // and data and the controller's enables are taken there. A read sees the
+  // word before this edge's write.
   always @(negedge clk) begin
-    if (wr) array[row_a] <= wd;
-    if (rd) read_word(array[row_a], code);
+    logic [3:0]  row;
+    logic [15:0] data;
+    logic        read, write;
+    logic [2:0]  k;
+    logic [15:0] word;
+
+    row   = a;
+    data  = d;
+    read  = rd;
+    write = wr;
+    k     = code;
+    word  = selected_word(row);
+
+    if (write !== 1'b0)
+      for (int r = 0; r < 16 && r < ROWS; r++)
+        if (may_be(row, r))
+          array[r] = (write === 1'b1 && !$isunknown(row)) ? data : merge(array[r], data);
+
+    if (read !== 1'b0) begin
+      if ($isunknown(k)) read_unknown_code();
+      else               read_word(word, k, read === 1'b1);
+    end
   end
 
-  task automatic read_word(input logic [15:0] word, input logic [2:0] k);
+  task automatic read_word(input logic [15:0] word, input logic [2:0] k, input logic sure);
     real t_le, t_sense, t_bit, window;
     logic value;
     t_le    = latch_ns(k);
@@ -143,6 +196,8 @@ module tk_macro_model #(
         value = 1'bx;
         t_bit = window;
       end
+      // An unknown enable may leave the latch shut, so Q may also hold.
+      if (!sure && q[b] !== value) value = 1'bx;
       if (q[b] !== value) begin
         q[b] <= #(t_bit) value;
         if (t_bit > access_ns) access_ns = t_bit;
@@ -150,10 +205,23 @@ module tk_macro_model #(
     end
   endtask
 
+  // Q goes unknown from the earliest moment that any code could move it.
+  task automatic read_unknown_code();
+    real t_first;
+    t_first = PERIOD / 2.0;
+    for (int k = 0; k < 8; k++)
+      if (latch_ns(k) + T_Q_RISE < t_first) t_first = latch_ns(k) + T_Q_RISE;
+    le_ns     = 0.0;
+    droop_mv  = 0.0;
+    access_ns = t_first;
+    q <= #(t_first) 'x;
+  endtask
+
   // REPLICA
   // ROWS stacks holding 1 leak into a floating RBL against the keeper at the
-  // trial code. Its latch opens with LE_REP, clearing REP_Q, and passes a flip
-  // until the rising edge, after which the controller reads the held result.
+  // trial code. Its latch opens with LE_REP only in a low half whose falling
+  // edge saw CAL, clearing REP_Q, and passes a flip until the rising edge,
+  // after which the controller reads the held result. Otherwise REP_Q holds.
   function automatic real replica_ns(input logic [2:0] k);
     replica_ns = fall_ns(c_rbl(), ROWS * I_LEAK * rep_leak_scale - keeper(k));
   endfunction
@@ -162,12 +230,44 @@ module tk_macro_model #(
     replica_flips = replica_ns(k) <= T_REP_WINDOW;
   endfunction
 
+  function automatic real replica_q_ns(input logic [2:0] k);
+    replica_q_ns = ((replica_ns(k) + T_SENSE > T_DUMMY) ? replica_ns(k) + T_SENSE : T_DUMMY) + T_Q_RISE;
+  endfunction
+
   initial rep_q = 1'b0;
 
   always @(negedge clk) begin
-    rep_q <= #(T_DUMMY) 1'b0;
-    if (replica_flips(trial))
-      rep_q <= #(((replica_ns(trial) + T_SENSE > T_DUMMY) ? replica_ns(trial) + T_SENSE : T_DUMMY) + T_Q_RISE) 1'b1;
+    logic       open, held, any, every;
+    logic [2:0] k;
+    real        t_first, t_last;
+
+    open = cal;
+    k    = trial;
+    held = rep_q;
+
+    if (open !== 1'b0) begin
+      any     = 1'b0;
+      every   = 1'b1;
+      t_first = 1e6;
+      t_last  = 0.0;
+      for (int j = 0; j < 8; j++)
+        if (may_be({1'b0, k}, j)) begin
+          if (replica_flips(j)) begin
+            any = 1'b1;
+            if (replica_q_ns(j) < t_first) t_first = replica_q_ns(j);
+            if (replica_q_ns(j) > t_last)  t_last  = replica_q_ns(j);
+          end else begin
+            every = 1'b0;
+          end
+        end
+
+      // With CAL unknown the latch may stay shut and hold the last result.
+      rep_q <= #(T_DUMMY) (open === 1'b1) ? 1'b0 : merge_bit(held, 1'b0);
+      if (any) begin
+        if (t_first < t_last || !every) rep_q <= #(t_first) 1'bx;
+        if (every) rep_q <= #(t_last) (open === 1'b1) ? 1'b1 : merge_bit(held, 1'b1);
+      end
+    end
   end
 
 endmodule

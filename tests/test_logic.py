@@ -50,3 +50,23 @@ def test_folder_from_signoff(monkeypatch, tmp_path):
 def test_folder_from_the_command_line(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert logic.run_folder(["logic.py", str(tmp_path)]) == tmp_path
+
+
+# KIT AND RUN
+
+def test_refuses_without_the_kit(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(logic.BenchError, match="missing"):
+        logic.kit_verilog()
+
+
+def test_every_count_must_be_printed(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic, "kit_verilog", lambda: tmp_path)
+    monkeypatch.setattr(logic, "compile_bench", lambda top, folder, kit: folder / f"{top}.vvp")
+    printed = {"tk_ctrl_tb": "cases = 45\nfailures = 0\nwrites_judged = 520\n",
+               "tk_ctrl_reset_tb": "unknown_outputs = 0\n"}
+    monkeypatch.setattr(logic, "simulate", lambda top, image, folder: printed[top])
+    with pytest.raises(logic.BenchError, match="reads_judged"):
+        logic.main(["logic.py"])
+    assert "failures = 0" not in capsys.readouterr().out

@@ -11,10 +11,9 @@ module tk_ctrl_harness #(
   input  logic [3:0]  a,
   input  logic [15:0] d,
   output logic        rep_q,
-  output logic [3:0]  row_a,
   output logic        rd,
   output logic        wr,
-  output logic [15:0] wd,
+  output logic        cal,
   output logic [2:0]  code,
   output logic [2:0]  trial,
   output logic        ready,
@@ -22,26 +21,30 @@ module tk_ctrl_harness #(
   output logic [15:0] q
 );
 
+  // The testbench forces rep_q_ctrl to inject an unknown REP_Q, which must
+  // not reach the model's own latch, so the controller gets a net of its own.
+  wire rep_q_ctrl;
+
+  assign rep_q_ctrl = rep_q;
+
   tk_ctrl ctrl (
-    .clk, .rst_n, .recal, .ce, .we, .a, .d, .rep_q,
-    .row_a, .rd, .wr, .wd, .code, .trial, .ready, .cal_fail
+    .clk, .rst_n, .recal, .ce, .we, .rep_q(rep_q_ctrl),
+    .rd, .wr, .cal, .code, .trial, .ready, .cal_fail
   );
 
   // BRIDGES
-  logic [3:0]  row_a_array;
-  logic        rd_array, wr_array;
-  logic [15:0] wd_array;
-  logic [2:0]  code_array, trial_array;
+  // A and D go from the host's pins to the array's latches without the controller.
+  logic       rd_array, wr_array, cal_array;
+  logic [2:0] code_array, trial_array;
 
-  assign #(BRIDGE) row_a_array = row_a;
   assign #(BRIDGE) rd_array    = rd;
   assign #(BRIDGE) wr_array    = wr;
-  assign #(BRIDGE) wd_array    = wd;
+  assign #(BRIDGE) cal_array   = cal;
   assign #(BRIDGE) code_array  = code;
   assign #(BRIDGE) trial_array = trial;
 
   tk_macro_model model (
-    .clk, .row_a(row_a_array), .rd(rd_array), .wr(wr_array), .wd(wd_array),
+    .clk, .a, .d, .rd(rd_array), .wr(wr_array), .cal(cal_array),
     .code(code_array), .trial(trial_array), .rep_q, .q
   );
 
