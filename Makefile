@@ -76,3 +76,12 @@ clean:
 model-sweep: setup layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) model/sweep.py --jobs $(JOBS)
+
+# PIN SETUP
+# Outside CI: each input group's smallest passing setup to the falling edge at
+# slow and fast, by bisection over a fixed number of pin_timing probes. The
+# datasheet records the figures; pin_timing's SETUP_NS holds the datasheet's.
+.PHONY: pin-setup
+pin-setup: setup rtl layout
+	TOMKEEP_PIN_BISECT=7 TOMKEEP_PIN_JOBS=$(JOBS) \
+	  signoff sim signoff/tomkeep.toml pin_timing --corner slow_1p00V_m20C,fast_1p32V_85C

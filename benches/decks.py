@@ -1,5 +1,5 @@
 """Write the benches whose stimulus or netlist is regular: array_standby,
-column_read, column_code7, read_order, read_spread, macro_pattern and macro_power."""
+column_read, column_code7, read_order, read_spread and macro_pattern."""
 import sys
 from pathlib import Path
 
@@ -140,16 +140,20 @@ def includes(*cells):
 
 # WHOLE MACRO
 
-def macro_deck(title, accesses, raw, vectors, extra=""):
+def macro_deck(title, accesses, raw, vectors, extra="", opening=None, image="$ROOT/build/rtl/tk_ctrl.vvp"):
+    """The whole macro with its controller. opening replaces the deck's own
+    includes where a command bench brings the cells itself."""
     stop = schedule.rise(schedule.last_cycle(accesses)) + schedule.PERIOD / 2
     loads = "\n".join(f"XLQ{i} ql{i} q{i} vdd 0 sg13g2_inv_1" for i in range(16))
+    if opening is None:
+        opening = includes('tk_decoder', 'tk_clock', 'tk_sense_timer', 'tk_column', 'tk_array', 'tk_replica', 'tk_macro')
     return f"""{title}
 {BANNER}
-{includes('tk_decoder', 'tk_clock', 'tk_sense_timer', 'tk_column', 'tk_array', 'tk_replica', 'tk_macro')}
+{opening}
 
 Vdd vdd 0 {{vdd}}
 
-{controller()}
+{controller(image)}
 
 * MACRO
 XMACRO clk a3 a2 a1 a0 {bus('d', BITS)}
@@ -175,12 +179,6 @@ def macro_pattern():
     vectors += [f"v(xmacro.xarr.xcol{c}.xwd_d)" for c in range(16)] + ["v(xmacro.xclk.wrl)"]
     return macro_deck("tomkeep whole-macro checkerboard and inverse", schedule.macro_pattern(),
                       "macro_pattern.raw", vectors)
-
-
-def macro_power():
-    vectors = ["v(vdd)", "i(vdd)", "v(clk)", "v(ready)", "v(cal_fail)", "v(xmacro.sense_le)"] + [f"v(q{i})" for i in range(16)]
-    return macro_deck("tomkeep whole-macro supply current at 100 MHz", schedule.macro_power(),
-                      "macro_power.raw", vectors)
 
 
 # ARRAY LOADS
@@ -596,7 +594,6 @@ DECKS = {
     "read_order.sp": read_order,
     "read_spread.sp": read_spread,
     "macro_pattern.sp": macro_pattern,
-    "macro_power.sp": macro_power,
 }
 
 

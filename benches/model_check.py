@@ -21,7 +21,7 @@ from tk_column import ROWS as DRAWN_ROWS  # noqa: E402
 MODEL = ROOT / "model" / "tk_macro.sv"
 ROW = schedule.COLUMN_ROW
 INITIAL = {ROW: 0b10}                 # column 0 holds 0 among ones, column 1 holds 1 among zeros
-BRIDGE_DELAY = 0.13e-9                # the controller's outputs move this long after a rising edge
+BRIDGE_DELAY = 0.13e-9                # the controller's outputs move this long after their inputs
 DC_STEP = 0.005                       # of vdd
 RAMP = (1e-9, 2e-9)                   # RBL ramp of the capacitance run
 PERIPHERY_CYCLES = 3
@@ -301,7 +301,7 @@ def periphery(header, netlist, folder, vdd, code, trip, ramp):
                       f"XDK{bit} code{bit} kb{bit} vdd 0 tk_code_driver" for bit in range(3))
     address = "\n".join(f"XDA{bit} vdd ai{bit} vdd 0 tk_ctrl_driver" for bit in range(4))
     stop = schedule.rise(PERIPHERY_CYCLES) + 1e-9
-    vectors = ["v(clk)", "v(twl)", f"v(rwl{ROW})", "v(xtim.trbl)", "v(sense_le)", "v(rbl)", "v(xcol.sns)", "v(q)"]
+    vectors = ["v(clk)", "v(twl)", "v(xclk.dwl)", f"v(rwl{ROW})", "v(xtim.trbl)", "v(sense_le)", "v(rbl)", "v(xcol.sns)", "v(q)"]
     deck = f"""* model_check periphery delays
 .include {header}
 .include {netlist}
@@ -337,7 +337,8 @@ XLQ ql q vdd 0 sg13g2_inv_1
     plot = simulate(folder, "periphery", deck).plot
     time = plot.trace("time")
     half, onset = vdd / 2, ONSET * vdd
-    delays = {name: [] for name in ("t_wordline", "t_dummy", "t_timer_le", "t_sense", "t_q_rise", "t_q_fall")}
+    delays = {name: [] for name in ("t_wordline", "t_timer_wl", "t_dummy", "t_timer_le", "t_sense", "t_q_rise",
+                                    "t_q_fall")}
     for cycle in range(1, PERIPHERY_CYCLES):
         edge, end = clock_fall(plot, cycle, vdd), schedule.rise(cycle + 1)
 
@@ -345,7 +346,8 @@ XLQ ql q vdd 0 sg13g2_inv_1
             return measure.first_crossing(time, plot.trace(name), threshold, rising, start, stop)
 
         delays["t_wordline"].append(crossing(f"rwl{ROW}", onset, True) - edge)
-        delays["t_dummy"].append(crossing("twl", onset, True) - edge)
+        delays["t_timer_wl"].append(crossing("twl", onset, True) - edge)
+        delays["t_dummy"].append(crossing("xclk.dwl", onset, True) - edge)
         opens = crossing("sense_le", half, True)
         delays["t_timer_le"].append(opens - crossing("xtim.trbl", trip, False))
         one = reads_one(cycle)
@@ -453,10 +455,10 @@ PARAMETERS = {
     "C_RBL_FIXED": "c_rbl_fixed", "C_RBL_ROW": "c_rbl_row", "V_TRIP": "v_trip",
     "I_READ": "i_read", "I_LEAK": "i_leak", "TIMER_LOADS": "timer_loads",
     **{f"I_KEEP{code}": f"i_keep{code}" for code in range(1, 8)},
-    "T_WORDLINE": "t_wordline", "T_DUMMY": "t_dummy", "T_TIMER_LE": "t_timer_le",
+    "T_WORDLINE": "t_wordline", "T_TIMER_WL": "t_timer_wl", "T_DUMMY": "t_dummy", "T_TIMER_LE": "t_timer_le",
     "T_SENSE": "t_sense", "T_Q_RISE": "t_q_rise", "T_Q_FALL": "t_q_fall",
 }
-DELAYS = {"T_WORDLINE", "T_DUMMY", "T_TIMER_LE", "T_SENSE", "T_Q_RISE", "T_Q_FALL"}
+DELAYS = {"T_WORDLINE", "T_TIMER_WL", "T_DUMMY", "T_TIMER_LE", "T_SENSE", "T_Q_RISE", "T_Q_FALL"}
 
 
 def overrides(figures, vdd, rows=DRAWN_ROWS):

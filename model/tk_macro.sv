@@ -35,7 +35,8 @@ module tk_macro_model #(
   // swing, so a discharge starts as its wordline passes 75% of VDD. That
   // point was set once against the extracted column's read at typical.
   parameter real T_WORDLINE    = 0.5662,     // ns, CLK at VDD/2 to RWL at 0.75 VDD
-  parameter real T_DUMMY       = 0.5327,     // ns, CLK at VDD/2 to DWL at 0.75 VDD
+  parameter real T_TIMER_WL    = 0.5327,     // ns, CLK at VDD/2 to TWL at 0.75 VDD
+  parameter real T_DUMMY       = 0.5327,     // ns, CLK at VDD/2 to DWL at 0.75 VDD, which opens LE_REP
   parameter real T_TIMER_LE    = 0.2234,     // ns, TRBL at V_TRIP to LE at VDD/2
   parameter real T_SENSE       = 0.1271,     // ns, RBL at V_TRIP to SNS at VDD/2
   parameter real T_Q_RISE      = 0.1900,     // ns, LE at VDD/2 to Q rising through VDD/2
@@ -97,7 +98,7 @@ module tk_macro_model #(
   endfunction
 
   function automatic real latch_ns(input logic [2:0] k);
-    latch_ns = T_DUMMY + timer_ns(k) + T_TIMER_LE;
+    latch_ns = T_TIMER_WL + timer_ns(k) + T_TIMER_LE;
   endfunction
 
   // A held RBL against the other rows holding 1.

@@ -273,20 +273,6 @@ def macro_pattern(folder):
     report("launch_gap_ns", measure.worst_launch_gap(gaps) * 1e9)
 
 
-def macro_power(folder):
-    check_cosim(folder / "run.log")
-    plot = raw.read(folder / "macro_power.raw").plot
-    time = plot.trace("time")
-    vdd = plot.trace("vdd")[0]
-    if calibration_errors(plot, vdd):
-        raise SystemExit("macro_power: calibration unfinished or failed")
-    start, end = schedule.power_window()
-    inside = (time > start) & (time < end)
-    window = np.concatenate(([start], time[inside], [end]))
-    current = -np.interp(window, time, plot.trace("i(vdd)"))
-    report("idd_ua", np.trapezoid(current, window) / (end - start) * 1e6)
-
-
 BENCHES = {
     "write_trip": write_trip,
     "hold_snm": hold_snm,
@@ -295,7 +281,6 @@ BENCHES = {
     "read_order": read_order,
     "read_spread": read_spread,
     "macro_pattern": macro_pattern,
-    "macro_power": macro_power,
 }
 
 

@@ -16,7 +16,7 @@ signoff lock
 | Files | Generator |
 |---|---|
 | `cells/tk_column.spice`, `cells/tk_array.spice`, `cells/tk_macro.spice` | `cells/levels.py` |
-| `benches/array_standby.sp`, `benches/column_read.sp`, `benches/column_code7.sp`, `benches/read_order.sp`, `benches/read_spread.sp`, `benches/macro_pattern.sp`, `benches/macro_power.sp` | `benches/decks.py` |
+| `benches/array_standby.sp`, `benches/column_read.sp`, `benches/column_code7.sp`, `benches/read_order.sp`, `benches/read_spread.sp`, `benches/macro_pattern.sp` | `benches/decks.py` |
 | `sizing/tables/*.csv` | `sizing/sweep.py` |
 | `doc/img/tk_column.png` | `layout/plot.py` |
 | `doc/crossings.md` | `benches/crossings.py` (`make crossings`, outside CI) |
