@@ -8,7 +8,7 @@ Vdd vdd 0 {vdd}
 * COLUMN AND LOADS
 XCOL rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
-+ pchb kb2 kb1 kb0 le wd cs q vdd 0 tk_column
++ pchb kb2 kb1 kb0 le wd wen wck wckb q vdd 0 tk_column
 XLQ ql q vdd 0 sg13g2_inv_1
 
 * SOURCES
@@ -17,6 +17,8 @@ Rrwl15 rwl15s rwl15 100
 Vrwl15 rwl15s 0 pwl(0 0 3n 0 3.1n {vdd})
 Rlow lows low 100
 Vlow lows 0 0
+Rhigh highs high 100
+Vhigh highs 0 {vdd}
 Rrwl14 low rwl14 1
 Rrwl13 low rwl13 1
 Rrwl12 low rwl12 1
@@ -48,7 +50,7 @@ Rwwl3 low wwl3 1
 Rwwl2 low wwl2 1
 Rwwl1 low wwl1 1
 Rwwl0 low wwl0 1
-* Precharge ends at 2 ns; code 7 holds every KB low; no write, latch closed.
+* Precharge ends at 2 ns; code 7 holds every KB low; no write, both latches closed.
 Rpchb pchbs pchb 100
 Vpchb pchbs 0 pwl(0 0 2n 0 2.1n {vdd})
 Rkb2 low kb2 1
@@ -56,7 +58,9 @@ Rkb1 low kb1 1
 Rkb0 low kb0 1
 Rle low le 1
 Rwd low wd 1
-Rcs low cs 1
+Rwen low wen 1
+Rwck low wck 1
+Rwckb high wckb 1
 
 * DATA
 .ic v(xcol.s0)={vdd} v(xcol.s1)={vdd} v(xcol.s2)={vdd} v(xcol.s3)={vdd}

@@ -23,10 +23,11 @@ COPIES = [(ROOT / "cells" / "tk_sense_timer.spice", "CTRBL", "TRBL"),
 
 # Nets of each line in the extracted subcircuit, matched without case.
 LINES = {
-    "rbl": ["rbl"],
+    "rbl": ["rbl"], "wbl": ["wbl"], "wblb": ["wblb"],
     "rwl": [f"rwl{row}" for row in range(16)],
     "wwl": [f"wwl{row}" for row in range(16)],
-    "pchb": ["pchb"], "le": ["le"], "cs": ["cs"],
+    "pchb": ["pchb"], "le": ["le"],
+    "wen": ["wen"], "wck": ["wck"], "wckb": ["wckb"],
     "kb2": ["kb2"], "kb1": ["kb1"], "kb0": ["kb0"],
 }
 
@@ -87,6 +88,8 @@ def main():
             raise SystemExit(f"column_wire: the extraction has no wire on {', '.join(missing)}")
         extracted = sum(totals[net] for net in nets) / len(nets) * 1e15
         print(f"{line}_ff = {extracted:.4g}")
+        if line not in COLUMN_WIRE_FF:
+            raise SystemExit(f"column_wire: the column benches carry no figure for {line}")
         deviations.append(abs(COLUMN_WIRE_FF[line] - extracted) / extracted)
         if line == "rbl":
             deviations += [abs(copy * 1e15 - extracted) / extracted for copy in copied_wire()]

@@ -197,8 +197,8 @@ def mos(name, drain, gate, source, kind, width, length=0.13):
 # benches simulate their own columns extracted and hang the others' share of
 # these on each line, beside tk_array's 1 fF outside the columns. The
 # column_wire bench fails when the drawing moves away from them.
-COLUMN_WIRE_FF = {"rbl": 11.45, "rwl": 1.60, "wwl": 1.36, "pchb": 10.45, "le": 3.73, "cs": 1.24,
-                  "kb2": 2.93, "kb1": 2.23, "kb0": 1.94}
+COLUMN_WIRE_FF = {"rbl": 12.17, "wbl": 15.79, "wblb": 15.69, "rwl": 1.60, "wwl": 1.33, "pchb": 1.51, "le": 3.70,
+                  "wen": 1.68, "wck": 2.44, "wckb": 1.92, "kb2": 2.91, "kb1": 2.20, "kb0": 1.92}
 ARRAY_WIRE_FF = 1.0
 
 

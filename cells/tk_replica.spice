@@ -41,6 +41,6 @@ XPK RBL PCHB SNS KB2 KB1 KB0 VDD VSS tk_pch_keeper
 XSL RBL SNS LE REP_Q VDD VSS tk_sense_latch
 
 * WIRE ESTIMATE
-* Same bitline as a drawn column, whose RBL wire extracts at 11.45 fF.
-CRBL RBL VSS 11.45f
+* Same bitline as a drawn column, whose RBL wire extracts at 12.17 fF.
+CRBL RBL VSS 12.17f
 .ends tk_replica

@@ -54,11 +54,12 @@ XJ6 TRBL VSS VSS VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=11.52u p
 
 * LOAD
 * Estimate: TRBL runs the array's height like a column's RBL, whose drawn
-* wire extracts at 11.45 fF.
-CTRBL TRBL VSS 11.45f
-* The rest of 3.5 extracted column wires (28.6 fF), and about 12 fF for the
-* share of 3.5 keepers and sense inverters that two keepers and four inverters
-* leave out and for the drawn junctions, which extract larger than the
-* schematic's: 41 fF of the kit's MIM.
+* wire extracts at 12.17 fF.
+CTRBL TRBL VSS 12.17f
+* The rest of 3.5 column wires at 11.45 fF each (28.6 fF), and about 12 fF
+* for the share of 3.5 keepers and sense inverters that two keepers and four
+* inverters leave out and for the drawn junctions, which extract larger than
+* the schematic's: 41 fF of the kit's MIM. The present 12.17 fF a column
+* wire asks for 42.4 fF, about 5.26 um square.
 XCM TRBL VSS cap_cmim w=5.2u l=5.2u
 .ends tk_sense_timer

@@ -16,8 +16,9 @@ XDHN1 DHN1 D VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u p
 
 * BITLINE DRIVERS
 * Each side is a NAND2 of the write enable and the data, so both bitlines
-* stay high outside a write. The 1 um series pull-downs take a 15 fF
-* bitline to ground in about 0.2 ns at slow.
+* stay high outside a write. The 1 um series pull-downs take a bitline with
+* the drawn column's 15.8 fF of extracted wire from 90% to 10% of VDD in
+* about 0.3 ns at slow.
 XLP1 WBL WEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XLP2 WBL DB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XLN2 WBL DB LN1 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -31,7 +31,8 @@ WIDE_RULES = [
 LABELS = {METAL3: [(30, 25), (30, 2), TEXT]}
 METALS = [((layer, 0), [(layer, 25), (layer, 2)]) for layer in (8, 10, 30, 50)]
 BOUNDARY = (189, 0)
-EDGE_NETS = [f"{kind}{row}" for kind in ("RWL", "WWL") for row in range(16)] + ["PCHB", "LE", "CS", "KB2", "KB1", "KB0"]
+EDGE_NETS = [f"{kind}{row}" for kind in ("RWL", "WWL") for row in range(16)] + \
+    ["PCHB", "LE", "WEN", "WCK", "WCKB", "KB2", "KB1", "KB0"]
 
 
 class RuleError(Exception):

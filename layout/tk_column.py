@@ -97,11 +97,13 @@ class Drawing:
 # (y = CELL_HEIGHT) carries VDD and the NWell, both shared with the mirrored
 # neighbour. Bitlines run upright on Metal3, with RBL in the middle of the
 # pitch and the supplies on the column's edges, where a mirrored neighbour
-# shares them.
+# shares them. The write bitlines sit 0.48 um from the supply tracks, which
+# cuts their total wire by a quarter for 6% more on RBL; closer to RBL the
+# write bitlines gain little and RBL keeps rising.
 CELL_LEFT, CELL_RIGHT, CELL_HEIGHT = -0.6, 3.6, 3.13
 ROWS = 16
-TRACK = {"VSS": (-0.82, -0.38), "WBL": (-0.14, 0.06), "RBL": (1.40, 1.60),
-         "WBLB": (2.94, 3.14), "VDD": (3.38, 3.82)}
+TRACK = {"VSS": (-0.82, -0.38), "WBL": (0.10, 0.30), "RBL": (1.40, 1.60),
+         "WBLB": (2.70, 2.90), "VDD": (3.38, 3.82)}
 RAIL = 0.12  # half width of the Metal2 supply rails on the boundaries
 RWL_Y, WWL_Y = 0.43, 2.00
 
@@ -151,10 +153,16 @@ def bitcell(library):
     draw.box(ACTIV, 2.59, main_low, 2.89, main_low + 0.30)
     for x in (0.24, 0.81, 1.53, 2.17, 2.74):
         draw.square(CONT, x, row, CONTACT)
-    for x, pad, track in ((0.24, (0.02, 0.345), centre("WBL")), (2.74, (2.635, 2.955), centre("WBLB"))):
+    for x, pad, track, outward in ((0.24, (0.02, 0.345), centre("WBL"), -1), (2.74, (2.635, 2.955), centre("WBLB"), 1)):
         draw.via1(x, row, wide_x=False)
         draw.via2(track, row, wide_x=False)
-        draw.box(METAL2, min(x, track) - 0.145, row - 0.145, max(x, track) + 0.145, row + 0.145)
+        low, high = min(x, track) - 0.145, max(x, track) + 0.145
+        # a short jog grows away from RBL's via to meet M2.d, the Metal2 area rule
+        if outward < 0:
+            low = min(low, high - 0.50)
+        else:
+            high = max(high, low + 0.50)
+        draw.box(METAL2, low, row - 0.145, high, row + 0.145)
         draw.box(METAL1, pad[0], row - 0.145, pad[1], row + 0.145)
 
     # GATES
@@ -539,9 +547,9 @@ RBL_GATE_X = 1.50         # on the RBL track
 VDD_LINE = -2.35
 PCHB_PAD = (0.43, -2.52)
 TRANSITION = {"SNS": -3.90, "WBL": -3.75, "WBLB": -3.75}       # clear of RBL's end
-# Metal4 spines; PCHB keeps off SNS and the write bitlines
-SPINE_X = {"WBL": centre("WBL"), "SNS": 0.84, "LE": 1.25, "LEB": 1.66, "PCHB": 2.07, "WBLB": centre("WBLB"),
-           "PCH": 0.43, "DB": 1.25, "D": 1.66, "C": 2.48}
+# Metal4 spines
+SPINE_X = {"WBL": -0.04, "SNS": 0.84, "LE": 1.25, "LEB": 1.66, "WBLB": 3.04,
+           "DB": 1.25, "D": 1.66, "WCK": 0.43, "WCKB": 2.07}
 
 
 class Column:
@@ -659,15 +667,18 @@ class Column:
     def tracks(self):
         draw = self.draw
         # RBL ends on the keeper's contact row. WBL and WBLB stay beside it on
-        # Metal3 until past its end, then drop onto Metal4 spines.
+        # Metal3 until past its end, then turn out to their Metal4 spines.
         draw.box(METAL3, TRACK["RBL"][0], RBL_ROW, TRACK["RBL"][1], 0.0, "RBL")
         for net in ("WBL", "WBLB"):
-            draw.box(METAL3, TRACK[net][0], TRANSITION[net] - 0.10, TRACK[net][1], 0.0, net)
-            draw.via3(centre(net), TRANSITION[net], net)
+            x, y = SPINE_X[net], TRANSITION[net]
+            draw.box(METAL3, TRACK[net][0], y - 0.10, TRACK[net][1], 0.0, net)
+            draw.box(METAL3, min(x, centre(net)), y - 0.10, max(x, centre(net)), y + 0.10, net)
+            draw.via3(x, y, net)
         draw.box(METAL3, TRACK["VDD"][0], -0.65, TRACK["VDD"][1], 0.0, "VDD")
         draw.via2(CELL_RIGHT, -0.50, wide_x=False, net="VDD")
 
-        # SNS and PCHB leave the sense block on Metal2
+        # SNS and PCHB leave the sense block on Metal2. PCHB ends at the
+        # precharge gate, so its track carries no spine.
         x = SPINE_X["SNS"]
         draw.via1(x, SNS_Y, wide_x=False, net="SNS")
         draw.box(METAL2, x - 0.10, TRANSITION["SNS"], x + 0.10, SNS_Y, "SNS")
@@ -679,16 +690,15 @@ class Column:
         draw.via1(x, PCHB_PAD[1], wide_x=False, net="PCHB")
         draw.box(METAL2, x - 0.10, PCHB_TRACK, x + 0.10, PCHB_PAD[1], "PCHB")
         draw.via2(x, PCHB_TRACK, wide_x=False, metal3_wide_x=True, net="PCHB")
-        draw.via3(SPINE_X["PCHB"], PCHB_TRACK, "PCHB")
         draw.box(METAL3, CELL_LEFT, PCHB_TRACK - 0.10, CELL_RIGHT, PCHB_TRACK + 0.10, "PCHB")
         draw.label(METAL3, "PCHB", CELL_LEFT + 0.3, PCHB_TRACK)
 
     # LOGIC ROWS
     def rows(self):
-        """Six rows under the keeper: the sense latch, then the write driver."""
+        """Five rows under the keeper: the sense latch, then the write driver."""
         draw = self.draw
         plan = [("latch", False, 0.15, 0.3), ("latch_out", True, 0.6, 1.2), ("data", False, 0.15, 0.3),
-                ("inverters", True, 0.15, 0.3), ("select", False, 0.15, 0.3), ("drivers", True, 1.0, 0.6)]
+                ("data_out", True, 0.15, 0.3), ("drivers", False, 1.0, 0.6)]
         rows, vdd = {}, TOP_VDD
         for name, flip, wn, wp in plan:
             height = Row.height_of(wn, wp)
@@ -699,7 +709,7 @@ class Column:
             rows[name] = row
             vdd = row.vdd
             previous = name
-        self.bottom = rows["drivers"].vdd
+        self.bottom = min(min(row.y0, row.vdd) for row in rows.values())
 
         latch = rows["latch"]
         first = latch.clocked_inverter(0.15, 0.3)
@@ -711,13 +721,7 @@ class Column:
         data_row = rows["data"]
         data = data_row.clocked_inverter(0.15, 0.3)
         data_hold = data_row.clocked_inverter(0.15, 0.15)
-        inverters = rows["inverters"]
-        precharge = inverters.inverter(0.15, 0.3)
-        data_out = inverters.inverter(0.15, 0.3)
-        select_out = inverters.inverter(0.15, 0.3)
-        select_row = rows["select"]
-        select = select_row.clocked_inverter(0.15, 0.3)
-        select_hold = select_row.clocked_inverter(0.15, 0.15)
+        data_out = rows["data_out"].inverter(0.15, 0.3)
         drivers = rows["drivers"]
         left = drivers.nand(1.0, 0.6)
         right = drivers.nand(1.0, 0.6)
@@ -727,17 +731,15 @@ class Column:
             row.wells()
 
         # SHARED LINES
-        le_track = latch.y0
-        cs_track = select_row.y0
-        for net, y in (("LE", le_track), ("CS", cs_track)):
+        tracks = {"LE": latch.y0, "WCKB": data_row.vdd, "WCK": data_row.y0, "WEN": drivers.vdd}
+        for net, y in tracks.items():
             draw.box(METAL3, CELL_LEFT, y - 0.10, CELL_RIGHT, y + 0.10, net)
             draw.label(METAL3, net, CELL_LEFT + 0.3, y)
         draw.label(METAL1, "WD", data["in"].x, data["in"].low)
         draw.label(METAL1, "Q", out["out"].x, (out["out"].low + out["out"].high) / 2)
 
         spines = {net: [SPINE_X[net], top, top] for net, top in
-                  (("WBL", TRANSITION["WBL"]), ("WBLB", TRANSITION["WBLB"]), ("SNS", TRANSITION["SNS"]),
-                   ("PCHB", PCHB_TRACK))}
+                  (("WBL", TRANSITION["WBL"]), ("WBLB", TRANSITION["WBLB"]), ("SNS", TRANSITION["SNS"]))}
         router = Router(draw, spines)
         lower = (self.bottom, TOP_VDD)
 
@@ -748,7 +750,7 @@ class Column:
         # SENSE LATCH
         local("LE", first["enable_n"], second["enable_p"])
         local("LEB", first["enable_p"], second["enable_n"])
-        router.route("LE", [first["enable_n"], enable["in"]], fixed=le_track)
+        router.route("LE", [first["enable_n"], enable["in"]], fixed=tracks["LE"])
         router.route("LE", [second["enable_p"]], lower)
         router.route("LEB", [second["enable_n"], enable["out"]], lower)
         router.route("LEB", [first["enable_p"]], lower)
@@ -757,31 +759,23 @@ class Column:
         router.route("Y", [feedback["out"], second["in"]], lower)
 
         # WRITE DRIVER
-        local("PCH", precharge["out"])
+        # The two clocked inverters take WCK and WCKB on opposite sides, so
+        # one pin of each clock reaches its track through a short spine.
+        local("WCK", data_hold["enable_p"])
+        local("WCKB", data_hold["enable_n"])
+        router.route("WCK", [data["enable_n"]], fixed=tracks["WCK"])
+        router.route("WCKB", [data["enable_p"]], fixed=tracks["WCKB"])
+        router.route("WCK", [data_hold["enable_p"]], lower)
+        router.route("WCKB", [data_hold["enable_n"]], lower)
+        router.route("WEN", [left["a"], right["a"]], fixed=tracks["WEN"])
         local("DB", data["out"])
         local("D", data_out["out"])
-        local("C", select_out["out"])
-        router.route("PCHB", [precharge["in"]], lower)
-        router.route("PCHB", [data["enable_p"]], lower)
-        router.route("PCHB", [data_hold["enable_n"]], lower)
-        router.route("PCHB", [select["enable_p"]], lower)
-        router.route("PCHB", [select_hold["enable_n"]], lower)
-        router.route("PCH", [precharge["out"]], lower)
-        router.route("PCH", [data["enable_n"]], lower)
-        router.route("PCH", [data_hold["enable_p"]], lower)
-        router.route("PCH", [select["enable_n"]], lower)
-        router.route("PCH", [select_hold["enable_p"]], lower)
         router.route("DB", [data["out"], data_hold["out"]], lower)
         router.route("DB", [data_out["in"]], lower)
         router.route("DB", [left["b"]], lower)
         router.route("D", [data_out["out"]], lower)
         router.route("D", [data_hold["in"]], lower)
         router.route("D", [right["b"]], lower)
-        router.route("CB", [select["out"], select_hold["out"], select_out["in"]], lower)
-        router.route("C", [select_out["out"]], lower)
-        router.route("C", [select_hold["in"]], lower)
-        router.route("C", [left["a"], right["a"]], lower)
-        router.route("CS", [select["in"]], fixed=cs_track)
         router.route("WBL", [left["out"]], lower)
         router.route("WBLB", [right["out"]], lower)
         router.finish()

@@ -77,3 +77,28 @@ def test_copied_bitline_off_the_extraction(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(write(tmp_path, NETLIST)))
     column_wire.main()
     assert "wire_deviation_pct = 20" in capsys.readouterr().out
+
+
+def test_lines_of_the_write_driver_and_bitlines():
+    assert {"rbl", "wbl", "wblb", "pchb", "le", "wen", "wck", "wckb"} <= set(column_wire.LINES)
+    assert "cs" not in column_wire.LINES
+    assert set(column_wire.LINES) <= set(column_wire.COLUMN_WIRE_FF)
+
+
+def test_line_without_bench_figure_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(column_wire, "LINES", {"rbl": ["rbl"], "pchb": ["pchb"]})
+    monkeypatch.setattr(column_wire, "COLUMN_WIRE_FF", {"rbl": 5.0})
+    monkeypatch.setattr(column_wire, "copied_wire", lambda: [5e-15, 5e-15])
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(write(tmp_path, NETLIST)))
+    with pytest.raises(SystemExit, match="no figure for pchb"):
+        column_wire.main()
+
+
+def test_write_bitline_summed_from_its_own_net(tmp_path, monkeypatch, capsys):
+    text = NETLIST.replace("C3 PCHB VSS 4.5e-15", "C3 PCHB VSS 4.5e-15\nC4 wbl VSS 15f\nC5 WBL rbl 1f")
+    monkeypatch.setattr(column_wire, "LINES", {"wbl": ["wbl"]})
+    monkeypatch.setattr(column_wire, "COLUMN_WIRE_FF", {"wbl": 8.0})
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(write(tmp_path, text)))
+    column_wire.main()
+    out = capsys.readouterr().out
+    assert "wbl_ff = 16" in out and "wire_deviation_pct = 50" in out

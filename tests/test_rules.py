@@ -118,8 +118,13 @@ def test_lines_cross_from_edge_to_edge(tmp_path):
 
 @pytest.mark.parametrize("x0, x1, side", [(0.3, 4.2, "left"), (0.0, 3.9, "right")])
 def test_line_stopping_short_is_caught(tmp_path, x0, x1, side):
-    layout, cell = edges(tmp_path, crossing("CS", 30, 2.0, 2.2, x0, x1))
-    assert rules.edge_faults(layout, cell, ["CS"]) == [f"CS stops short of the {side} edge"]
+    layout, cell = edges(tmp_path, crossing("WEN", 30, 2.0, 2.2, x0, x1))
+    assert rules.edge_faults(layout, cell, ["WEN"]) == [f"WEN stops short of the {side} edge"]
+
+
+def test_write_driver_lines_are_checked():
+    assert {"WEN", "WCK", "WCKB", "PCHB", "LE"} <= set(rules.EDGE_NETS)
+    assert "CS" not in rules.EDGE_NETS
 
 
 def test_line_that_jogs_is_caught(tmp_path):

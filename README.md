@@ -100,17 +100,17 @@ The routed controller adds 155.7 uA at the same workload (186.8 uW at the typica
 
 ![Three abutted columns](doc/img/tk_column.png)
 
-`make layout` draws the column with `layout/tk_column.py` (gdstk, ordinary logic rules). Sixteen bitcells sit above the keeper, sense latch and write driver, all on the 4.2 um cell pitch, and neighbouring columns abut mirrored, sharing their edge supplies. The picture, drawn by `layout/plot.py`, shows three abutted copies. RBL runs in the middle of the pitch between the column's own WBL and WBLB, with VSS and VDD at the edges. Areas from the drawing, beside the kit's own SRAM macros (from their LEF):
+`make layout` draws the column with `layout/tk_column.py` (gdstk, ordinary logic rules). Sixteen bitcells sit above the keeper, sense latch and write driver, all on the 4.2 um cell pitch, and neighbouring columns abut mirrored, sharing their edge supplies. The picture, drawn by `layout/plot.py`, shows three abutted copies. RBL runs in the middle of the pitch between the column's own WBL and WBLB, with VSS and VDD at the edges. The write bitlines sit 0.48 um from the supply tracks and 1.1 um from RBL, the balance between their own wire and RBL's. Areas from the drawing, beside the kit's own SRAM macros (from their LEF):
 
 | Item | Area |
 |---|---|
 | bitcell, 4.2 x 3.13 um | 13.15 um2 |
-| column, 4.2 x 78.76 um, 16 bits with keeper, sense latch and write driver | 330.8 um2, 20.7 um2 a bit |
-| sixteen columns, 67.2 um wide, without decoder and control | 5,293 um2 |
+| column, 4.2 x 76.04 um, 16 bits with keeper, sense latch and write driver | 319.4 um2, 20.0 um2 a bit |
+| sixteen columns, 67.2 um wide, without decoder and control | 5,110 um2 |
 | kit one-port macro, 256 x 8 (the smallest) | 17,547 um2, 8.6 um2 a bit |
 | kit 64 x 64 macro | 12.3 um2 a bit with periphery |
 
-Our cell is drawn under ordinary logic rules, without the kit's SRAM rule set, and has eight transistors, so it is larger than the kit's bit; the periphery of a 16-row column takes 36% of its height.
+Our cell is drawn under ordinary logic rules, without the kit's SRAM rule set, and has eight transistors, so it is larger than the kit's bit; the periphery of a 16-row column takes 34% of its height.
 
 ## Run times
 
