@@ -32,10 +32,13 @@ export CTS_BUF_DISTANCE = 100
 # the two smallest buffers. Balancing added delay buffers that switch in every
 # cycle, while the skew that they remove only costs hold buffers on the
 # calibration state, which rarely switches.
+# Only the gated clock gets a tree. The free clock reaches just the first two
+# RECAL stages and the clock gate, which the port drives straight, and a tree
+# of three buffers on it drew 9.5 of the controller's 17.5 uW.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
   -distance_between_buffers $(CTS_BUF_DISTANCE) -sink_clustering_size $(CTS_CLUSTER_SIZE) \
   -sink_clustering_max_diameter 100 -no_insertion_delay -dont_use_dummy_load \
-  -buf_list {sg13g2_buf_1 sg13g2_buf_2}
+  -buf_list {sg13g2_buf_1 sg13g2_buf_2} -clk_nets cal_clk -clk_nets cal_clk
 
 # Timing is repaired after the tree in post_cts.tcl, once the SDC has been
 # read again with the clock propagated.

@@ -17,3 +17,19 @@ foreach cell $cells {
 }
 close $listing
 report_power -instances $cells -digits 6 > $::env(TOMKEEP_INSTANCE_POWER)
+
+# INPUT NETS
+# OpenSTA charges a net's switching to the cell that drives it, and a net from
+# an input port has none, so the largest capacitance and the activity of each
+# are written here for figures.py to add.
+foreach port [get_ports -filter "direction == input"] {
+  set name [get_full_name $port]
+  sta::redirect_string_begin
+  report_net -digits 6 $name
+  set text [sta::redirect_string_end]
+  if {![regexp {Total capacitance: \S+-(\S+)} $text -> capacitance]} {
+    error "no capacitance for net $name"
+  }
+  lassign [get_property $port activity] density duty origin
+  puts "input_net $name $capacitance $density"
+}

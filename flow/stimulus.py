@@ -9,50 +9,79 @@ sys.path.insert(0, str(ROOT / "benches"))
 from tomkeep import schedule  # noqa: E402
 from decks import pin_values  # noqa: E402
 
-# The replica never flips at 16 rows, so the search commits code 1 at the
-# fifth rising edge, two after the synchroniser has released it.
-EXPECTED_CODE = 1
+# SEARCH
+# The replica never flips at 16 rows, so the search starts at edge 3, once
+# the synchroniser has released it, judges trial 0 at edge 4 with trial 1
+# applied speculatively, and commits code 1 at edge 5.
+SEARCH_START_EDGE = 3
 COMMIT_EDGE = 5
+EXPECTED_CODE = 1
+EXPECTED_TRIAL = 1
+
+CHECK_OFFSET = schedule.PERIOD / 4   # after the falling edge, in the low half
 
 
 def ns(seconds):
     return f"{seconds * 1e9:.3f}"
 
 
+def host_levels(accesses):
+    """CE and WE as the host holds them in each cycle, from edge 0 to the
+    last access."""
+    pins = pin_values(accesses)
+    levels = []
+    current = {"ce": 0, "we": 0}
+    for cycle in range(accesses[-1].cycle + 1):
+        for name in current:
+            current[name] = pins[name].get(cycle, current[name])
+        levels.append((current["ce"], current["we"]))
+    return levels
+
+
 def input_events(accesses):
-    """(time, assignment) for every input change, at the falling edge ahead
-    of the rising edge that registers it, as in the benches' sources."""
-    events = [(schedule.rise(schedule.RESET_RELEASE_CYCLE) - schedule.SETUP, "rst_n = 1'b1;")]
-    for name, values in pin_values(accesses).items():
-        current = 0
-        for cycle in sorted(values):
-            if values[cycle] != current:
-                current = values[cycle]
-                port = name if name in ("ce", "we") else f"{name[0]}[{name[1:]}]"
-                events.append((schedule.rise(cycle) - schedule.SETUP, f"{port} = 1'b{current};"))
-    return sorted(events)
+    """(time, assignment) for every input change, INPUT_DELAY after the
+    rising edge that launches it, as in the benches' sources."""
+    launch = schedule.INPUT_DELAY
+    events = [(schedule.rise(schedule.RESET_RELEASE_CYCLE) + launch, "rst_n = 1'b1;")]
+    previous = (0, 0)
+    for cycle, (ce, we) in enumerate(host_levels(accesses)):
+        if ce != previous[0]:
+            events.append((schedule.rise(cycle) + launch, f"ce = 1'b{ce};"))
+        if we != previous[1]:
+            events.append((schedule.rise(cycle) + launch, f"we = 1'b{we};"))
+        previous = (ce, we)
+    return events
+
+
+def expected(cycle, ce, we):
+    """Outputs in the low half of a cycle."""
+    ready = int(cycle >= COMMIT_EDGE)
+    busy = int(SEARCH_START_EDGE <= cycle < COMMIT_EDGE)
+    values = {"rd": ce & (1 - we) & ready, "wr": ce & we & ready, "cal": busy, "ready": ready,
+              "cal_fail": 0}
+    if cycle >= COMMIT_EDGE:
+        values["code"] = EXPECTED_CODE
+        values["trial"] = EXPECTED_TRIAL
+    return values
 
 
 def checks(accesses):
-    """Outputs in the high half after the commit and after each access's
-    registering edge."""
-    lines = [(schedule.rise(COMMIT_EDGE - 1) + schedule.PERIOD / 4, ["ready !== 1'b0"]),
-             (schedule.rise(COMMIT_EDGE) + schedule.PERIOD / 4, ["ready !== 1'b1", f"code !== 3'd{EXPECTED_CODE}"])]
-    data = None
-    for access in accesses:
-        if access.write:
-            data = access.data
-        expected = [f"row_a !== 4'd{access.address}", f"rd !== 1'b{int(not access.write)}",
-                    f"wr !== 1'b{int(access.write)}", "ready !== 1'b1", "cal_fail !== 1'b0",
-                    f"code !== 3'd{EXPECTED_CODE}"]
-        if data is not None:
-            expected.append(f"wd !== 16'h{data:04x}")
-        lines.append((schedule.rise(access.cycle) + schedule.PERIOD / 4, expected))
+    """(time, expected outputs) in the low half of every cycle after the reset."""
+    lines = []
+    for cycle, (ce, we) in enumerate(host_levels(accesses)):
+        if cycle > schedule.RESET_RELEASE_CYCLE:
+            lines.append((schedule.fall(cycle) + CHECK_OFFSET, expected(cycle, ce, we)))
     return lines
 
 
 def check_count():
     return len(checks(schedule.macro_power()))
+
+
+def condition(values):
+    width = {"code": 3, "trial": 3}
+    terms = [f"{name} !== {width.get(name, 1)}'d{value}" for name, value in values.items()]
+    return " || ".join(terms)
 
 
 def testbench(vcd):
@@ -63,24 +92,20 @@ def testbench(vcd):
     start -= 1e-12
     stop -= 1e-12
     events = input_events(accesses)
-    events += [(time, f"check({' || '.join(expected)});") for time, expected in checks(accesses)]
+    events += [(time, f"check({condition(values)});") for time, values in checks(accesses)]
     events += [(start, f'$dumpfile("{vcd}"); $dumpvars(0, tb.dut);'), (stop, "$dumpflush; finish_run;")]
     body = "\n".join(f"    #({ns(time)} - $realtime) {line}" for time, line in sorted(events, key=lambda e: e[0]))
     return f"""`timescale 1ns/1ps
 module tb;
   reg clk = 1'b1, rst_n = 1'b0, recal = 1'b0, ce = 1'b0, we = 1'b0, rep_q = 1'b0;
-  reg [3:0] a = 4'd0;
-  reg [15:0] d = 16'd0;
-  wire [3:0] row_a;
-  wire [15:0] wd;
   wire [2:0] code, trial;
-  wire rd, wr, ready, cal_fail;
+  wire rd, wr, cal, ready, cal_fail;
   integer checked = 0;
   integer errors = 0;
   integer unknown = 0;
 
-  tk_ctrl dut (.clk(clk), .rst_n(rst_n), .recal(recal), .ce(ce), .we(we), .a(a), .d(d), .rep_q(rep_q),
-               .row_a(row_a), .rd(rd), .wr(wr), .wd(wd), .code(code), .trial(trial), .ready(ready),
+  tk_ctrl dut (.clk(clk), .rst_n(rst_n), .recal(recal), .ce(ce), .we(we), .rep_q(rep_q),
+               .rd(rd), .wr(wr), .cal(cal), .code(code), .trial(trial), .ready(ready),
                .cal_fail(cal_fail));
 
   // The clock starts high, as in the benches.
@@ -92,11 +117,11 @@ module tb;
   task check(input bad);
     begin
       checked = checked + 1;
-      if (^{{row_a, rd, wr, wd, code, trial, ready, cal_fail}} === 1'bx) unknown = unknown + 1;
+      if (^{{rd, wr, cal, code, trial, ready, cal_fail}} === 1'bx) unknown = unknown + 1;
       else if (bad) begin
         errors = errors + 1;
-        $display("mismatch at %0t: row_a %h rd %b wr %b wd %h code %d ready %b cal_fail %b",
-                 $time, row_a, rd, wr, wd, code, ready, cal_fail);
+        $display("mismatch at %0t: ce %b we %b rd %b wr %b cal %b code %d trial %d ready %b cal_fail %b",
+                 $time, ce, we, rd, wr, cal, code, trial, ready, cal_fail);
       end
     end
   endtask

@@ -1,15 +1,12 @@
 """Delay of the kit's inverter chain at ss and 1.0 V against the slow Liberty's 1.08 V and 125 C."""
 import math
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-PDK = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-MODELS = PDK / "libs.tech/ngspice/models/cornerMOSlv.lib"
-OSDI = PDK / "libs.tech/ngspice/osdi/psp103.osdi"
-STDCELL = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import kit  # noqa: E402
 
 LIBERTY = (1.08, 125)
 # The macro's slow corner is at -20 C; 125 C is kept as well in case the
@@ -23,8 +20,8 @@ MEASURED = (2, 8)   # stage outputs between which the delay is taken
 
 def deck(vdd, temp):
     lines = [f"inverter chain, ss, {vdd} V, {temp} C",
-             f".lib {MODELS} mos_ss",
-             f".include {STDCELL}",
+             f".lib {kit.MOS_MODELS} mos_ss",
+             f".include {kit.STDCELL_SPICE}",
              f".temp {temp}",
              f"vdd vdd 0 {vdd}",
              f"vin s0 0 pulse(0 {vdd} 0.5n 50p 50p 3n 6n)"]
@@ -68,7 +65,7 @@ def main(argv):
         sys.exit("usage: voltage_ratio.py FOLDER")
     folder = Path(argv[1])
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"osdi {OSDI}\nset num_threads=1\n")
+    kit.spiceinit(folder)
     reference = chain_delay(folder, *LIBERTY)
     targets = {point: chain_delay(folder, *point) for point in TARGETS}
     for (vdd, temp), delay in [(LIBERTY, reference), *targets.items()]:
