@@ -114,7 +114,7 @@ def input_nets(log, source):
 
 
 def printed(path, names):
-    """The name = number lines of a helper's output, which must hold every one of names."""
+    """The name = number lines that one of the flow's scripts wrote, which must hold every one of names."""
     text = read(path)
     found = {}
     for line in text.splitlines():
