@@ -21,13 +21,16 @@ from tomkeep.post import calibration_errors, check_cosim, report  # noqa: E402
 from decks import STDCELL, macro_deck  # noqa: E402
 
 # BLOCKS OF THE EXTRACTED COLUMN
-# A device belongs to the first block whose rule one of its nets meets. The
-# extraction names a block's inner nets after the schematic instance (xwd_,
-# xpk_, xsl_); the precharge device is the one between RBL and PCHB.
+# A device belongs to the first block whose rule its nets meet. The
+# extraction names most of a block's inner nets after the schematic instance
+# (xwd_, xpk_, xsl_), but not every keeper unit's series node, so a keeper
+# device is also known by its KB gate or by its SNS gate between RBL and a
+# third net. The precharge device is the one between RBL and PCHB.
 COLUMN_RULES = [
     ("write_drivers", lambda nets: any(n.startswith("xwd_") or n in ("wen", "wck", "wckb", "wd", "wbl", "wblb")
                                        for n in nets)),
-    ("keepers", lambda nets: any(n.startswith("xpk_") for n in nets)),
+    ("keepers", lambda nets: (any(n.startswith("xpk_") or n in ("kb0", "kb1", "kb2") for n in nets)
+                              or ({"rbl", "sns"} < nets and len(nets) == 3))),
     ("rbl_restore", lambda nets: {"rbl", "pchb"} <= nets),
     ("sense_latches", lambda nets: any(n.startswith("xsl_") or n in ("sns", "le", "q") for n in nets)),
     ("cells", lambda nets: any(re.fullmatch(r"s\d+|sb\d+|xc\d+_\w+", n) for n in nets)),
@@ -38,7 +41,7 @@ CLOCK_RULES = [
     ("pchb_driver", r"X(PAP|PBP|PAN|PBN|P1P|P1N|P2P|P2N)"),
     ("le_driver", r"XE\w+"),
     ("dummy_and_timer_wordlines", r"X(D[A-Z]{2}|WP[ABP]|WN[PAB]|WO[PN]|WL|WI[PN]|T[PN][ABP]|TO[PN]|TL)"),
-    ("write_enable", r"X(NE[PN]|NO[PN]|K[ABC][PN]|KO[PN]|KBO[PN])"),
+    ("write_enable", r"X(N[ABC][PN]|NO[PN]|K[ABC][PN]|KO[PN]|KBO[PN])"),
     ("clock", r"X\w+"),
 ]
 

@@ -44,16 +44,18 @@ XWIN DWLB DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 * PRECHARGE
 * PCHB = NAND(CK, DWLB): it rises straight from the falling clock, ahead of any
 * wordline, and falls only once the dummy wordline is down.
-XPAP PN CK VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XPBP PN DWLB VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XPAN PN CK PM VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XPBN PM DWLB VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XP1P PI PN VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XP1N PI PN VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-* PCHB carries seventeen precharge gates, the sense timer's 2.1 um of precharge
-* and every input latch, about 40 fF, and the drawn columns' wire.
-XP2P PCHB PI VDD VDD sg13_lv_pmos w=9u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XP2N PCHB PI VSS VSS sg13_lv_nmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.68u
+XPAP PN CK VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XPBP PN DWLB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XPAN PN CK PM VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XPBN PM DWLB VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XP1P PI PN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP1N PI PN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* PCHB carries seventeen precharge gates, the sense timer's 2.1 um of precharge,
+* every input latch and the write enable's gate, about 30 fF, and 25 fF of the
+* drawn columns' wire. Its edges stay faster than those of the first drawing,
+* whose 9 um driver took 250 fF.
+XP2P PCHB PI VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XP2N PCHB PI VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XPCP PCH PCHB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XPCN PCH PCHB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -124,10 +126,21 @@ XTL VSS TWL VSS VSS sg13_lv_nmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=
 CTWL TWL VSS 26.6f
 
 * WRITE ENABLE
-* WEN follows the latched WR and gates the bitline drivers of sixteen
-* columns, 51 um of gate and their wire (about 100 fF).
-XNEP WENN WRL VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XNEN WENN WRL VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* WEN = WRL & (CKN | PCHB): the bitline drivers act only in the low half of a
+* write. They open at the falling edge, when the data latch holds settled
+* data, four stages ahead of the write wordline, and release the bitlines as
+* PCHB falls, once the wordlines are down. Opened in the high half, they would
+* first drive the last write's data, so a column would swing both bitlines in
+* a write of opposite data; opened with the wordline, or released before it
+* falls, the written cell's pull-down would fight a bitline held high.
+* WEN gates the bitline drivers of sixteen columns, 51 um of gate and their
+* wire (about 100 fF).
+XNAP WENN WRL VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNBP WENN CKN NP1 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNCP NP1 PCHB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNAN WENN WRL NM VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNBN NM CKN VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNCN NM PCHB VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XNOP WEN WENN VDD VDD sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XNON WEN WENN VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
