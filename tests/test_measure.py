@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from tomkeep import measure
 from tomkeep.measure import (MeasurementError, ReadError, count_bit_errors, evaluation_window, expected_code,
                              first_crossing, hold_snm, latch_window, launch_gap, rbl_droop, rbl_low, read_access,
                              sweep_span, trip_point, worst_access, worst_droop, worst_launch_gap,
@@ -382,3 +383,31 @@ def test_launch_gap_window_ends_on_last_sample():
         assert gap == pytest.approx(7.6e-9, abs=2e-12)
     with pytest.raises(MeasurementError, match="outside the data"):
         launch_gap(LAUNCH_TIME, [wordline], [address], VDD, 0.5e-9, end + 2e-12)
+
+
+# WINDOW AND CROSSINGS
+
+def test_window_interpolates_its_ends():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 2.0, 4.0, 6.0])
+    inside_time, inside = measure.window(time, values, 0.5, 2.5)
+    assert list(inside_time) == [0.5, 1.0, 2.0, 2.5]
+    assert list(inside) == [1.0, 2.0, 4.0, 5.0]
+
+
+def test_window_outside_the_data_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.window(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 2.0, 3.0)
+
+
+def test_crossings_in_both_directions():
+    time = np.linspace(0, 4, 401)
+    values = np.where((time > 1) & (time < 3), 1.0, 0.0)
+    found = measure.crossings(time, values, 0.5, 0.0, 4.0)
+    assert [rising for _, rising in found] == [True, False]
+    assert found[0][0] == pytest.approx(1.005, abs=0.01) and found[1][0] == pytest.approx(2.995, abs=0.01)
+
+
+def test_crossings_garbled_input_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.crossings(np.array([0.0, 1.0, 2.0]), np.array([0.0, np.nan, 1.0]), 0.5, 0.0, 2.0)

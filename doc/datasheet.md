@@ -11,34 +11,39 @@ The read column is drawn, and the read-path figures below come from its extracti
 | CLK | in | 100 MHz; the high half precharges, the low half reads or writes |
 | RST_N | in | reset, low active, asserted asynchronously and released through two flip-flops; a calibration starts on its release |
 | RECAL | in | asynchronous; a rising level starts a new calibration beside normal accesses |
-| CE | in | access enable, registered on the rising edge |
-| WE | in | 1 write, 0 read, registered on the rising edge |
-| A[3:0] | in | word address, registered on the rising edge |
-| D[15:0] | in | write data, registered on the rising edge |
-| Q[15:0] | out | read data, valid within the access time after the falling edge and held until the next read's falling edge |
+| CE | in | access enable, launched by the host on the rising edge and sampled as the array's latches close after the falling edge; ignored while READY is low |
+| WE | in | 1 write, 0 read, launched and sampled like CE |
+| A[3:0] | in | word address, launched and sampled like CE |
+| D[15:0] | in | write data, launched and sampled like CE |
+| Q[15:0] | out | read data, settled within the access time after the falling edge and held until the next read's latch opens, so the host captures it on the next rising edge |
 | READY | out | low from reset until the first calibration commits a code; accesses are ignored only then |
 | CAL_FAIL | out | the last calibration could not add a margin code and committed code 7 |
 | VDD, VSS | supply | one supply, 1.0 to 1.32 V |
+
+The host launches A, D, WE and CE on the rising edge and holds them until the next rising edge. They pass latches in the array that are transparent while PCHB is low, in the high half, and are sampled as PCHB rises after the falling edge, so their setup is to the falling edge and their hold is met by the host holding them to the next rising edge. The controller has no register on them: RD and WR are CE and WE gated by READY. A read has one cycle of latency, and the host's own setup margin on Q is the half period less the access time.
 
 ## Cycle
 
 | Event | Order |
 |---|---|
-| rising edge | LE falls, then the wordline of the last cycle, then PCHB, which precharges every read bitline and opens the input latches of the array |
-| high half | the registered address, enables and write data pass the input latches; in a write the write bitlines take the data |
-| falling edge | PCHB rises and closes the latches, then the selected wordline rises, then LE in a read |
+| rising edge | LE falls, then the wordline of the last cycle, then PCHB, which precharges every read bitline and opens the array's input latches; the write bitlines are released high. The host launches its inputs |
+| high half | the address, the read and write enables and, in a write cycle only, the write data pass the input latches |
+| falling edge | PCHB rises and closes the latches (the sampling edge); in a write the bitline drivers take the write bitlines to the data; then the selected wordline rises, then LE in a read |
 | low half | a read discharges the bitline through the cell's stack against the keeper and the latch passes the sense output to Q; a write flips the cell |
 
-PCHB is timed from a dummy wordline with one row's load, so the latches never open while a wordline of the last cycle is still high. LE is timed from a sense timer, a copy of a read on a bitline with 3.5 column loads, two cell stacks and two keepers on the committed code, so it opens 1.75 times a cell's discharge after the wordline at every code and corner. The ratio margin of 0.75 covers the latest of 256 cells at 5 sigma and the lowest sense trip of sixteen columns.
+PCHB is timed from a dummy wordline with one row's load, so the latches never open while a wordline of the last cycle is still high. LE is timed from a sense timer, a copy of a read on a bitline with 3.5 column loads, two cell stacks and two keepers on the committed code, on a wordline of its own with a read wordline's load, so it opens 1.75 times a cell's discharge after the wordline at every code and corner. The ratio margin of 0.75 covers the latest of 256 cells at 5 sigma and the lowest sense trip of sixteen columns. The write driver's data latch opens only in the high half of a write cycle, and its bitline drivers act only in the low half of a write, so outside a write both write bitlines stay high and no node of the write path moves.
 
 ```
           rising edge          falling edge                        rising edge
 CLK   ____/~~~~~~~~~~~~~~~~~~~~\______________________________________/~~~~
+A,D,  ==X== launched 0.13 ns after the edge, held =====================X====
+WE,CE      (setup to the falling edge)       ^ sampled as PCHB rises
 PCHB  ~~~~\_________ precharge __/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\____
 RWL   ________________________.../~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\______
 RBL   ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\_____ (a read of 1) ___________/~~~~~
 LE    ______________________________________/~~~~~~~~~~~~~~~~~~~~~\_______
-Q     ====== last read ================================X=== this read =====
+Q     ====== last read ================================X=== this read ====>
+                                                          host captures ^
 ```
 
 ## Calibration
