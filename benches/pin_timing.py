@@ -24,11 +24,15 @@ GROUPS = {"a": [f"a{bit}" for bit in range(4)], "d": ["d0", "d1"], "we": ["we"],
 
 # DATASHEET SETUP
 # ns from an input's edge to the falling clock edge, both at 50% at their
-# sources, as the datasheet gives them; CE and WE include the routed
-# controller's enable delay. Found by make pin-setup.
+# sources, as the datasheet gives them: the smallest passing setup that make
+# pin-setup found (7 steps, 46 ps), plus 0.1 ns, rounded up to 0.05 ns. CE and
+# WE also carry the routed controller's whole CE and WE to RD and WR delay
+# from the flow bench (0.287 ns at slow with the 1.0 V derate, 0.119 ns at
+# fast), although the bench's bridge already takes 0.13 ns of it. D may
+# arrive after the falling edge, since its latch closes only as PCHB rises.
 SETUP_NS = {
-    "slow_1p00V_m20C": {"a": 1.5, "d": 1.0, "we": 1.5, "ce": 1.5},
-    "fast_1p32V_85C": {"a": 1.5, "d": 1.0, "we": 1.5, "ce": 1.5},
+    "slow_1p00V_m20C": {"a": 0.1, "d": -0.5, "we": 1.35, "ce": 1.3},
+    "fast_1p32V_85C": {"a": 0.15, "d": -0.1, "we": 0.65, "ce": 0.65},
 }
 
 OLD_ROW, NEW_ROW = 5, 10          # every address bit moves between them
@@ -194,19 +198,23 @@ def probe(header, netlist, folder, image, group, setup):
 
 
 def bisect(header, netlist, folder, image, group, steps):
-    """Smallest setup that passes, to within (BISECT_HIGH - BISECT_LOW) / 2^steps."""
+    """Smallest setup that passes, to within (BISECT_HIGH - BISECT_LOW) / 2^steps,
+    with the failures and slowest read of the probe there."""
     low, high = BISECT_LOW, BISECT_HIGH
-    if probe(header, netlist, folder, image, group, high)[0]:
+    passing = probe(header, netlist, folder, image, group, high)
+    if passing[0]:
         raise SystemExit(f"pin_timing: {group.upper()} fails even at the benches' own timing")
-    if not probe(header, netlist, folder, image, group, low)[0]:
-        return low
+    result = probe(header, netlist, folder, image, group, low)
+    if not result[0]:
+        return (low,) + result
     for _ in range(steps):
         middle = (low + high) / 2
-        if probe(header, netlist, folder, image, group, middle)[0]:
+        result = probe(header, netlist, folder, image, group, middle)
+        if result[0]:
             low = middle
         else:
-            high = middle
-    return high
+            high, passing = middle, result
+    return (high,) + passing
 
 
 def main():
@@ -221,8 +229,11 @@ def main():
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             found = dict(zip(GROUPS, pool.map(lambda group: bisect(header, netlist, folder, image, group, int(steps)),
                                               GROUPS)))
-        for group, setup in found.items():
+        for group, (setup, _, _) in found.items():
             report(f"setup_{group}_ns", setup * 1e9)
+        # At the setups found, as the rows read them.
+        report("failures", sum(failures for _, failures, _ in found.values()))
+        report("q_settle_ns", measure.worst_access([settle for _, _, settle in found.values()]) * 1e9)
         return
 
     if corner not in SETUP_NS:
