@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed for faults that could be shown with a concrete case before design work began (R1 to R13), and the first cut was reviewed again by running and reading it, together with the change to the sense timing (R14 to R27). The table keeps each finding, what was changed, and the test or run that covers it. A row marked *not yet run* has its cover listed in ``signoff/pending``. A bench named in the last column was run at each of its corners with ``signoff sim`` at commit f31439e (figures in the README), and again by the clean-clone CI run of commit b178a31, which printed the same worst figures. The clean-clone CI runs of commits 96f509b, 1b4c3c1 and 1bf624b ran every bench again, with model_check, logic and flow, and printed the same figures for the benches that they share with those runs.
+The plan was reviewed for faults that could be shown with a concrete case before design work began (R1 to R13), and the first cut was reviewed again by running and reading it, together with the change to the sense timing (R14 to R27). The table keeps each finding, what was changed, and the test or run that covers it. A row marked *not yet run* has its cover listed in ``signoff/pending``. A bench named in the last column was run at each of its corners with ``signoff sim`` at commit f31439e (figures in the README), and again by the clean-clone CI run of commit b178a31, which printed the same worst figures. The clean-clone CI runs of commits 96f509b, 1b4c3c1 and 1bf624b ran every bench again, with model_check, logic and flow, and printed the same figures for the benches that they share with those runs. The landed macro was then read and run again, and the change of plan that followed (the host-launched interface, the supply-current cuts and the read-speed levers) worked through by reading and hand calculation (R28 to R43); the runs named in their last column are at commit af05a69 unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,83 @@ The plan was reviewed for faults that could be shown with a concrete case before
      - breaks the bench on a new sequence
      - Window ends may lie up to one print step past the data and are cut at the last sample.
      - test_launch_gap_window_ends_on_last_sample.
+   * - R28
+     - macro_power read 195.6 uA of the 200 uA limit on the transistors: write drivers 70.1 uA (13 in cycles without a write, from each column's PCHB inverter and data and column-select latches), PCHB 34.1, RBL restore 18.5, sense latches 12.0, sense timer 10.4 (every cycle), decoder 9.3; the periphery's drawing adds wire to every line it drives.
+     - blocks drawing the rest
+     - The write driver's data latch opens only in the high half of a write cycle (WCK); its bitline drivers act only in the low half of a write, on one buffered enable from tk_clock (WEN = WRL & (CKN | PCHB)); the per-column PCHB inverter and column-select latch are gone, so PCHB ends at the precharge gates and its driver is a third as wide; the write bitlines sit 0.24 um further from the supply tracks (15.8 against 21.7 fF each, RBL 12.2 against 11.45 fF); the sense timer runs on its own read-phase wordline TWL; LE_REP opens only during a search. The enables tried on the way are in the design failures.
+     - macro_power at typical, 142.6 uA, with each block's share from its supply probe (README, Supply current), held at 160 uA or less by the project row transistor_current. Run: ``signoff sim signoff/tomkeep.toml macro_power --corner typ_1p20V_27C`` at commit af05a69.
+   * - R29
+     - The controller's 22 access flip-flops duplicated the array's PCHB-timed latches, drew 152 of its 187 uW, and timed the pins for a host launching on the falling edge; a host launching on the rising edge with zero delay broke hold at them by 0.94 ns at slow and 0.39 ns at fast.
+     - blocks use in a system, and the 200 uA goal
+     - The host launches A, D, WE and CE on the rising edge; the array's latches sample them as PCHB rises after the falling edge. tk_ctrl keeps the synchronisers, READY, CAL_FAIL and the search; RD and WR are CE and WE gated by READY, and A and D go to the pin drivers. Every bench's inputs move 0.13 ns after the rising edge.
+     - The flow with a host launching on the rising edge at 0 to 1.0 ns: hold slack 0.116 ns at fast, setup slack 0.213 ns at slow with the 1.0 V derate, 0 route violations. pin_timing at slow and fast. The goal supply_current_total_ua, 151.9 uA. Runs: ``signoff sim`` of flow, pin_timing and macro_power at commit af05a69.
+   * - R30
+     - OpenSTA charged a flip-flop with steady data its clock pin's conditional internal-power group plus the group without a condition; without the duplicates the first cut's controller read 110.9 uA, not 155.7.
+     - a figure about 40% high
+     - A one-flop check decides it in every flow run; OpenSTA reads a Liberty copy that keeps one internal-power group a pin state, written by flow/power_groups.py into the run folder, and the flow prints both figures.
+     - The flow bench: one sg13g2_dfrbpq_1 with steady data, 19.1 and 19.2 fJ a cycle in ngspice against 51.8 and 62.4 fJ from the kit's Liberty and 20.8 and 31.4 fJ from the copy; the controller at the macro_power workload 9.33 uA from the copy and 14.60 uA as read. tests/test_flow.py holds the copy's rule. Run: ``signoff sim signoff/tomkeep.toml flow`` at commit af05a69.
+   * - R31
+     - The model and RTL swallowed X: a write with an unknown row or enable changed no row, a read with an unknown enable held Q, an unknown code read as code 7 with clean data, and an unknown REP_Q while judging counted as a flip.
+     - hides a fault
+     - The calibration's next state is written as gates, so an unknown REP_Q while judging makes the state unknown; the model writes X into every row an unknown write may hit and puts X on Q where a read with an unknown enable, row or code may reach. An unknown RST_N is still swallowed by the RTL's asynchronous-reset form, the form that synthesis maps to the kit's flip-flops; no case drives it.
+     - The logic bench's X cases (X on CE, WE, A and D in writes and reads, and on REP_Q while judging and elsewhere), each expecting X exactly where gates carry it; 0 failures over 45 cases. Run: ``signoff sim signoff/tomkeep.toml logic`` at commit af05a69.
+   * - R32
+     - A RECAL that commits the same code, every RECAL at 16 rows, was never checked, and a RECAL held high across a search and then raised again was untested.
+     - hides a fault
+     - Every search is watched edge by edge: TRIAL restarts at 0 and steps by one, CAL stays high through it, and CODE, CAL_FAIL and READY move only at the commit edge.
+     - The logic bench: seven RECALs that commit the code already there (four of them the same code), and a RECAL held through a search, lowered for one cycle and raised, which starts a second search. Run: as R31.
+   * - R33
+     - CPU time differs between machines by about 1.8 times, so a budget in CPU-s decides nothing, and a bisection in CI would eat the rest of it.
+     - blocks the budget's purpose
+     - At most 180 column_reads at typical, measured in the same session, for the whole of .ci/run with every configuration; sweeps and bisections are make targets with recorded results.
+     - The README's Run times: the clean-clone CI run against column_read at typical in the same session.
+   * - R34
+     - pin_timing's first plan could pass a setup that corrupts another word: a late address pulses the last row's WWL while the new word still reads right, and a late WE writes the data latch's stale value; the controller's CE and WE to RD and WR delay was the 0.13 ns bridge in every bench.
+     - setups too short in the datasheet
+     - Each probe writes data opposite to the last write into a new word (every address bit moving) beside an old word of the opposite data, reads both, and watches every wordline the access does not select; CE is a group of its own; the routed delay (0.287 ns at slow) is added in full to the CE and WE setups.
+     - pin_timing at the datasheet's setups at slow and fast in CI (project row pin_setup, 0 failures at commit af05a69), and ``make pin-setup`` at commit 97e4828, whose smallest passing setups the datasheet records (Pin timing).
+   * - R35
+     - The latch's held value settles 0.87 ns after LE at slow against 0.41 ns for a read of 1: its pull-up pair waits for a local LEB from a minimum inverter and charges X through two 0.3 um PMOS.
+     - costs 0.3 to 0.4 ns
+     - A wider pull-up pair and an LEB that never leads LE, or a held-value path that does not wait for it.
+     - not yet run: the read-speed work that follows changes the sense latch (signoff/pending).
+   * - R36
+     - The timer's bitline measures 4.1 to 4.5 column loads against 3.5 designed; read_order takes the smaller code in each sample, hiding code 7's sigma.
+     - costs margin, hides a tail
+     - Per-code rows on mean less 5 sigma; the trim stops where every row holds; TWL and LEB loads in column_read and read_order.
+     - not yet run: TWL now carries a read wordline's load in column_read and read_order (it crosses VDD/2 within 2 ps of RWL at slow), but the per-code rows and the trim come with the read-speed work (signoff/pending). At commit af05a69 read_order printed code 7's sigma beside code 1's: 127 and 84.9 ps at slow, 101 and 66.5 ps at sf.
+   * - R37
+     - The keeper's least unit is 75 times the leakage of fifteen stacks at fast and 85 C, and its unused SNS-gated legs cost 91 ps at slow; a much weaker unit would empty replica_cal's middle band.
+     - costs margin; could hide a keeper slip
+     - Fewer SNS-gated devices; the unit two to three times weaker at most; replica_cal fails on an empty band.
+     - not yet run (signoff/pending).
+   * - R38
+     - DWL carried an 8 fF estimate against RWL's 23.4 fF and extraction, so a timer on it would not follow a slower wordline; PCHB reaches 90% only 90 ps after RWL reaches 10% at slow.
+     - costs margin
+     - TWL with a read wordline's load and a row's driver for the timer; DWL unchanged for PCHB; a row on the precharge release.
+     - TWL built: column_read at every corner, commit af05a69. The precharge_release_ps row is not yet run (signoff/pending).
+   * - R39
+     - model_check's agreement rests on fixed delays from the same periphery, and the cell's equation never enters the figure.
+     - the model's agreement is not earned
+     - Errors on the cell's fall, the timer's fall and the sense order, each held by a row.
+     - not yet run (signoff/pending).
+   * - R40
+     - The column's Q and WD pins lie under the Metal4 bitline spines, VDD and VSS are only Metal3 labels mid-array, and NWell and pSD overhang its boundary.
+     - blocks the whole macro's drawing
+     - Pins on the bottom edge at fixed x on a free metal, supply straps on the edges, the boundary at the drawn extent.
+     - not yet run (signoff/pending).
+   * - R41
+     - The keeper, precharge and sense inverter are drawn flat in tk_column, while the timer and replica must hold their ratio to a column in the drawing.
+     - blocks matching the timer when drawn
+     - Separate drawn cells that the column, timer and replica place.
+     - not yet run (signoff/pending).
+   * - R42
+     - column_wire can't read an RC extraction (Magic splits each net into subnodes).
+     - minor
+     - Merge subnodes before summing.
+     - not yet run (signoff/pending).
+   * - R43
+     - Leaves abut at their drawn extents, so only the assembled macro can show a short or spacing error at a join.
+     - blocks the drawn macro
+     - A configuration for the assembled macro with its cheapest row, counted in the CI budget.
+     - not yet run (signoff/pending).

@@ -1,28 +1,28 @@
 # Tomkeep
 
-Tomkeep is a 16-word by 16-bit 8T SRAM macro on IHP SG13G2 (sg13_lv devices) for image-sensor line buffers. It does one read or write in every 10 ns clock from 1.0 to 1.32 V and -20 to 85 C. Each single-ended read bitline has a three-bit binary-weighted PMOS keeper, and a replica column of sixteen leaky read stacks sets the keeper code at reset and on RECAL through a small SystemVerilog controller. A sense timer, a copy of a read on a bitline of 3.5 column loads with its keepers on the same code, opens the sense latches, so the read margin is a ratio that follows the code. The read column is drawn, and every bench that holds a column simulates its extraction.
+Tomkeep is a 16-word by 16-bit 8T SRAM macro on IHP SG13G2 (sg13_lv devices) for image-sensor line buffers. It does one read or write in every 10 ns clock from 1.0 to 1.32 V and -20 to 85 C. The host launches the address, data and enables on the rising edge, and the array's own latches sample them as the clock falls, so the controller holds no access register. Each single-ended read bitline has a three-bit binary-weighted PMOS keeper, and a replica column of sixteen leaky read stacks sets the keeper code at reset and on RECAL through a small SystemVerilog controller. A sense timer, a copy of a read on a bitline of 3.5 column loads with its keepers on the same code, opens the sense latches, so the read margin is a ratio that follows the code. The read column is drawn, and every bench that holds a column simulates its extraction.
 
 ```
-        A[3:0] D[15:0] WE CE RECAL RST_N              CLK
-             |                                         |
-     +-------v----------------+  REP_Q   +-------------v---+
-     | tk_ctrl (RTL)          |<---------| tk_replica      |
-     | input registers        |  TRIAL   | 16 leaky stacks |
-     | calibration search     |--------->| keeper + sense  |
-     +--+------+-----+-----+--+          +-----------------+
-        |ROW_A |RD,WR|WD   |CODE            ^ PCHB, LE_REP
-   tk_ctrl_driver / tk_code_driver          |
-        |      |     |     |KB       +------+--------+
-   +----v----+ |     |     |         | tk_clock      |<-- CLK
-   |tk_decoder|<-----+-----+---------| dummy wordline|
-   +----+----+ RD_PH, WR_PH, PCHB    +--+---------^--+
-        |                          DWL  |         | TSNS -> LE
-        |                       +-------v---------+--+
-        |                       | tk_sense_timer (KB)|
-        |                       +--------------------+
-        | RWL[15:0], WWL[15:0]
+     WE CE RECAL RST_N                                    CLK
+          |                                                |
+     +----v------------------+  REP_Q   +------------------v--+
+     | tk_ctrl (RTL)         |<---------| tk_replica          |
+     | READY gating of CE,WE |  TRIAL   | 16 leaky stacks     |
+     | calibration search    |--------->| keeper + sense      |
+     +--+-----+--------+-----+          +---------------------+
+        |RD,WR |CAL    |CODE                   ^ PCHB, LE_REP
+   tk_ctrl_driver     tk_code_driver           |
+        |      |       |KB          +----------+-----------+
+  A[3:0]|      +-------|----------->| tk_clock             |<-- CLK
+  pin   |              |            | dummy wordline, TWL, |
+  drivers  RD_PH, WR_PH, PCHB       | WEN, WCK, LE         |
+   +----v-----+<--------------------+--+--------------^----+
+   |tk_decoder|                    TWL |              | TSNS -> LE
+   +----+-----+                    +---v--------------+---+
+        |                          | tk_sense_timer (KB)  |
+        | RWL[15:0], WWL[15:0]     +----------------------+
    +----v--------------------------------------------+
-   | tk_array: 16 x tk_column                        |
+   | tk_array: 16 x tk_column                        |<-- D[15:0] (pin drivers)
    |   16 x tk_bitcell, tk_write_driver,             |
    |   tk_pch_keeper (KB[2:0]), tk_sense_latch       |--> Q[15:0]
    +-------------------------------------------------+
@@ -30,49 +30,51 @@ Tomkeep is a 16-word by 16-bit 8T SRAM macro on IHP SG13G2 (sg13_lv devices) for
 
 ## Results
 
-Figures at the typical corner (tt, 1.2 V, 27 C) unless the row names another corner; the column *every corner* gives the worst of the five corners. Rows of the bitcell are taken at 1.0 V at both ends of the temperature range over 40 fixed-seed mismatch samples, as the specification asks. *Extracted column* means the drawn read column after extraction (capacitance only) driven by the schematic decoder, clock, sense timer and replica; *schematic* means transistor blocks with estimated wire loads. The figures come from `signoff sim signoff/tomkeep.toml BENCH --corner CORNER`, one bench at one corner, at commit f31439e (2026-12-25), except the model rows, which come from `signoff sim signoff/tomkeep.toml model_check` at commit 3deae71, the logic and flow rows, from `signoff sim signoff/tomkeep.toml logic flow` at commit 392338f, and four benches; read_order at slow comes from the CI run of commit b178a31, which differs from f31439e in its documents and deck comments only, and three benches whose decks and cells have not changed since their runs: read_spread and array_standby at commit e8c42c1, and the bitcell rows at commit ab0c1d4 (`--samples 40`). The rows of the drawn column come from `signoff run signoff/column.toml` at the same commit.
+Figures at the typical corner (tt, 1.2 V, 27 C) unless the row names another corner; the column *every corner* gives the worst of the five corners. Rows of the bitcell are taken at 1.0 V at both ends of the temperature range over 40 fixed-seed mismatch samples, as the specification asks. *Extracted column* means the drawn read column after extraction (capacitance only) driven by the schematic decoder, clock, sense timer and replica; *schematic* means transistor blocks with estimated wire loads. The figures come from `signoff sim signoff/tomkeep.toml BENCH --corner CORNER`, each bench at each of its corners, at commit af05a69 (2026-12-26), and the rows of the drawn column from `signoff run signoff/column.toml` at the same commit, except three benches whose decks and cells have not changed since their runs: read_spread and array_standby at commit e8c42c1, and the bitcell rows at commit ab0c1d4 (`--samples 40`).
 
 | Row | Limit | Figure | From | Bench | Every corner | State |
 |---|---|---|---|---|---|---|
-| pattern_typical: checkerboard and inverse over 256 bits, calibration through d_cosim | 0 errors at typical | 0 errors (code 1, access 1.61 ns) | extracted column | macro_pattern, typ | | met |
-| pattern_corners: the same at every corner | 0 errors | 0 errors | extracted column | macro_pattern | 0 errors and code 1 at all five corners; access 3.81 ns at slow | met |
-| read_access: clock edge to latched data | 5 ns | 1.61 ns | extracted column | column_read, typ | 3.73 ns at slow | met |
-| rbl_droop: one evaluation window after calibration, worst-case data | 150 mV at fast | 14.8 mV at fast (12.1 mV at typical) | extracted column | column_read, fast | | met |
+| pattern_typical: checkerboard and inverse over 256 bits, calibration through d_cosim | 0 errors at typical | 0 errors (code 1, access 1.67 ns) | extracted column | macro_pattern, typ | | met |
+| pattern_corners: the same at every corner | 0 errors | 0 errors | extracted column | macro_pattern | 0 errors and code 1 at all five corners; access 3.85 ns at slow | met |
+| read_access: clock edge to latched data | 5 ns | 1.66 ns | extracted column | column_read, typ | 3.84 ns at slow | met |
+| rbl_droop: one evaluation window after calibration, worst-case data | 150 mV at fast | 14.8 mV at fast (12.2 mV at typical) | extracted column | column_read, fast | | met |
 | write_trip_margin: worst of 40 at 1.0 V | at least 150 mV | 269.5 mV | schematic | write_trip, typ | 217.4 mV at slow, -20 C | met |
 | hold_snm: worst of 40 at 1.0 V | at least 180 mV | 344.1 mV | schematic | hold_snm, typ | 316.2 mV at fast, 85 C | met |
 | write_at_0v9 (stretch): every sample writes at 0.9 V | at least 0 mV | 209.4 mV | schematic | write_trip, typ | 157.3 mV at slow, -20 C | printed, gates nothing |
 | array_standby | 3 uA at fast | 0.86 uA at fast | schematic | array_standby, fast | | met |
-| active_current: alternating reads and writes at 100 MHz | 200 uA at typical | 195.6 uA, transistors only | extracted column | macro_power, typ | | met on the transistors; with the controller see the goal below |
-| model_access: real-number model against the extracted column | 15% | 2.87% | model against extracted column | model_check, typ | 3.20% at sf | met |
-| logic_bench: controller around the model, RECAL at ten offsets, calibration cases, reset at six phases | 0 failures | 0 | RTL and model (Icarus) | logic (commit 392338f) | | met |
-| logic_reset: controller outputs unknown after reset | 0 | 0 | RTL (Icarus) | logic (commit 392338f) | | met |
-| flow_violations, flow_setup_slack, flow_hold_slack: controller through the stock OpenROAD flow, slow and fast, 5% derate and 1.273 for 1.0 V | 0 markers, slack at least 0 | 0; 1.51 ns (slow); 0.123 ns (fast) | routed controller | flow (commit 392338f) | | met |
-| controller_current (project, stretch): routed controller at the macro_power workload | 40 uA (the architecture's budget) | 155.7 uA | routed controller, typical library | flow (commit 392338f) | | printed, gates nothing |
-| supply_current_total_ua (project goal): macro_power plus the routed controller | 200 uA | 351.3 uA | extracted column and routed controller | macro_power, flow | | pending: out of reach, three recorded attempts |
-| launch_gap (project): last wordline below 10% to the first move of latched address or data | at least 0 ns | 0.22 ns | extracted column | macro_pattern, typ | 0.15 ns at fast | met |
+| active_current: alternating reads and writes at 100 MHz | 200 uA at typical | 142.6 uA, transistors only | extracted column | macro_power, typ | | met; with the controller see the goal below |
+| transistor_current (project): the same figure, with room for the controller and the periphery's drawn wire | at most 160 uA | 142.6 uA | extracted column | macro_power, typ | | met |
+| model_access: real-number model against the extracted column | 15% | 3.83% | model against extracted column | model_check, typ | 5.80% at sf | met |
+| logic_bench: controller around the model, 45 cases | 0 failures | 0 | RTL and model (Icarus) | logic | | met |
+| logic_reset: controller outputs unknown after reset | 0 | 0 | RTL (Icarus) | logic | | met |
+| flow_violations, flow_setup_slack, flow_hold_slack: controller through the stock OpenROAD flow, slow and fast, 5% derate and 1.273 for 1.0 V, a host launching on the rising edge | 0 markers, slack at least 0 | 0; 0.213 ns (slow); 0.116 ns (fast) | routed controller | flow | | met |
+| controller_current (project, stretch): routed controller at the macro_power workload | 40 uA (the architecture's budget) | 9.33 uA (14.60 uA from the kit's Liberty as read) | routed controller, typical library | flow | | met |
+| supply_current_total_ua (project goal): macro_power plus the routed controller | 200 uA | 151.9 uA | extracted column and routed controller | macro_power, flow | | met |
+| launch_gap (project): last wordline below 10% to the first move of latched address, data or write enable | at least 0 ns | 0.112 ns | extracted column | macro_pattern, typ | 0.088 ns at fast | met |
+| pin_setup (project): A, D, WE and CE each at the datasheet's setup, old and new word read back, other wordlines watched | 0 failures at slow and fast | 0 and 0 | extracted column | pin_timing, slow and fast | | met |
 | calibration_code, calibration_flag (project): committed code and CAL_FAIL against the open-loop sweep, three REP_WL levels | 0 | 0 and 0 | schematic | replica_cal, typ | 0 and 0 at every corner | met |
-| sense_order (project): latest SNS through VDD/2 to LE through VDD/2 on reads of 1 | above 0 ps | 288 ps | extracted column | column_read, typ | 210 ps at fast | met |
-| code7_errors, code7_access, code7_sense_order (project): the column read at keeper code 7, committed by the controller | 0 errors, 5 ns, above 0 ps | 0, 1.78 ns, 313 ps | extracted column | column_code7, typ | 0 errors; 4.13 ns at slow; 210 ps at fast | met |
+| sense_order (project): latest SNS through VDD/2 to LE through VDD/2 on reads of 1 | above 0 ps | 321 ps | extracted column | column_read, typ | 243 ps at fast | met |
+| code7_errors, code7_access, code7_sense_order (project): the column read at keeper code 7, committed by the controller | 0 errors, 5 ns, above 0 ps | 0, 1.83 ns, 346 ps | extracted column | column_code7, typ | 0 errors; 4.22 ns at slow; 247 ps at fast | met |
 | timer_margin (project): the ratio margin that the mismatch spread asks for | at most 0.75 | 0.725 at slow (mean of 3 samples) | schematic | read_spread, slow and sf | 0.693 at sf | met |
-| read_order_mean_*, read_order_sigma_* (project): sense order under mismatch, 40 samples, codes 1 and 7 | mean at least 650 and sigma at most 130 ps at slow; 450 and 90 ps at sf | 867.4 and 99.1 ps at slow | extracted column | read_order, slow and sf | 609.2 and 73.5 ps at sf | met |
-| rbl_discharge (column): RWL15 to RBL at VDD/2, keeper at code 7 | at most 0.9 ns | 0.418 ns | extracted column | column_rbl, typ | 0.837 ns at slow | met |
-| tie_distance, metal1_wide_space, metal3_wide_space, track_order, array_edges, abutment_drc, column_wire (column) | 20 um; 0.22 um; 0.24 um; 0; 0; 0; 5% | 3.66 um; 2.38 um; 0.24 um; 0; 0; 0; 0.31% | drawn column | rules, abutment, column_wire | | met |
+| read_order_mean_*, read_order_sigma_* (project): sense order under mismatch, 40 samples, codes 1 and 7 | mean at least 650 and sigma at most 130 ps at slow; 450 and 90 ps at sf | 926.4 and 92.5 ps at slow | extracted column | read_order, slow and sf | 649.5 and 73.3 ps at sf | met |
+| rbl_discharge (column): RWL15 to RBL at VDD/2, keeper at code 7 | at most 0.9 ns | 0.426 ns | extracted column | column_rbl, typ | 0.855 ns at slow | met |
+| tie_distance, metal1_wide_space, metal3_wide_space, track_order, array_edges, abutment_drc, column_wire (column) | 20 um; 0.22 um; 0.24 um; 0; 0; 0; 5% | 3.66 um; 2.38 um; 0.48 um; 0; 0; 0; 0.36% | drawn column | rules, abutment, column_wire | | met |
 
-The rows of the column are in `signoff/column.toml`, a configuration of kind analog that also holds the drawn column to zero DRC errors, an LVS match and its extraction; `signoff run signoff/column.toml` ends SIGNOFF PASS. A row marked *pending* is listed, with its reason, in `signoff/pending`.
+The rows of the column are in `signoff/column.toml`, a configuration of kind analog that also holds the drawn column to zero DRC errors, an LVS match and its extraction; `signoff run signoff/column.toml` ends SIGNOFF PASS. A row marked *pending* is listed, with its reason, in `signoff/pending`, which also lists the design review's fixes that are not built yet.
 
 ## Read path at the corners
 
-LE is timed by a sense timer, a copy of a read on a bitline with 3.5 column loads, two cell stacks and two keepers on the committed code, so it opens 1.75 times a cell's discharge after the wordline at every code and corner. The ratio margin r = 0.75 covers the latest of 256 cells at 5 sigma against the timer's two stacks and the sense trip of the latest of sixteen columns against the timer's copy. column_code7 lets the controller commit code 7 itself (the replica's REP_WL at VDD, with CAL_FAIL), which answers what a keeper sized for the fast hot corner would cost a slow cold read: 0.40 ns at slow and 0.37 ns at sf. Figures on the extracted column (`signoff sim`, commit f31439e):
+LE is timed by a sense timer, a copy of a read on a bitline with 3.5 column loads, two cell stacks and two keepers on the committed code, so it opens 1.75 times a cell's discharge after the wordline at every code and corner. The timer's stacks sit on a wordline of their own (TWL), a copy of a row's NAND3 and driver on the read phase with a read wordline's load, so the timer's bitline discharges only in reads and its wordline rises as late as a real row's. The ratio margin r = 0.75 covers the latest of 256 cells at 5 sigma against the timer's two stacks and the sense trip of the latest of sixteen columns against the timer's copy. column_code7 lets the controller commit code 7 itself (the replica's REP_WL at VDD, with CAL_FAIL), which answers what a keeper sized for the fast hot corner would cost a slow cold read: 0.39 ns at slow and 0.40 ns at sf. Figures on the extracted column (`signoff sim`, commit af05a69):
 
 | Corner | access at the committed code (ns) | access at code 7 (ns) | sense order at the committed code and code 7 (ps) | droop (mV) | access in the whole macro (ns) |
 |---|---|---|---|---|---|
-| typ 1.2 V 27 C | 1.61 | 1.78 | 288 and 313 | 12.1 | 1.61 |
-| slow 1.0 V -20 C | 3.73 | 4.13 | 888 and 936 | 8.7 | 3.81 |
-| fast 1.32 V 85 C | 1.13 | 1.23 | 210 and 210 | 14.8 | 1.11 |
-| sf 1.0 V -20 C | 2.72 | 3.09 | 622 and 648 | 10.2 | 2.76 |
-| fs 1.0 V 85 C | 2.48 | 2.73 | 481 and 498 | 7.4 | 2.49 |
+| typ 1.2 V 27 C | 1.66 | 1.83 | 321 and 346 | 12.2 | 1.67 |
+| slow 1.0 V -20 C | 3.84 | 4.22 | 932 and 976 | 8.8 | 3.85 |
+| fast 1.32 V 85 C | 1.14 | 1.24 | 243 and 247 | 14.8 | 1.15 |
+| sf 1.0 V -20 C | 2.75 | 3.15 | 659 and 710 | 10.5 | 2.81 |
+| fs 1.0 V 85 C | 2.55 | 2.81 | 526 and 537 | 7.8 | 2.59 |
 
-column_read loads every shared line as the array does, and at the same solver settings its access lies within 81 ps (2.1%) of macro_pattern's at every corner. The read takes longer than the architecture's 2.5 ns budget at slow. In column_read at slow (commit f31439e) the wordline crosses VDD/2 0.96 ns after the falling clock, the bitline crosses VDD/2 0.68 ns later, the timer's bitline 1.16 ns after the dummy wordline (1.71 times the cell's), LE rises 0.75 ns after the timer's bitline, and Q settles 0.41 ns after LE on a read of 1 but 0.87 ns after it on a read of the held value, where the latch's series PMOS pair charges the output stage. The latch and the LE path are the levers for a faster read; the 5 ns limit is met with 0.87 ns to spare at code 7.
+Against the read of commit f31439e, where the timer's stacks sat on the dummy wordline with its 8 fF wire estimate, the access at slow grew from 3.73 to 3.84 ns and the sense order from 888 to 932 ps, since the timer now waits for a wordline as slow as a real row's. column_read loads every shared line as the array does, and its access lies within 60 ps of macro_pattern's at every corner. The read takes longer than the architecture's budget at slow; the latch's held-value path, the timer's load and the keeper's legs are the levers, and the 5 ns limit is met with 0.78 ns to spare at code 7.
 
 ## Crossings
 
@@ -80,21 +82,44 @@ column_read loads every shared line as the array does, and at the same solver se
 
 ## Calibration at the corners
 
-At 16 rows the replica's leakage is far below one keeper unit, so the search stops at the first trial and commits code 1; column_read and macro_pattern committed code 1 at all five corners. replica_cal shows the loop moving. With REP_WL at 0, at a level found per corner and at VDD, the committed code and CAL_FAIL equalled the open-loop sweep at every corner, with CAL_FAIL only at VDD (schematic, replica_cal at each corner, commit f31439e):
+At 16 rows the replica's leakage is far below one keeper unit, so the search stops at the first trial and commits code 1; column_read and macro_pattern committed code 1 at all five corners. The replica's latch opens only in the cycles of a search (CAL from the controller), so REP_Q holds between searches. replica_cal shows the loop moving. With REP_WL at 0, at a level found per corner and at VDD, the committed code and CAL_FAIL equalled the open-loop sweep at every corner, with CAL_FAIL only at VDD (schematic, replica_cal at each corner, commit af05a69):
 
 | Corner | Codes at REP_WL 0, middle, VDD | Middle REP_WL | code_error | calfail_error |
 |---|---|---|---|---|
-| typ 1.2 V 27 C | 1, 3, 7 | 408.4 mV | 0 | 0 |
-| slow 1.0 V -20 C | 1, 6, 7 | 531.3 mV | 0 | 0 |
-| fast 1.32 V 85 C | 1, 3, 7 | 290.0 mV | 0 | 0 |
-| sf 1.0 V -20 C | 1, 4, 7 | 485.4 mV | 0 | 0 |
-| fs 1.0 V 85 C | 1, 4, 7 | 326.7 mV | 0 | 0 |
+| typ 1.2 V 27 C | 1, 3, 7 | 409.0 mV | 0 | 0 |
+| slow 1.0 V -20 C | 1, 6, 7 | 532.2 mV | 0 | 0 |
+| fast 1.32 V 85 C | 1, 3, 7 | 291.3 mV | 0 | 0 |
+| sf 1.0 V -20 C | 1, 6, 7 | 500.0 mV | 0 | 0 |
+| fs 1.0 V 85 C | 1, 4, 7 | 327.6 mV | 0 | 0 |
 
 ## Supply current
 
-macro_power reads 195.6 uA at typical on the transistors alone (macro_power, commit f31439e), against 102.7 uA on the schematic column before the sense timer and the drawing. The clock, precharge and sense timer draw 73 uA in a cycle without an access (the run at commit e8c42c1); a read adds about 140 uA and a write about 100 uA. The drawn column's wire is the largest part of the rise: 10.45 fF of PCHB and 21.7 fF on each write bitline a column, against the 8 fF estimates of the first cut, and the timer's bitline discharges in every cycle.
+macro_power reads 142.6 uA at typical on the transistors (commit af05a69), against 195.6 uA at commit f31439e. The bench moves every block's supply pins onto a node of their own, fed from VDD through a 0 V source, in copies of the extracted column, the clock block and the macro's netlist written into its run folder, so one run gives the total and each block's share:
 
-The routed controller adds 155.7 uA at the same workload (186.8 uW at the typical library and 1.2 V, from a gate-level run of the routed netlist on macro_power's accesses; `signoff sim signoff/tomkeep.toml flow`, commit 392338f). Its 42 registers take 152.4 uW of it, because every cycle of that workload is an access and the write data alternates between all zeros and all ones. The macro therefore draws 351.3 uA against the specification's 200 uA, and the project's goal on the sum (supply_current_total_ua) stands on the pending list. The cuts made and tried in the controller are in the design failures, "Controller current over the macro's budget". Since the transistors alone leave the controller 4.4 uA, the sum can only come near 200 uA with a much smaller transistor share as well: a shorter PCHB spine and lighter write bitlines in the drawing, and a timer wordline taken from the read phase, so that the timer discharges only in reads.
+| Block | uA |
+|---|---|
+| write drivers (sixteen columns) | 35.7 |
+| RBL restore (precharge devices) | 16.9 |
+| decoder and its address latches | 14.5 |
+| write enable and data latch clocks (tk_clock) | 13.2 |
+| sense latches | 11.3 |
+| dummy phase, dummy wordline and timer wordline | 11.0 |
+| LE driver | 8.4 |
+| clock buffer, phases, access latches and LE_REP | 8.3 |
+| PCHB driver | 8.3 |
+| sense timer | 5.4 |
+| pin drivers of A and D | 4.2 |
+| cells | 3.0 |
+| keepers | 2.1 |
+| controller output drivers | 0.7 |
+| replica, and the wire's coupling to VDD | -0.5 |
+| transistors in all | 142.6 |
+| routed controller (flow, typical library at 1.2 V) | 9.3 |
+| macro in all | 151.9 |
+
+The cuts against f31439e: the write driver's data latch opens only in the high half of a write cycle, its bitline drivers act only in the low half of a write, from one buffered enable (WEN = WRL & (CKN | PCHB)) that opens at the falling edge and releases the bitlines once the wordlines are down, and the per-column PCHB inverter and column-select latch are gone, so PCHB ends at the precharge gates (1.51 fF of wire a column against 10.45 fF) and its driver is a third as wide. The write bitlines moved 0.24 um off the supply tracks (15.8 fF of wire each against 21.7 fF, RBL 12.2 fF against 11.45 fF). The sense timer's bitline discharges only in reads, and the replica's latch opens only during a search. The design failures hold the enables tried for the write drivers on the way.
+
+The controller has no access registers any more. Its 20 flip-flops are the synchronisers and the calibration state, which run on a clock gate outside a search, so at the macro_power workload it draws 11.2 uW, 9.3 uA at 1.2 V, from a gate-level run of the routed netlist read by OpenSTA with a Liberty copy that keeps one internal-power group a pin state (`signoff sim signoff/tomkeep.toml flow`, commit af05a69). The kit's Liberty as read gives 14.6 uA, because OpenSTA adds a clock pin's unconditioned internal-power group to its conditional ones. The flow bench decides between the two on one sg13g2_dfrbpq_1 clocked with steady data: ngspice on the kit's netlist gives 19.1 fJ a cycle (D = 0) and 19.2 fJ (D = 1), OpenSTA 51.8 and 62.4 fJ from the Liberty as read and 20.8 and 31.4 fJ from the copy, so the copy stands.
 
 ## Drawn column
 
@@ -145,6 +170,7 @@ The whole of CI is over its budget of 9,000 CPU-s on this machine, on two cores 
 | The drawn column, `build/gds/tk_column.gds` | `make layout` |
 | Each block's shortest bench at the crossings of the ranges, outside CI, into `doc/crossings.md` | `make crossings` |
 | The real-number model's keeper code and access against rows and temperature at slow and fast, outside CI, into `model/sweep.csv` and `doc/img/model_code.png` | `make model-sweep` |
+| Each input group's smallest passing setup to the falling edge at slow and fast, by a bisection of seven pin_timing probes, outside CI (`JOBS=4` runs the four groups side by side) | `make pin-setup` |
 
 Both main commands do their own set-up: they install the Python packages that the project imports (numpy, spicelib, pytest and gdstk, by name from the registry), build the controller image and draw the column. `make test` also writes the generated files, runs the tests with pytest, and then `signoff run` on each configuration in `signoff/`. CI calls it through `.ci/run`, which installs the system packages first.
 
@@ -155,7 +181,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 ## Design notes
 
 - No block contains a feedback amplifier or a self-biased circuit, so the specification's stability and start-up rows have nothing to show here.
-- The controller runs inside ngspice through d_cosim with Icarus Verilog. Its outputs reach the analog blocks through transistor drivers (tk_ctrl_driver, and tk_code_driver for the keeper codes), and the bridges switch 0.13 ns after the clock edge.
+- The controller runs inside ngspice through d_cosim with Icarus Verilog. Its outputs reach the analog blocks through transistor drivers (tk_ctrl_driver, and tk_code_driver for the keeper codes), and the bridges switch 0.13 ns after their input. Every bench's host inputs move 0.13 ns after the rising edge through 100 ohm, so RD and WR follow CE and WE 0.26 ns after it; the routed controller's own CE and WE to RD and WR delay is 0.287 ns at slow with the 1.0 V derate, and the datasheet's CE and WE setups carry it in full.
 - ngspice raw files are read with spicelib, which reads the binary format, behind the small checks in `tomkeep/raw.py`.
 - Mixed-signal decks set `xtrtol` to 10, because ngspice otherwise drops the truncation tolerance to 1 as soon as an XSPICE device is present, which slows the analog part for no gain in accuracy.
 - Every MOS carries its junction areas as contacted diffusions 0.34 um long on each side (as = w x 0.34 um, ps = 2 (w + 0.34 um)), the rule of the sizing tables. Wire loads outside the drawn column are capacitors labelled as estimates beside each one. The drawn column's own wire comes from its extraction, and the column benches hang the per-column extracted wire of the columns that they leave out on each shared line; the column_wire row of `signoff/column.toml` holds those figures, and the bitline estimates of the sense timer and the replica, within 5% of the extraction.
@@ -170,8 +196,8 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `cells/` | one SPICE subcircuit per block; `levels.py` writes the column, array and macro levels |
 | `rtl/` | `tk_ctrl.sv` and the single-vector wrapper for d_cosim |
 | `model/` | the real-number SystemVerilog model (`tk_macro.sv`) and its sweep against rows and temperature |
-| `flow/` | the controller's OpenROAD flow: configuration, constraints, the 1.0 V derate run, the gate-level power run and the figures |
-| `benches/` | ngspice decks, the replica_cal, model_check, logic and column_wire command benches (the logic testbenches in `benches/logic/`), `decks.py`, which writes the regular decks, and the crossings script with its corners |
+| `flow/` | the controller's OpenROAD flow: configuration, constraints, the 1.0 V derate run, the pin drivers' gate load, the one-flop power check and the Liberty copy with one internal-power group a pin state, the gate-level power run and the figures |
+| `benches/` | ngspice decks, the replica_cal, model_check, macro_power (with its supply probe), pin_timing, logic and column_wire command benches (the logic testbenches in `benches/logic/`), `decks.py`, which writes the regular decks, and the crossings script with its corners |
 | `layout/` | the column's gdstk script, its rule script, the abutment check and the picture's generator |
 | `tomkeep/` | measurements, raw-file reader, access schedule and bench posts |
 | `sizing/` | gm/ID, device and FO4 tables from ngspice sweeps, with their generator |

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first cut, with its cause and the fix that landed.
+Each entry is a failure met while building the macro, with its cause and the fix that landed.
 
 ## Read outputs stuck between the rails
 
@@ -182,3 +182,26 @@ The first flow run of the controller at the macro_power workload (a gate-level r
 - The write data in the kit's latches (sg13g2_dllrq_1), transparent while the write-gated clock is low: 154.3 uW (128.6 uA). It was dropped, because macro_pattern at slow then read 240 wrong bits. WD followed D from the falling edge, exactly when the array's input latches close as PCHB rises (221 to 627 ps after the clock falls at the corners), so back-to-back writes of opposite data stored the next word. Only a flip-flop launches WD half a cycle away from both the host's edge and the array's.
 
 What remains at 186.8 uW is 82.2 uW in the write-data registers, 39.9 uW in the address registers, 19.8 uW in RD and WR, 10.5 uW in the two free-running RECAL stages, 26.5 uW in the clock tree and 8.1 uW in the clock gates (the breakdown of the 189.2 uW run). None of it is idle power at this workload. For one sg13g2_dfrbpq_1 with a running clock and steady data, OpenSTA reports 63 fJ a cycle where the Liberty's matching conditional table holds 32 fJ and ngspice on the kit's netlist gives about 23 fJ, so the registers' share may be about twice what the cells draw. Even at half, the controller's share is far over the 4.4 uA that the transistors leave, so the goal on the sum stays open with the figure of the last run.
+
+## Write bitlines driven with the last write's data
+
+The first cut of the lean write path enabled the bitline drivers from the latched WR alone (WEN = WRL), as the column-select latch had. macro_power at typical then read 158.7 uA, 49.9 uA of it in the write drivers, and the charge drawn in each half cycle showed 23 to 41 fC a column in the high half of every write, on top of the bitline's restore in the read after it. WEN rose with the latches' opening, while the data latch still held the last write's data, so in a write of opposite data each column first took the other bitline down and back up. Narrowing the drivers' WEN-gated PMOS from 0.6 to 0.3 or 0.15 um, tried first on the idea of a crowbar current, changed nothing (158.5 and 159.2 uA on copies of the run's netlist).
+
+WEN = WRL & PCHB, so that the drivers acted only once the data latch had closed, read 151.2 uA, but a 0.6 mA burst of about 200 fC followed every falling edge: WEN now rose with the write wordline, and the written cell's pull-down fought the bitline on its high side until the other bitline had fallen. WEN = WRL & CKN, four stages ahead of the wordline, cut that to 86 fC (148.1 uA), but released the bitlines at the rising edge while the wordline was still up, which added about 4 fC a column to the restore. WEN = WRL & (CKN | PCHB) opens at the falling edge and releases the bitlines as PCHB falls, after the wordlines: 145.7 uA, and 142.6 uA with the PCHB driver sized for its lighter line (3 um against 9 um; edges still faster than the first drawing's at 250 fF), from `signoff sim signoff/tomkeep.toml macro_power --corner typ_1p20V_27C` at commit 42801cd.
+
+## Replica droop taken in every cycle
+
+Once LE_REP opened only during a search, column_read's post stopped with "latch never opened": it measured the replica's droop in the evaluation window of every read, which no longer exists. The replica floats only in the cycles of the search, so the post now takes its droop in the cycles before the first access in which LE_REP rises.
+
+## Keeper units missed by the supply probe
+
+The first macro_power run with a supply probe stopped on an extracted keeper device with no block: Magic names only one keeper unit's series node after the schematic (xpk_k0) and the others by position (net_1_005_n3_9). A keeper device is now also known by its KB gate, or by an SNS gate between RBL and a third net, and the probe still fails on any device that no rule takes.
+
+## Work of the host-launched interface met while building it
+
+- The column's WCK and WCKB tracks, each reached by straight Metal2 stubs, found no route, because the data latch's two clocked inverters take the clocks on opposite sides at the same x; one short Metal4 spine for each clock serves instead. Moving the write bitlines' spines with their tracks ran WBL into the WCK spine, so the spines stay and a Metal3 turn below RBL's end joins them.
+- The moved write-bitline tracks left the bitcell's Metal2 jog under the 0.144 um2 minimum area (32 violations in the column, 96 in the abutment check); the jog grows away from RBL to 0.50 um. The write-bitline positions measured before that fix read 0.5 to 0.8 fF low and were all extracted again. Positions from 0.36 um on brought the WBLB jog too close to RBL's via (M2.b).
+- The one-flop power check's OpenSTA session stopped with ORD-2010 until the platform's technology and cell LEF were read first, and its ngspice run took 18 s at a 1 ps step; 5 ps moves the energy by under 0.2%.
+- A first SDC held every array output to the rising edge, which made WE to RD the worst hold path (0.029 ns at fast) beyond the repair's 0.05 ns margin; RD, WR and CAL now hold to the falling edge, where their latches close.
+- With a clock tree on the free clock, which feeds only the two RECAL stages and the clock gate, the controller drew 17.5 uW; without it, 11.2 uW.
+- The logic bench's X case with READY low left X on the host's inputs after READY rose, so X writes hit every row; the model and the bench's copy agreed, so it passed until a mutant of the model showed it. An idle cycle now follows the X cycles.
