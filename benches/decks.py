@@ -256,6 +256,26 @@ def static_loads(others, rows):
 
 # COLUMN
 
+def two_columns():
+    """Columns 0 and 1 of the array on the row lines and every shared line."""
+    return "\n".join(
+        f"XCOL{c} {bus('rwl', ROWS)}\n+ {bus('wwl', ROWS)}\n+ pchb kb2 kb1 kb0 sense_le wdi{c} wen wck wckb q{c} vdd 0 tk_column"
+        for c in (0, 1))
+
+
+def other_column_gates(row, others):
+    """The gates of the columns `others` on the lines that switch in a read and a write of `row`."""
+    return "\n".join(f"XRG{c} rwl{row} pchb sense_le vdd column_read_gates\n"
+                      f"XWG{c} wwl{row} wen wck wckb vdd column_write_gates" for c in others)
+
+
+def column_nets():
+    """Every bench net that a column's wire lies on, keyed by the column line that it is."""
+    nets = {f"{kind}wl{r}": f"{kind}wl" for r in range(16) for kind in "rw"}
+    nets.update(pchb="pchb", sense_le="le", wen="wen", wck="wck", wckb="wckb", kb2="kb2", kb1="kb1", kb0="kb0")
+    return nets
+
+
 def timing_and_decoder(write="wri", search="cali"):
     """tk_clock, tk_sense_timer and the schematic decoder on the driven address
     ai3..ai0, with the write enable on the net `write` and the search on `search`."""
@@ -290,14 +310,10 @@ def column_read(rep_wl=None):
     data = "\n".join(f"XDD{i} d{i} wdi{i} vdd 0 tk_ctrl_driver" for i in range(2))
     code = "\n".join(f"XDK{i} code{i} kb{i} vdd 0 tk_code_driver" for i in range(3))
     trial = "\n".join(f"XDT{i} trial{i} tkb{i} vdd 0 tk_code_driver" for i in range(3))
-    columns = "\n".join(
-        f"XCOL{c} {bus('rwl', ROWS)}\n+ {bus('wwl', ROWS)}\n+ pchb kb2 kb1 kb0 sense_le wdi{c} wen wck wckb q{c} vdd 0 tk_column"
-        for c in (0, 1))
+    columns = two_columns()
     others = range(2, 16)
-    gates = "\n".join(f"XRG{c} rwl{row} pchb sense_le vdd column_read_gates\n"
-                      f"XWG{c} wwl{row} wen wck wckb vdd column_write_gates" for c in others)
-    nets = {f"{kind}wl{r}": f"{kind}wl" for r in range(16) for kind in "rw"}
-    nets.update(pchb="pchb", sense_le="le", wen="wen", wck="wck", wckb="wckb", kb2="kb2", kb1="kb1", kb0="kb0")
+    gates = other_column_gates(row, others)
+    nets = column_nets()
     if rep_wl is None:
         replica, title = "XREP 0 pchb tkb2 tkb1 tkb0 le_rep rep_q vdd 0 tk_replica", "tomkeep column read with worst-case data"
     else:

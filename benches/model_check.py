@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT / "layout"))
 from tomkeep import command, measure, raw, schedule  # noqa: E402
 from tomkeep.post import check_reads, clock_fall, report  # noqa: E402
 from column_wire import value as capacitance  # noqa: E402
-from decks import (RELTOL, ROWS, STEP, TRTOL, bus, clock_source, gate_loads, level, mos, ns,  # noqa: E402
-                   static_loads, timing_and_decoder, wire_loads)
+from decks import (RELTOL, ROWS, STEP, TRTOL, bus, clock_source, column_nets, gate_loads, level, mos, ns,  # noqa: E402
+                   other_column_gates, static_loads, timing_and_decoder, two_columns, wire_loads)
 from tk_column import CELL_HEIGHT, RBL_ROW  # noqa: E402
 from tk_column import ROWS as DRAWN_ROWS  # noqa: E402
 
@@ -389,14 +389,10 @@ def column(header, netlist, folder, vdd, code):
                       f"XDK{bit} code{bit} kb{bit} vdd 0 tk_code_driver" for bit in range(3))
     address = "\n".join(f"XDA{bit} {'vdd' if (row >> bit) & 1 else '0'} ai{bit} vdd 0 tk_ctrl_driver"
                         for bit in range(4))
-    columns = "\n".join(
-        f"XCOL{c} {bus('rwl', ROWS)}\n+ {bus('wwl', ROWS)}\n+ pchb kb2 kb1 kb0 sense_le wdi{c} wen wck wckb q{c} vdd 0 tk_column"
-        for c in (0, 1))
+    columns = two_columns()
     others = range(2, 16)
-    gates = "\n".join(f"XRG{c} rwl{row} pchb sense_le vdd column_read_gates\n"
-                      f"XWG{c} wwl{row} wen wck wckb vdd column_write_gates" for c in others)
-    nets = {f"{kind}wl{r}": f"{kind}wl" for r in range(16) for kind in "rw"}
-    nets.update(pchb="pchb", sense_le="le", wen="wen", wck="wck", wckb="wckb", kb2="kb2", kb1="kb1", kb0="kb0")
+    gates = other_column_gates(row, others)
+    nets = column_nets()
     stop = schedule.rise(ACCESSES[-1].cycle + 1) + 1.5e-9
     vectors = ["v(vdd)", "v(clk)", "v(rd)", "v(sense_le)", "v(q0)", "v(q1)", "v(pchb)",
                "v(xcol0.rbl)", "v(xcol1.rbl)", "v(xcol0.sns)", "v(xcol1.sns)", "v(xtim.trbl)", "v(twl)",

@@ -17,8 +17,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from tomkeep import command, measure, schedule  # noqa: E402
 from tomkeep.post import calibration_errors, check_cosim, check_reads, report  # noqa: E402
-from decks import (ROWS, bus, clock_source, control, controller, gate_loads, level, mos, ns,  # noqa: E402
-                   pin_values, static_loads, timing_and_decoder, wire_loads)
+from decks import (clock_source, column_nets, control, controller, gate_loads, level, mos, ns,  # noqa: E402
+                   pin_values, static_loads, timing_and_decoder, two_columns, wire_loads)
 
 GROUPS = {"a": [f"a{bit}" for bit in range(4)], "d": ["d0", "d1"], "we": ["we"], "ce": ["ce"]}
 
@@ -85,11 +85,8 @@ def deck(header, netlist, image, group, setup, raw):
     loads = "\n".join(f"XRG{c} rwl{OLD_ROW} pchb sense_le vdd column_read_gates\n"
                       f"XWG{c} wwl{OLD_ROW} wen wck wckb vdd column_write_gates\n"
                       f"XNG{c} rwl{NEW_ROW} wwl{NEW_ROW} vdd row_gates" for c in others)
-    nets = {f"{kind}wl{r}": f"{kind}wl" for r in range(16) for kind in "rw"}
-    nets.update(pchb="pchb", sense_le="le", wen="wen", wck="wck", wckb="wckb", kb2="kb2", kb1="kb1", kb0="kb0")
-    columns = "\n".join(
-        f"XCOL{c} {bus('rwl', ROWS)}\n+ {bus('wwl', ROWS)}\n+ pchb kb2 kb1 kb0 sense_le wdi{c} wen wck wckb q{c} vdd 0 tk_column"
-        for c in (0, 1))
+    nets = column_nets()
+    columns = two_columns()
     vectors = ["v(vdd)", "v(clk)", "v(sense_le)", "v(ready)", "v(cal_fail)", "v(rd)", "v(wr)", "v(q0)", "v(q1)"]
     vectors += [f"v({kind}wl{r})" for kind in "rw" for r in range(16)]
     return f"""* pin_timing, {group.upper()} {setup * 1e9:.4g} ns before the falling edge
