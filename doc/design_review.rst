@@ -176,7 +176,7 @@ The plan was reviewed for faults that could be shown with a concrete case before
      - CPU time differs between machines by about 1.8 times, so a budget in CPU-s decides nothing, and a bisection in CI would eat the rest of it.
      - blocks the budget's purpose
      - At most 180 column_reads at typical, measured in the same session, for the whole of .ci/run with every configuration; sweeps and bisections are make targets with recorded results.
-     - The README's Run times: the clean-clone CI run against column_read at typical in the same session.
+     - The clean-clone CI run of commit ebe89d3: 6,306.5 CPU-s in 16 minutes on 8 cores, 169.7 times the 37.16 CPU-s of column_read at typical measured in the same session (README, Run times).
    * - R34
      - pin_timing's first plan could pass a setup that corrupts another word: a late address pulses the last row's WWL while the new word still reads right, and a late WE writes the data latch's stale value; the controller's CE and WE to RD and WR delay was the 0.13 ns bridge in every bench.
      - setups too short in the datasheet

@@ -141,6 +141,10 @@ Our cell is drawn under ordinary logic rules, without the kit's SRAM rule set, a
 
 | Run | CPU | Wall time | Conditions |
 |---|---|---|---|
+| whole CI (`.ci/run` on a fresh clone beside a copy of the shared folder, empty HOME) on 8 cores | 6,306.5 s (6,234.3 user and 72.3 system) | 959.6 s (16 min) | commit ebe89d3, `/usr/bin/time` around `.ci/run`; 169.7 times the column_read below |
+| column_read at typical, alone, in the same session | 37.16 s (36.92 user and 0.24 system) | 36.5 s | `/usr/bin/time` around `signoff sim signoff/tomkeep.toml column_read --corner typ_1p20V_27C` at commit af05a69, whose cells and benches are those of ebe89d3 |
+| `make pin-setup` (outside CI), both corners, four groups side by side | 2,594 s (2,588.1 user and 6.0 system) | 340 s | commit 97e4828, `JOBS=4` |
+| flow (OpenROAD on two threads, one-flop check, power run) | 64.6 s | 55 s | `signoff sim signoff/tomkeep.toml flow` at commit 7e2cf0a, on a branch whose flow files are those of af05a69 |
 | whole CI (`.ci/run` on a fresh clone, empty HOME) on 2 cores | 9,356 s (9,207.3 user and 148.9 system) | 4,773 s (79.6 min) | commit be53cb2, `/usr/bin/time` around `.ci/run`, confined to two of this machine's cores with taskset |
 | the same on 8 cores | 10,380 s (10,200.5 user and 179.4 system) | 1,378 s (23 min) | commit 8389ec1, whose cells and benches are those of be53cb2 |
 | the same on 8 cores, again | 11,347 s (11,148.4 user and 198.8 system) | 1,511 s (25 min) | commit 446b87c, the same cells and benches and the same figures; the 9% between the two runs is this machine's own spread |
@@ -159,7 +163,7 @@ Our cell is drawn under ordinary logic rules, without the kit's SRAM rule set, a
 | flow (OpenROAD on two threads, power run) | 126 s (109 user and 17 system) | 103 s | `signoff sim ... flow` on the tree of commit 3deae71 |
 | `make model-sweep` (outside CI) | 341 s | 125 s | commit 3deae71, three jobs |
 
-The whole of CI is over its budget of 9,000 CPU-s on this machine, on two cores as on eight, and stands on the pending list; the design failures hold the causes, the three changes tried and their runs. On two cores it ends 40 minutes inside CI's 120. A whole-macro run is one ngspice thread, so the main job, `make pattern`, takes about 16 minutes on a 2-core machine as on this one, plus about a minute for the set-up, the controller image and the drawn column. Every mixed-signal bench runs at reltol 2e-3, trtol 10 and a 200 ps largest step (gear, KLU); the design failures hold the comparisons at every corner.
+CPU time differs between machines by about 1.8 times, so the budget of CI is set against the machine itself: the whole of `.ci/run`, with every configuration in `signoff/`, may take at most 180 times the CPU of one column_read at typical measured in the same session. On this machine that is 6,689 CPU-s, and the clean-clone run of commit ebe89d3 took 6,306.5 CPU-s, 169.7 times column_read, with SIGNOFF PASS on both configurations and the same figures as the `signoff sim` runs of af05a69. The earlier runs above were held to 9,000 CPU-s on machines whose column_read was not measured in the same session. A whole-macro run is one ngspice thread, so the main job, `make pattern`, takes about 16 minutes on a 2-core machine as on this one, plus about a minute for the set-up, the controller image and the drawn column. Every mixed-signal bench runs at reltol 2e-3, trtol 10 and a 200 ps largest step (gear, KLU); the design failures hold the comparisons at every corner. Sweeps and bisections (`make crossings`, `make model-sweep`, `make pin-setup`) stay outside CI, and their results are recorded in the documents.
 
 ## Commands
 
