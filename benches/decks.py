@@ -256,6 +256,21 @@ def static_loads(others, rows):
 
 # COLUMN
 
+def column_drivers():
+    """Pin drivers of the address and of data bits 0 and 1, and the drivers of
+    the controller's outputs, as the macro has them."""
+    return "\n".join([f"XDA{i} a{i} ai{i} vdd 0 tk_ctrl_driver" for i in range(4)]
+                     + [f"XD{name.upper()} {name} {name}i vdd 0 tk_ctrl_driver" for name in ("rd", "wr", "cal")]
+                     + [f"XDD{i} d{i} wdi{i} vdd 0 tk_ctrl_driver" for i in range(2)]
+                     + [f"XDK{i} code{i} kb{i} vdd 0 tk_code_driver" for i in range(3)]
+                     + [f"XDT{i} trial{i} tkb{i} vdd 0 tk_code_driver" for i in range(3)])
+
+
+COLUMN_OUTPUT_LOADS = """XLQ0 ql0 q0 vdd 0 sg13g2_inv_1
+XLQ1 ql1 q1 vdd 0 sg13g2_inv_1
+XLREP repl rep_q vdd 0 sg13g2_inv_1"""
+
+
 def two_columns():
     """Columns 0 and 1 of the array on the row lines and every shared line."""
     return "\n".join(
@@ -306,10 +321,6 @@ def column_read(rep_wl=None):
                "v(q0)", "v(q1)", "v(xcol0.rbl)", "v(xcol1.rbl)", "v(xrep.rbl)", "v(pchb)", "v(le_rep)",
                "v(xcol0.sns)", "v(xcol1.sns)",
                "v(xtim.trbl)", "v(twl)", f"v(rwl{row})"]
-    address = "\n".join(f"XDA{i} a{i} ai{i} vdd 0 tk_ctrl_driver" for i in range(4))
-    data = "\n".join(f"XDD{i} d{i} wdi{i} vdd 0 tk_ctrl_driver" for i in range(2))
-    code = "\n".join(f"XDK{i} code{i} kb{i} vdd 0 tk_code_driver" for i in range(3))
-    trial = "\n".join(f"XDT{i} trial{i} tkb{i} vdd 0 tk_code_driver" for i in range(3))
     columns = two_columns()
     others = range(2, 16)
     gates = other_column_gates(row, others)
@@ -336,13 +347,7 @@ Vdd vdd 0 {{vdd}}
 {controller()}
 
 * DRIVERS
-{address}
-XDRD rd rdi vdd 0 tk_ctrl_driver
-XDWR wr wri vdd 0 tk_ctrl_driver
-XDCAL cal cali vdd 0 tk_ctrl_driver
-{data}
-{code}
-{trial}
+{column_drivers()}
 
 * TIMING, DECODE, COLUMNS AND REPLICA
 {timing_and_decoder()}
@@ -365,9 +370,7 @@ XDCAL cal cali vdd 0 tk_ctrl_driver
 {wire_loads(len(others), nets)}
 
 * OUTPUT LOADS
-XLQ0 ql0 q0 vdd 0 sg13g2_inv_1
-XLQ1 ql1 q1 vdd 0 sg13g2_inv_1
-XLREP repl rep_q vdd 0 sg13g2_inv_1
+{COLUMN_OUTPUT_LOADS}
 
 * WORST-CASE DATA
 {chr(10).join(states)}

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from tomkeep import command, schedule  # noqa: E402
+from tomkeep import command, measure, schedule  # noqa: E402
 from tomkeep.post import calibration_errors, check_cosim, report  # noqa: E402
 from decks import STDCELL, macro_deck  # noqa: E402
 
@@ -77,40 +77,10 @@ def logical_lines(text):
     return lines
 
 
-def device_terminals(words):
-    """Indices of the terminals of a kit MOS line, or None for another line."""
-    if len(words) > 5 and words[0].upper().startswith("X") and words[5].startswith("sg13_lv_"):
-        return range(1, 5)
-    return None
-
-
-def split_column(netlist_text):
-    """The netlist with the extracted tk_column's devices on their blocks' supplies."""
-    out, inside, found, counts = [], False, False, {}
-    for line in logical_lines(netlist_text):
-        words = line.split()
-        if words[:2] and words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == "tk_column"
-            found = found or inside
-        elif inside and words and words[0].lower() == ".ends":
-            inside = False
-        terminals = device_terminals(words) if inside else None
-        if terminals and any(words[i].upper() == "VDD" for i in terminals):
-            nets = {words[i].lower() for i in terminals} - {"vdd", "vss"}
-            block = next((name for name, rule in COLUMN_RULES if rule(nets)), None)
-            if block is None:
-                raise ProbeError(f"no block for the column's device {words[0]} on {sorted(nets)}")
-            counts[block] = counts.get(block, 0) + 1
-            words = [node(block) if (i in terminals and w.upper() == "VDD") else w for i, w in enumerate(words)]
-            line = " ".join(words)
-        out.append(line)
-    if not found:
-        raise ProbeError("the netlist holds no tk_column")
-    return "\n".join(out) + "\n", counts
-
-
-def split_by_name(text, subckt, rules, instances=False):
-    """A subcircuit with each device's or instance's VDD on the node of the first rule that its name matches."""
+def move_supplies(text, subckt, block_of):
+    """The text with every VDD of a line inside subcircuit subckt moved onto
+    the node of the block that block_of gives the line's words (None keeps
+    the line), and the number of lines moved for each block."""
     out, inside, found, counts = [], False, False, {}
     for line in logical_lines(text):
         words = line.split()
@@ -119,17 +89,44 @@ def split_by_name(text, subckt, rules, instances=False):
             found = found or inside
         elif inside and words and words[0].lower() == ".ends":
             inside = False
-        elif inside and words and words[0].upper().startswith("X") and "VDD" in words[1:]:
-            block = next((name for name, pattern in rules if re.fullmatch(pattern, words[0])), None)
+        elif inside and words and words[0].upper().startswith("X") and any(w.upper() == "VDD" for w in words[1:]):
+            block = block_of(words)
             if block is not None:
                 counts[block] = counts.get(block, 0) + 1
-                line = " ".join([words[0]] + [node(block) if w == "VDD" else w for w in words[1:]])
-            elif not instances:
-                raise ProbeError(f"no block for {subckt}'s device {words[0]}")
+                line = " ".join([words[0]] + [node(block) if w.upper() == "VDD" else w for w in words[1:]])
         out.append(line)
     if not found:
         raise ProbeError(f"no subcircuit {subckt}")
     return "\n".join(out) + "\n", counts
+
+
+def column_block(words):
+    """Block of an extracted column's device on VDD, by its nets; other lines stay."""
+    if not (len(words) > 5 and words[5].startswith("sg13_lv_")):
+        return None
+    nets = {word.lower() for word in words[1:5]} - {"vdd", "vss"}
+    block = next((name for name, rule in COLUMN_RULES if rule(nets)), None)
+    if block is None:
+        raise ProbeError(f"no block for the column's device {words[0]} on {sorted(nets)}")
+    return block
+
+
+def split_column(netlist_text):
+    """The netlist with the extracted tk_column's devices on their blocks' supplies."""
+    return move_supplies(netlist_text, "tk_column", column_block)
+
+
+def split_by_name(text, subckt, rules, instances=False):
+    """A subcircuit with each device's or instance's VDD on the node of the
+    first rule that its name matches. A device that no rule names fails; an
+    instance stays on VDD."""
+    def block_of(words):
+        block = next((name for name, pattern in rules if re.fullmatch(pattern, words[0])), None)
+        if block is None and not instances:
+            raise ProbeError(f"no block for {subckt}'s device {words[0]}")
+        return block
+
+    return move_supplies(text, subckt, block_of)
 
 
 def probe_cells(netlist, folder):
@@ -173,9 +170,7 @@ def deck(header, image):
 
 
 def average(time, current, start, end):
-    inside = (time > start) & (time < end)
-    window = np.concatenate(([start], time[inside], [end]))
-    return float(np.trapezoid(np.interp(window, time, current), window) / (end - start))
+    return float(np.trapezoid(*reversed(measure.window(time, current, start, end))) / (end - start))
 
 
 def main():

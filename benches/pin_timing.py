@@ -17,8 +17,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from tomkeep import command, measure, schedule  # noqa: E402
 from tomkeep.post import calibration_errors, check_cosim, check_reads, report  # noqa: E402
-from decks import (clock_source, column_nets, control, controller, gate_loads, level, mos, ns,  # noqa: E402
-                   pin_values, static_loads, timing_and_decoder, two_columns, wire_loads)
+from decks import (COLUMN_OUTPUT_LOADS, clock_source, column_drivers, column_nets, control, controller,  # noqa: E402
+                   gate_loads, level, mos, ns, pin_values, static_loads, timing_and_decoder, two_columns,
+                   wire_loads)
 
 GROUPS = {"a": [f"a{bit}" for bit in range(4)], "d": ["d0", "d1"], "we": ["we"], "ce": ["ce"]}
 
@@ -103,14 +104,7 @@ Vdd vdd 0 {{vdd}}
 {controller(image)}
 
 * DRIVERS
-{chr(10).join(f"XDA{i} a{i} ai{i} vdd 0 tk_ctrl_driver" for i in range(4))}
-XDRD rd rdi vdd 0 tk_ctrl_driver
-XDWR wr wri vdd 0 tk_ctrl_driver
-XDCAL cal cali vdd 0 tk_ctrl_driver
-XDD0 d0 wdi0 vdd 0 tk_ctrl_driver
-XDD1 d1 wdi1 vdd 0 tk_ctrl_driver
-{chr(10).join(f"XDK{i} code{i} kb{i} vdd 0 tk_code_driver" for i in range(3))}
-{chr(10).join(f"XDT{i} trial{i} tkb{i} vdd 0 tk_code_driver" for i in range(3))}
+{column_drivers()}
 
 * TIMING, DECODE, COLUMNS AND REPLICA
 {timing_and_decoder()}
@@ -134,9 +128,7 @@ XREP 0 pchb tkb2 tkb1 tkb0 le_rep rep_q vdd 0 tk_replica
 {wire_loads(len(others), nets)}
 
 * OUTPUT LOADS
-XLQ0 ql0 q0 vdd 0 sg13g2_inv_1
-XLQ1 ql1 q1 vdd 0 sg13g2_inv_1
-XLREP repl rep_q vdd 0 sg13g2_inv_1
+{COLUMN_OUTPUT_LOADS}
 
 * DATA
 * Column 0 holds ones and column 1 zeros until the writes.

@@ -60,7 +60,7 @@ def test_column_device_of_no_block_fails():
 
 
 def test_netlist_without_the_column_fails():
-    with pytest.raises(macro_power.ProbeError, match="no tk_column"):
+    with pytest.raises(macro_power.ProbeError, match="no subcircuit tk_column"):
         macro_power.split_column(COLUMN.replace("tk_column", "tk_other"))
 
 

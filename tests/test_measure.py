@@ -395,6 +395,12 @@ def test_window_interpolates_its_ends():
     assert list(inside) == [1.0, 2.0, 4.0, 5.0]
 
 
+def test_window_between_two_samples():
+    inside_time, inside = measure.window(np.array([0.0, 10.0]), np.array([0.0, 1.0]), 2.5, 7.5)
+    assert list(inside_time) == [2.5, 7.5]
+    assert list(inside) == [0.25, 0.75]
+
+
 def test_window_outside_the_data_fails():
     with pytest.raises(measure.MeasurementError):
         measure.window(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 2.0, 3.0)

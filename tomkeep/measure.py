@@ -191,7 +191,7 @@ def first_crossing(time, values, level, rising, t_start, t_end):
 def window(time, values, t_start, t_end):
     """Times and values inside [t_start, t_end], with both ends interpolated."""
     time, values = _series(time=time, values=values)
-    return _window(time, values, t_start, _inside(time, t_start, t_end))
+    return _window(time, values, t_start, _check_window(time, t_start, t_end))
 
 
 def crossings(time, values, level, t_start, t_end):

@@ -25,7 +25,7 @@ Edit the generator and run it with no argument to rewrite the committed files. `
 
 ## The drawn column
 
-`make layout` writes `build/gds/tk_column.gds` from `layout/tk_column.py`; the GDS is never committed. `signoff/column.toml` holds the column to DRC, LVS and extraction, and every bench of `signoff/tomkeep.toml` that instantiates tk_column simulates its extraction. `signoff extract signoff/column.toml tk_column` writes the extracted netlist in seconds. After a change to the drawing, copy the per-column wire that the column_wire bench prints into `COLUMN_WIRE_FF` in `benches/decks.py` and into the RBL estimates of tk_sense_timer and tk_replica, and size the timer's MIM capacitor for 3.5 column loads again, since the column benches load the columns they leave out with it; the column_wire row fails when they drift by more than 5%.
+`make layout` writes `build/gds/tk_column.gds` from `layout/tk_column.py`; the GDS is never committed. `signoff/column.toml` holds the column to DRC, LVS and extraction, and every bench of `signoff/tomkeep.toml` that instantiates tk_column simulates its extraction. `signoff extract signoff/column.toml tk_column` writes the extracted netlist in seconds. After a change to the drawing, copy the per-column wire that the column_wire bench prints into `COLUMN_WIRE_FF` in `benches/decks.py` and into the RBL estimates of tk_sense_timer and tk_replica, and size the timer's MIM capacitor for 3.5 column loads again, since the column benches load the columns they leave out with it; the column_wire row fails when they drift by more than 5%. Drawn wire spends margin as well as passing DRC and LVS, so after a drawing change also run `macro_power` at typical (the transistor_current row, 160 uA) and `column_read` at slow (the read, against 5 ns and the architecture's 3.3 ns aim), and compare them with the README's figures.
 
 ## While designing
 
