@@ -78,10 +78,12 @@ model-sweep: setup layout
 	$(PYTHON) model/sweep.py --jobs $(JOBS)
 
 # PIN SETUP
-# Outside CI: each input group's smallest passing setup to the falling edge at
-# slow and fast, by bisection over a fixed number of pin_timing probes. The
-# datasheet records the figures; pin_timing's SETUP_NS holds the datasheet's.
+# Outside CI: each input group's smallest passing setup to the falling edge,
+# by bisection over a fixed number of pin_timing probes: D at every corner, A,
+# WE and CE at slow and fast. The datasheet records the figures; pin_timing's
+# SETUP_NS holds the datasheet's.
 .PHONY: pin-setup
 pin-setup: setup rtl layout
-	TOMKEEP_PIN_BISECT=7 TOMKEEP_PIN_JOBS=$(JOBS) \
-	  signoff sim signoff/tomkeep.toml pin_timing --corner slow_1p00V_m20C,fast_1p32V_85C
+	TOMKEEP_PIN_BISECT=8 TOMKEEP_PIN_JOBS=$(JOBS) \
+	  signoff sim signoff/tomkeep.toml pin_timing \
+	  --corner typ_1p20V_27C,slow_1p00V_m20C,fast_1p32V_85C,sf_1p00V_m20C,fs_1p00V_85C

@@ -30,14 +30,16 @@ def level(bit):
 
 # STIMULUS
 
-def pwl(values, initial, delay=schedule.INPUT_DELAY):
-    """PWL text for a pin that takes values[cycle] delay after each rising edge."""
+def pwl(values, initial, delay=schedule.INPUT_DELAY, late=None):
+    """PWL text for a pin that takes values[cycle] delay after each rising
+    edge, or, in a cycle of `late`, late[cycle] seconds before the falling edge."""
+    late = late or {}
     points = [f"0 {level(initial)}"]
     current = initial
     for cycle in sorted(values):
         if values[cycle] == current:
             continue
-        start = schedule.rise(cycle) + delay
+        start = schedule.fall(cycle) - late[cycle] if cycle in late else schedule.rise(cycle) + delay
         points += [f"{ns(start)} {level(current)}", f"{ns(start + schedule.EDGE)} {level(values[cycle])}"]
         current = values[cycle]
     return "pwl(" + " ".join(points) + ")"
@@ -68,7 +70,10 @@ def clock_source():
             f" {ns(schedule.PERIOD / 2 - schedule.EDGE)} {ns(schedule.PERIOD)})")
 
 
-def sources(accesses, recal_cycle=None):
+def sources(accesses, recal_cycle=None, late=None):
+    """The clock, reset, RECAL and host pins. `late` maps a pin to the
+    cycles in which it moves a setup before the falling edge, as pwl takes them."""
+    late = late or {}
     lines = [
         "* CLOCK AND INPUTS",
         f"* 100 ps edges through 100 ohm; inputs move {schedule.INPUT_DELAY * 1e9:g} ns after the rising edge",
@@ -83,7 +88,7 @@ def sources(accesses, recal_cycle=None):
     recal = {recal_cycle: 1, recal_cycle + 3: 0} if recal_cycle is not None else {}
     lines += [f"Vrecal recals 0 {pwl(recal, 0)}", "Rrecal recals recal 100"]
     for name, values in pin_values(accesses).items():
-        lines += [f"V{name} {name}s 0 {pwl(values, 0)}", f"R{name} {name}s {name} 100"]
+        lines += [f"V{name} {name}s 0 {pwl(values, 0, late=late.get(name))}", f"R{name} {name}s {name} 100"]
     return "\n".join(lines)
 
 
@@ -105,23 +110,26 @@ XCTRL {inputs}
 
 
 # SOLVER
-# The benches judge bits, codes, currents, a launch gap of 0.15 ns or more and
-# sense orders of 0.2 ns or more, so they run at reltol 2e-3, trtol 10 and a
-# 200 ps largest step for CPU. The comparisons with tighter settings at every
-# corner are in the design failures.
+# The benches judge bits, codes, currents, a launch gap and sense orders, so
+# they run at reltol 2e-3, trtol 10 and a 200 ps largest step for CPU. XSPICE
+# lowers trtol to 1 once an A device is present, which costs about 1.5 times
+# the CPU. At slow, trtol 10 puts the read access about 0.1 ns later and the
+# write drivers' latch clock about 50 ps later than trtol 1 and than reltol
+# 1e-4 with a 20 ps step, which agree within 5 ps; pin_timing's data probe,
+# a race against that clock, runs at trtol 1. The comparisons with tighter
+# settings are in the design failures.
 RELTOL = "2e-3"
 TRTOL = 10
 STEP = "200p"
 
 
-def control(raw, stop, vectors):
+def control(raw, stop, vectors, trtol=TRTOL):
     saves = " ".join(vectors)
     return f""".option method=gear reltol={RELTOL} klu
 
 .control
-* XSPICE lowers trtol to 1 once an A device is present, which slows the
-* analog part about 1.5 times for no gain in accuracy here.
-set xtrtol={TRTOL}
+* XSPICE lowers trtol to 1 once an A device is present; set it here.
+set xtrtol={trtol}
 save {saves}
 tran {STEP} {ns(stop)}
 write {raw} {saves}
@@ -140,9 +148,11 @@ def includes(*cells):
 
 # WHOLE MACRO
 
-def macro_deck(title, accesses, raw, vectors, extra="", opening=None, image="$ROOT/build/rtl/tk_ctrl.vvp"):
+def macro_deck(title, accesses, raw, vectors, extra="", opening=None, image="$ROOT/build/rtl/tk_ctrl.vvp", late=None,
+               trtol=TRTOL):
     """The whole macro with its controller. opening replaces the deck's own
-    includes where a command bench brings the cells itself."""
+    includes where a command bench brings the cells itself; late is as
+    sources takes it."""
     stop = schedule.rise(schedule.last_cycle(accesses)) + schedule.PERIOD / 2
     loads = "\n".join(f"XLQ{i} ql{i} q{i} vdd 0 sg13g2_inv_1" for i in range(16))
     if opening is None:
@@ -163,9 +173,9 @@ XMACRO clk a3 a2 a1 a0 {bus('d', BITS)}
 {loads}
 XLREP repl rep_q vdd 0 sg13g2_inv_1
 {extra}
-{sources(accesses)}
+{sources(accesses, late=late)}
 
-{control(raw, stop, vectors)}"""
+{control(raw, stop, vectors, trtol)}"""
 
 
 def macro_pattern():

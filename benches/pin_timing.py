@@ -1,10 +1,13 @@
 """Setup of the host's inputs to the falling edge.
 
-One input group (A, D, WE or CE) moves toward the falling edge in a write of
+One input group (A, WE or CE) moves toward the falling edge in a write of
 the data opposite to the last write into a new word, while an old word holds
-the opposite. Both words are read back, and every wordline that the access
-does not select is watched. With TOMKEEP_PIN_BISECT set to a number of steps,
-the bench finds each group's smallest passing setup instead (make pin-setup).
+the opposite, on two columns of the array with the other fourteen's gates.
+D moves on the whole macro, all sixteen bits at once, in two writes: zeros to
+ones over a word of zeros, then ones to zeros over a word of ones. The words
+are read back, and every wordline that the access does not select is
+watched. With TOMKEEP_PIN_BISECT set to a number of steps, the bench finds
+each group's smallest passing setup instead (make pin-setup).
 """
 import os
 import sys
@@ -16,24 +19,29 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from tomkeep import command, measure, schedule  # noqa: E402
-from tomkeep.post import calibration_errors, check_cosim, check_reads, report  # noqa: E402
-from decks import (COLUMN_OUTPUT_LOADS, clock_source, column_drivers, column_nets, control, controller,  # noqa: E402
-                   gate_loads, level, mos, ns, pin_values, static_loads, timing_and_decoder, two_columns,
-                   wire_loads)
+from tomkeep.post import calibration_errors, check_cosim, check_reads, clock_fall, report  # noqa: E402
+from decks import (COLUMN_OUTPUT_LOADS, STDCELL, clock_source, column_drivers, column_nets, control,  # noqa: E402
+                   controller, gate_loads, level, macro_deck, mos, ns, pin_values, pwl, static_loads,
+                   timing_and_decoder, two_columns, wire_loads)
 
-GROUPS = {"a": [f"a{bit}" for bit in range(4)], "d": ["d0", "d1"], "we": ["we"], "ce": ["ce"]}
+GROUPS = {"a": [f"a{bit}" for bit in range(4)], "d": [f"d{bit}" for bit in range(16)], "we": ["we"], "ce": ["ce"]}
 
 # DATASHEET SETUP
 # ns from an input's edge to the falling clock edge, both at 50% at their
 # sources, as the datasheet gives them: the smallest passing setup that make
-# pin-setup found (7 steps, 46 ps), plus 0.1 ns, rounded up to 0.05 ns. CE and
-# WE also carry the routed controller's whole CE and WE to RD and WR delay
-# from the flow bench (0.287 ns at slow with the 1.0 V derate, 0.119 ns at
-# fast), although the bench's bridge already takes 0.13 ns of it. D may
-# arrive after the falling edge, since its latch closes only as PCHB rises.
+# pin-setup found, plus 0.1 ns, rounded up to 0.05 ns. CE and WE also carry
+# the routed controller's whole CE and WE to RD and WR delay from the flow
+# bench (0.287 ns at slow with the 1.0 V derate, 0.119 ns at fast), although
+# the bench's bridge already takes 0.13 ns of it. A, WE and CE have a setup at
+# slow and fast. D has one setup for every corner, set by fast, where it
+# needs most (-0.174 ns against -0.243 at typical and -0.312 to -0.426 at the
+# 1.0 V corners): it may move a little after the falling edge, since the
+# data latch closes only as WCK falls with PCHB's rise. CI probes D at fast,
+# where its need comes closest to the setup, and at slow with the others.
+D_SETUP_NS = -0.05
 SETUP_NS = {
-    "slow_1p00V_m20C": {"a": 0.1, "d": -0.5, "we": 1.35, "ce": 1.3},
-    "fast_1p32V_85C": {"a": 0.15, "d": -0.1, "we": 0.65, "ce": 0.65},
+    "slow_1p00V_m20C": {"a": 0.1, "d": D_SETUP_NS, "we": 1.35, "ce": 1.3},
+    "fast_1p32V_85C": {"a": 0.15, "d": D_SETUP_NS, "we": 0.65, "ce": 0.65},
 }
 
 OLD_ROW, NEW_ROW = 5, 10          # every address bit moves between them
@@ -60,16 +68,8 @@ def accesses():
 def source(name, values, late=None):
     """PWL of one host pin. In the probe cycle a late pin moves `late`
     seconds before the falling edge, otherwise INPUT_DELAY after the rising edge."""
-    points, current = ["0 0"], 0
-    for cycle in sorted(values):
-        if values[cycle] == current:
-            continue
-        start = schedule.rise(cycle) + schedule.INPUT_DELAY
-        if late is not None and cycle == PROBE_CYCLE:
-            start = schedule.fall(cycle) - late
-        points += [f"{ns(start)} {level(current)}", f"{ns(start + schedule.EDGE)} {level(values[cycle])}"]
-        current = values[cycle]
-    return f"V{name} {name}s 0 pwl({' '.join(points)})\nR{name} {name}s {name} 100"
+    moves = pwl(values, 0, late=None if late is None else {PROBE_CYCLE: late})
+    return f"V{name} {name}s 0 {moves}\nR{name} {name}s {name} 100"
 
 
 def deck(header, netlist, image, group, setup, raw):
@@ -146,7 +146,50 @@ Vrecal recal 0 0
 {control(raw, stop, vectors)}"""
 
 
-def wordline_faults(plot, vdd, sequence):
+# D ON THE WHOLE MACRO
+# Every column's data latch and bitline drivers hang on WCK, WCKB and WEN, and
+# sixteen latches flipping at once couple into WCK and move the moment at
+# which the latches close, so D is probed through all sixteen extracted
+# columns rather than two with the others' gates lumped.
+# The race is decided by the moment WCK falls, which trtol 10 puts 50 ps late
+# at slow; at trtol 1 it is within 5 ps of reltol 1e-4 with a 20 ps step.
+WORD = 0xFFFF
+D_TRTOL = 1
+D_PROBE_CYCLES = (schedule.FIRST_ACCESS_CYCLE + 2, schedule.FIRST_ACCESS_CYCLE + 4)
+MACRO_CELLS = ("tk_decoder", "tk_clock", "tk_sense_timer", "tk_array", "tk_replica", "tk_macro")
+
+
+def macro_accesses():
+    """Ones into the old word and zeros into the new, then the two probed
+    writes, each over a word and a data latch that hold its opposite, each
+    read back: zeros to ones into the new word, ones to zeros into the old."""
+    first = schedule.FIRST_ACCESS_CYCLE
+    return [schedule.Access(first, True, OLD_ROW, WORD),
+            schedule.Access(first + 1, True, NEW_ROW, 0),
+            schedule.Access(D_PROBE_CYCLES[0], True, NEW_ROW, WORD),
+            schedule.Access(first + 3, False, NEW_ROW),
+            schedule.Access(D_PROBE_CYCLES[1], True, OLD_ROW, 0),
+            schedule.Access(first + 5, False, OLD_ROW)]
+
+
+def macro_probe_deck(header, netlist, image, setup, raw):
+    cells = "\n".join(f".include {ROOT}/cells/{name}.spice" for name in MACRO_CELLS)
+    opening = f""".include {header}
+.include {netlist}
+.include {ROOT}/benches/lib/tk_ctrl_bridge.spice
+{cells}
+.include {STDCELL}"""
+    vectors = ["v(vdd)", "v(clk)", "v(xmacro.sense_le)", "v(ready)", "v(cal_fail)", "v(rd)", "v(wr)",
+               "v(xmacro.wck)", "v(xmacro.wen)"]
+    vectors += [f"v(q{bit})" for bit in range(16)]
+    vectors += [f"v(xmacro.{kind}wl{r})" for kind in "rw" for r in range(16)]
+    vectors += [f"v(xmacro.xarr.xcol{c}.xwd_d)" for c in range(16)]
+    late = {pin: {cycle: setup for cycle in D_PROBE_CYCLES} for pin in GROUPS["d"]}
+    return macro_deck(f"* pin_timing, D {setup * 1e9:.4g} ns before the falling edge, whole macro",
+                      macro_accesses(), raw, vectors, opening=opening, image=image, late=late, trtol=D_TRTOL)
+
+
+def wordline_faults(plot, vdd, sequence, prefix=""):
     """Cycles in which a wordline that the access does not select rises
     above 10% of vdd, from WATCH_FROM after the rising edge to the next one."""
     time = plot.trace("time")
@@ -158,7 +201,7 @@ def wordline_faults(plot, vdd, sequence):
             for row in range(16):
                 if selected.get(cycle) == (kind, row):
                     continue
-                _, values = measure.window(time, plot.trace(f"{kind}wl{row}"), start, end)
+                _, values = measure.window(time, plot.trace(f"{prefix}{kind}wl{row}"), start, end)
                 if values.max() > measure.RAIL_BAND * vdd:
                     faults.append(f"cycle {cycle}: {kind.upper()}WL{row} reaches {values.max():.3g} V")
     return faults
@@ -167,17 +210,27 @@ def wordline_faults(plot, vdd, sequence):
 def probe(header, netlist, folder, image, group, setup):
     """Failures and the slowest read of one probe."""
     name = f"{group}_{'m' if setup < 0 else ''}{abs(setup) * 1e12:.0f}ps"
+    if group == "d":
+        text, sequence, bits, prefix = (macro_probe_deck(header, netlist, image, setup, f"{name}.raw"),
+                                        macro_accesses(), range(16), "xmacro.")
+    else:
+        text, sequence, bits, prefix = deck(header, netlist, image, group, setup, f"{name}.raw"), accesses(), (0, 1), ""
     try:
-        result, log = command.simulate(folder, name, deck(header, netlist, image, group, setup, f"{name}.raw"))
+        result, log = command.simulate(folder, name, text)
     except command.SimulationError as error:
         raise SystemExit(f"pin_timing: {error}")
     check_cosim(log)
     plot = result.plot
     vdd = plot.trace("vdd")[0]
-    sequence = accesses()
     reads = schedule.expected_reads(sequence)
-    times, bit_errors, missing = check_reads(plot, reads, (0, 1), vdd, "sense_le")
-    faults = wordline_faults(plot, vdd, sequence)
+    times, bit_errors, missing = check_reads(plot, reads, bits, vdd, f"{prefix}sense_le")
+    faults = wordline_faults(plot, vdd, sequence, prefix)
+    if group == "d":
+        for cycle in D_PROBE_CYCLES:
+            edge = clock_fall(plot, cycle, vdd)
+            close = measure.first_crossing(plot.trace("time"), plot.trace("xmacro.wck"), vdd / 2, False,
+                                           edge, schedule.rise(cycle + 1))
+            print(f"{name}: cycle {cycle}: WCK falls {(close - edge) * 1e9:.3f} ns after CLK", file=sys.stderr)
     for fault in faults:
         print(f"{name}: {fault}", file=sys.stderr)
     failures = bit_errors + missing + calibration_errors(plot, vdd) + len(faults)
@@ -212,12 +265,13 @@ def main():
     image = command.copy_image(folder, "pin_timing")
     corner = os.environ.get("SIGNOFF_CORNER", "")
     steps = os.environ.get("TOMKEEP_PIN_BISECT")
-
     if steps:
+        # D is bisected at every corner, A, WE and CE where they have a setup.
+        groups = list(SETUP_NS.get(corner, {"d": D_SETUP_NS}))
         jobs = int(os.environ.get("TOMKEEP_PIN_JOBS", "1"))
         with ThreadPoolExecutor(max_workers=jobs) as pool:
-            found = dict(zip(GROUPS, pool.map(lambda group: bisect(header, netlist, folder, image, group, int(steps)),
-                                              GROUPS)))
+            found = dict(zip(groups, pool.map(lambda group: bisect(header, netlist, folder, image, group, int(steps)),
+                                              groups)))
         for group, (setup, _, _) in found.items():
             report(f"setup_{group}_ns", setup * 1e9)
         # At the setups found, as the rows read them.
@@ -226,7 +280,7 @@ def main():
         return
 
     if corner not in SETUP_NS:
-        raise SystemExit(f"pin_timing: no datasheet setup for the corner {corner!r}")
+        raise SystemExit(f"pin_timing: no setup is probed at the corner {corner!r}")
     failures, settles = 0, []
     for group, setup in SETUP_NS[corner].items():
         count, settle = probe(header, netlist, folder, image, group, setup * 1e-9)

@@ -50,6 +50,34 @@ def test_probe_writes_opposite_data_to_a_new_word():
     assert probe.cycle - 1 not in [access.cycle for access in sequence]
 
 
+def test_data_probes_flip_every_bit_both_ways():
+    sequence = pin_timing.macro_accesses()
+    memory, latched, directions = {}, None, set()
+    for access in sequence:
+        if access.cycle in pin_timing.D_PROBE_CYCLES:
+            assert access.write and access.data in (0, pin_timing.WORD)
+            assert latched == access.data ^ pin_timing.WORD
+            assert memory[access.address] == access.data ^ pin_timing.WORD
+            following = next(a for a in sequence if a.cycle == access.cycle + 1)
+            assert not following.write and following.address == access.address
+            directions.add(access.data)
+        if access.write:
+            memory[access.address], latched = access.data, access.data
+    assert directions == {0, pin_timing.WORD}
+
+
+def test_macro_deck_moves_every_data_pin_late_at_trtol_1():
+    setup = -0.3e-9
+    text = pin_timing.macro_probe_deck("header.spice", "cells.spice", "./tk_ctrl.vvp", setup, "d.raw")
+    for bit in range(16):
+        line = next(line for line in text.splitlines() if line.startswith(f"Vd{bit} "))
+        starts = [start for start, _ in edges(line)]
+        for cycle in pin_timing.D_PROBE_CYCLES:
+            assert any(start == pytest.approx((schedule.fall(cycle) - setup) * 1e9) for start in starts)
+    assert "set xtrtol=1\n" in text
+    assert "tk_macro" in text
+
+
 # WORDLINE WATCH
 
 class Plot:
