@@ -227,3 +227,8 @@ The plan was reviewed for faults that could be shown with a concrete case before
      - blocks the drawn macro
      - A configuration for the assembled macro with its cheapest row, counted in the CI budget.
      - not yet run (signoff/pending).
+   * - R44
+     - D's setup came from two columns at trtol 10; sixteen flipping latches pull WCK early, and -0.50 ns failed at slow.
+     - setup too short
+     - Whole-macro D probe, all bits, trtol 1; setup -0.05 ns.
+     - pin_timing, commit 7eb5aa9.

@@ -51,7 +51,7 @@ Figures at the typical corner (tt, 1.2 V, 27 C) unless the row names another cor
 | controller_current (project, stretch): routed controller at the macro_power workload | 40 uA (the architecture's budget) | 9.33 uA (14.60 uA from the kit's Liberty as read) | routed controller, typical library | flow | | met |
 | supply_current_total_ua (project goal): macro_power plus the routed controller | 200 uA | 151.9 uA | extracted column and routed controller | macro_power, flow | | met |
 | launch_gap (project): last wordline below 10% to the first move of latched address, data or write enable | at least 0 ns | 0.112 ns | extracted column | macro_pattern, typ | 0.088 ns at fast | met |
-| pin_setup (project): A, D, WE and CE each at the datasheet's setup, old and new word read back, other wordlines watched | 0 failures at slow and fast | 0 and 0 | extracted column | pin_timing, slow and fast | | met |
+| pin_setup (project): A, D, WE and CE each at the datasheet's setup, old and new word read back, other wordlines watched; D on the whole macro, all sixteen bits moving | 0 failures at slow and fast | 0 and 0 | extracted column | pin_timing, slow and fast | | met |
 | calibration_code, calibration_flag (project): committed code and CAL_FAIL against the open-loop sweep, three REP_WL levels | 0 | 0 and 0 | schematic | replica_cal, typ | 0 and 0 at every corner | met |
 | sense_order (project): latest SNS through VDD/2 to LE through VDD/2 on reads of 1 | above 0 ps | 321 ps | extracted column | column_read, typ | 243 ps at fast | met |
 | code7_errors, code7_access, code7_sense_order (project): the column read at keeper code 7, committed by the controller | 0 errors, 5 ns, above 0 ps | 0, 1.83 ns, 346 ps | extracted column | column_code7, typ | 0 errors; 4.22 ns at slow; 247 ps at fast | met |
@@ -143,7 +143,8 @@ Our cell is drawn under ordinary logic rules, without the kit's SRAM rule set, a
 |---|---|---|---|
 | whole CI (`.ci/run` on a fresh clone beside a copy of the shared folder, empty HOME) on 8 cores | 6,306.5 s (6,234.3 user and 72.3 system) | 959.6 s (16 min) | commit ebe89d3, `/usr/bin/time` around `.ci/run`; 169.7 times the column_read below |
 | column_read at typical, alone, in the same session | 37.16 s (36.92 user and 0.24 system) | 36.5 s | `/usr/bin/time` around `signoff sim signoff/tomkeep.toml column_read --corner typ_1p20V_27C` at commit af05a69, whose cells and benches are those of ebe89d3 |
-| `make pin-setup` (outside CI), both corners, four groups side by side | 2,594 s (2,588.1 user and 6.0 system) | 340 s | commit 97e4828, `JOBS=4` |
+| `make pin-setup` (outside CI) for A, WE and CE, slow and fast, groups side by side | 2,594 s (2,588.1 user and 6.0 system) with D on two columns | 340 s | commit 97e4828, `JOBS=4`, seven steps |
+| pin_timing's bisection of D on the whole macro, one corner, eight steps | 1,906 to 2,126 s | 1,907 to 2,127 s | the D deck and bisection of commit 7eb5aa9, started outside signoff, the five corners side by side |
 | flow (OpenROAD on two threads, one-flop check, power run) | 64.6 s | 55 s | `signoff sim signoff/tomkeep.toml flow` at commit 7e2cf0a, on a branch whose flow files are those of af05a69 |
 | whole CI (`.ci/run` on a fresh clone, empty HOME) on 2 cores | 9,356 s (9,207.3 user and 148.9 system) | 4,773 s (79.6 min) | commit be53cb2, `/usr/bin/time` around `.ci/run`, confined to two of this machine's cores with taskset |
 | the same on 8 cores | 10,380 s (10,200.5 user and 179.4 system) | 1,378 s (23 min) | commit 8389ec1, whose cells and benches are those of be53cb2 |
@@ -163,7 +164,7 @@ Our cell is drawn under ordinary logic rules, without the kit's SRAM rule set, a
 | flow (OpenROAD on two threads, power run) | 126 s (109 user and 17 system) | 103 s | `signoff sim ... flow` on the tree of commit 3deae71 |
 | `make model-sweep` (outside CI) | 341 s | 125 s | commit 3deae71, three jobs |
 
-CPU time differs between machines by about 1.8 times, so the budget of CI is set against the machine itself: the whole of `.ci/run`, with every configuration in `signoff/`, may take at most 180 times the CPU of one column_read at typical measured in the same session. On this machine that is 6,689 CPU-s, and the clean-clone run of commit ebe89d3 took 6,306.5 CPU-s, 169.7 times column_read, with SIGNOFF PASS on both configurations and the same figures as the `signoff sim` runs of af05a69. The earlier runs above were held to 9,000 CPU-s on machines whose column_read was not measured in the same session. A whole-macro run is one ngspice thread, so the main job, `make pattern`, takes about 16 minutes on a 2-core machine as on this one, plus about a minute for the set-up, the controller image and the drawn column. Every mixed-signal bench runs at reltol 2e-3, trtol 10 and a 200 ps largest step (gear, KLU); the design failures hold the comparisons at every corner. Sweeps and bisections (`make crossings`, `make model-sweep`, `make pin-setup`) stay outside CI, and their results are recorded in the documents.
+CPU time differs between machines by about 1.8 times, so the budget of CI is set against the machine itself: the whole of `.ci/run`, with every configuration in `signoff/`, may take at most 180 times the CPU of one column_read at typical measured in the same session. On this machine that is 6,689 CPU-s, and the clean-clone run of commit ebe89d3 took 6,306.5 CPU-s, 169.7 times column_read, with SIGNOFF PASS on both configurations and the same figures as the `signoff sim` runs of af05a69. The earlier runs above were held to 9,000 CPU-s on machines whose column_read was not measured in the same session. A whole-macro run is one ngspice thread, so the main job, `make pattern`, takes about 16 minutes on a 2-core machine as on this one, plus about a minute for the set-up, the controller image and the drawn column. Every mixed-signal bench runs at reltol 2e-3, trtol 10 and a 200 ps largest step (gear, KLU), but for pin_timing's D probe at trtol 1; the design failures hold the comparisons. Sweeps and bisections (`make crossings`, `make model-sweep`, `make pin-setup`) stay outside CI, and their results are recorded in the documents.
 
 ## Commands
 
@@ -174,7 +175,7 @@ CPU time differs between machines by about 1.8 times, so the budget of CI is set
 | The drawn column, `build/gds/tk_column.gds` | `make layout` |
 | Each block's shortest bench at the crossings of the ranges, outside CI, into `doc/crossings.md` | `make crossings` |
 | The real-number model's keeper code and access against rows and temperature at slow and fast, outside CI, into `model/sweep.csv` and `doc/img/model_code.png` | `make model-sweep` |
-| Each input group's smallest passing setup to the falling edge at slow and fast, by a bisection of seven pin_timing probes, outside CI (`JOBS=4` runs the four groups side by side) | `make pin-setup` |
+| Each input group's smallest passing setup to the falling edge, by a bisection of eight pin_timing probes, D at every corner and A, WE and CE at slow and fast, outside CI (`JOBS=4` runs a corner's groups side by side) | `make pin-setup` |
 
 Both main commands do their own set-up: they install the Python packages that the project imports (numpy, spicelib, pytest and gdstk, by name from the registry), build the controller image and draw the column. `make test` also writes the generated files, runs the tests with pytest, and then `signoff run` on each configuration in `signoff/`. CI calls it through `.ci/run`, which installs the system packages first.
 
@@ -187,7 +188,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 - No block contains a feedback amplifier or a self-biased circuit, so the specification's stability and start-up rows have nothing to show here.
 - The controller runs inside ngspice through d_cosim with Icarus Verilog. Its outputs reach the analog blocks through transistor drivers (tk_ctrl_driver, and tk_code_driver for the keeper codes), and the bridges switch 0.13 ns after their input. Every bench's host inputs move 0.13 ns after the rising edge through 100 ohm, so RD and WR follow CE and WE 0.26 ns after it; the routed controller's own CE and WE to RD and WR delay is 0.287 ns at slow with the 1.0 V derate, and the datasheet's CE and WE setups carry it in full.
 - ngspice raw files are read with spicelib, which reads the binary format, behind the small checks in `tomkeep/raw.py`.
-- Mixed-signal decks set `xtrtol` to 10, because ngspice otherwise drops the truncation tolerance to 1 as soon as an XSPICE device is present, which slows the analog part for no gain in accuracy.
+- Mixed-signal decks set `xtrtol` to 10, because ngspice otherwise drops the truncation tolerance to 1 as soon as an XSPICE device is present, which costs about 1.5 times the CPU. At slow, trtol 10 puts the read access about 0.1 ns late and the write drivers' latch clock about 50 ps late against trtol 1 and a much tighter run, so the access figures err long; pin_timing's D probe, a race against that clock, runs at trtol 1 (design failures).
 - Every MOS carries its junction areas as contacted diffusions 0.34 um long on each side (as = w x 0.34 um, ps = 2 (w + 0.34 um)), the rule of the sizing tables. Wire loads outside the drawn column are capacitors labelled as estimates beside each one. The drawn column's own wire comes from its extraction, and the column benches hang the per-column extracted wire of the columns that they leave out on each shared line; the column_wire row of `signoff/column.toml` holds those figures, and the bitline estimates of the sense timer and the replica, within 5% of the extraction.
 - The sense timer's MIM capacitor follows the kit's passive corners (wcs at slow, bcs at fast), while the extracted wire does not; `make crossings` also runs slow transistors with bcs passives and fast ones with wcs.
 - signoff prints "met on the schematic" for the rows of benches that hold the extracted column beside schematic blocks; the column in those runs is the extracted one (`tk_column, extracted by Magic` in each run's `cells.spice`).

@@ -54,16 +54,16 @@ At 16 rows the replica's leakage is far below one keeper unit, so the committed 
 
 ## Pin timing
 
-Setup is from an input's edge to the falling clock edge, both at 50% at the macro's pins. The host holds every input until the next rising edge, so no hold time is asked of it. `make pin-setup` found each group's smallest passing setup by a bisection of seven pin_timing probes between 1 ns after and 4.87 ns before the falling edge (46 ps a step), on the extracted column with the schematic periphery and the controller through d_cosim, at commit 97e4828, whose cells are those of af05a69. A probe moves one group toward the falling edge in a write of data opposite to the last write into a new word (row 10 after row 5, so every address bit moves), reads back that word and the old one, which holds the opposite data, and fails on a wrong or missing read or on any wordline that the access does not select rising above 10% of VDD.
+Setup is from an input's edge to the falling clock edge, both at 50% at the macro's pins. The host holds every input until the next rising edge, so no hold time is asked of it. A pin_timing probe moves one group toward the falling edge and fails on a wrong or missing read or on any wordline that the access does not select rising above 10% of VDD. For A, WE and CE it writes data opposite to the last write into a new word (row 10 after row 5, so every address bit moves) and reads back that word and the old one, which holds the opposite data, on two extracted columns with the other fourteen columns' gates, the schematic periphery and the controller through d_cosim. For D it runs the whole macro, with the extracted column in all sixteen places, and moves all sixteen bits at once: zeros to ones into a word of zeros, then ones to zeros into a word of ones, each read back. The D probe runs at trtol 1, at which the write drivers' latch clock WCK falls within 5 ps of a run at reltol 1e-4 and a 20 ps step at slow. pin_timing's bisection, which `make pin-setup` runs, finds each group's smallest passing setup between 1 ns after and 4.87 ns before the falling edge. D's figures are from eight steps (23 ps a step) at every corner, with the D deck and bisection of commit 7eb5aa9 started outside signoff on signoff's corner headers; those of A, WE and CE from `make pin-setup` at slow and fast in seven steps (46 ps) at commit 97e4828, whose cells are those of af05a69, at the benches' common solver settings (trtol 10).
 
-| Input | smallest passing setup, slow (ns) | smallest passing setup, fast (ns) | datasheet setup, slow (ns) | datasheet setup, fast (ns) |
-|---|---|---|---|---|
-| A[3:0] | -0.04 | 0.01 | 0.10 | 0.15 |
-| D[15:0] | -0.63 | -0.22 | -0.50 | -0.10 |
-| WE | 0.93 | 0.42 | 1.35 | 0.65 |
-| CE | 0.88 | 0.42 | 1.30 | 0.65 |
+| Input | smallest passing setup (ns), typ | slow | fast | sf | fs | datasheet setup (ns) |
+|---|---|---|---|---|---|---|
+| A[3:0] | not probed | -0.04 | 0.01 | not probed | not probed | 0.10 at slow, 0.15 at fast |
+| D[15:0] | -0.243 | -0.426 | -0.174 | -0.312 | -0.403 | -0.05 at every corner |
+| WE | not probed | 0.93 | 0.42 | not probed | not probed | 1.35 at slow, 0.65 at fast |
+| CE | not probed | 0.88 | 0.42 | not probed | not probed | 1.30 at slow, 0.65 at fast |
 
-The datasheet's setup is the smallest passing one plus 0.1 ns, rounded up to 0.05 ns; for CE and WE it also carries the routed controller's whole CE and WE to RD and WR delay (0.287 ns at slow with the 1.0 V derate, 0.119 ns at fast, from the flow bench), although the benches' bridge already stands for 0.13 ns of it. A negative setup means that the input may still move after the falling edge: the data latch closes only as PCHB rises. pin_timing probes every group at the datasheet's setup at slow and fast in CI; at commit af05a69 it gave 0 failures at both, with the slowest read settling 3.84 ns (slow) and 1.15 ns (fast) after the falling edge. Q is valid from the access time after the falling edge until the next read's latch opens, so a host captures it on the next rising edge with 5 ns less the access time to spare, 1.16 ns at slow.
+The datasheet's setup is the smallest passing one plus 0.1 ns, rounded up to 0.05 ns. D has one setup for every corner, set by fast, where it needs most; A, WE and CE have theirs at slow and fast, the corners at which they were probed. For CE and WE the setup also carries the routed controller's whole CE and WE to RD and WR delay (0.287 ns at slow with the 1.0 V derate, 0.119 ns at fast, from the flow bench), although the benches' bridge already stands for 0.13 ns of it. D's negative setup means that it may still move 0.05 ns after the falling edge: each write driver's data latch closes only as WCK falls with PCHB's rise, 0.39 to 0.43 ns after the edge at fast and 1.12 to 1.18 ns at slow in the bisection's probes, and a late word of ones over zeros fails first, as the latches are still flipping when WCK falls. pin_timing probes every group at its setup at slow and fast in CI, D at fast because its need comes closest to its setup there (0.124 ns below it, against 0.193 ns at typical and 0.262 to 0.376 ns at the 1.0 V corners); at commit 7eb5aa9 it gave 0 failures at both, with the slowest read settling 3.84 ns (slow) and 1.15 ns (fast) after the falling edge. Q is valid from the access time after the falling edge until the next read's latch opens, so a host captures it on the next rising edge with 5 ns less the access time to spare, 1.16 ns at slow.
 
 ## Characteristics
 

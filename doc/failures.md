@@ -205,3 +205,21 @@ The first macro_power run with a supply probe stopped on an extracted keeper dev
 - A first SDC held every array output to the rising edge, which made WE to RD the worst hold path (0.029 ns at fast) beyond the repair's 0.05 ns margin; RD, WR and CAL now hold to the falling edge, where their latches close.
 - With a clock tree on the free clock, which feeds only the two RECAL stages and the clock gate, the controller drew 17.5 uW; without it, 11.2 uW.
 - The logic bench's X case with READY low left X on the host's inputs after READY rose, so X writes hit every row; the model and the bench's copy agreed, so it passed until a mutant of the model showed it. An idle cycle now follows the X cycles.
+
+## Data setup that passed on two columns and failed on the whole macro
+
+The datasheet gave D[15:0] a setup of -0.50 ns at slow and -0.10 ns at fast, from a bisection of pin_timing that wrote two data bits on two extracted columns and hung the other fourteen columns' gates on WCK, WCKB and WEN as lumped devices and wire capacitors, at the benches' common trtol 10. On the whole macro with all sixteen bits moving (pin_timing's D deck as it is now, but at trtol 10), a write of ones over zeros with D 0.50 ns after the falling edge stored nothing at slow: the sixteen data latches began to flip, but WCK fell 1.18 ns after the clock, before they had, and their hold path restored the old data (16 bits wrong). Two things put WCK's fall earlier than the two-column bench had it. In the extracted column WCK couples to the write bitline and to both sides of the data latch (0.42, 0.76 and 0.26 fF), so sixteen latches flipping together pull it down early. And trtol 10 puts WCK's fall about 50 ps late at slow and sf, as runs of the whole-macro D deck with D 0.30 ns after the edge showed (WCK's fall after CLK in the two probed writes, and the slowest read):
+
+| Solver | slow | sf | CPU at slow |
+|---|---|---|---|
+| reltol 2e-3, trtol 10, 200 ps (the benches' own) | 1.196 and 1.273 ns; 3.843 ns | 0.903 and 0.996 ns; 2.799 ns | 146 s |
+| reltol 2e-3, trtol 10, 100 ps | 1.170 and 1.255 ns; 3.818 ns | | 178 s |
+| reltol 1e-3, trtol 10, 200 ps | 1.181 and 1.255 ns; 3.827 ns | | 166 s |
+| reltol 2e-3, trtol 1, 200 ps | 1.147 and 1.225 ns; 3.738 ns | | 212 s |
+| reltol 1e-3, trtol 1, 200 ps | 1.143 and 1.223 ns; 3.731 ns | | 262 s |
+| reltol 1e-3, trtol 1, 100 ps | 1.143 and 1.223 ns; 3.737 ns | 0.853 and 0.951 ns; 2.721 ns | 297 s |
+| reltol 1e-4, trtol 1, 20 ps | 1.146 and 1.222 ns; 3.735 ns | 0.853 and 0.948 ns; 2.715 ns | 739 s |
+
+trtol carries most of the error: at trtol 10 a 100 ps step or reltol 1e-3 move WCK's first fall by 26 and 15 ps, trtol 1 alone by 49 ps, and trtol 1 at the benches' reltol and step is within 3 ps of the tightest run. The same runs show that trtol 10 also puts the read access about 0.1 ns late at slow (3.84 against 3.74 ns) and 0.08 ns late at sf: the access figures of the other benches are long by that much, not short. The CPU figures are from runs sharing the cores with five to seven others.
+
+pin_timing now probes D on the whole macro, with the extracted column in all sixteen places, moving all sixteen bits at once in both directions, at trtol 1. Its bisection (eight steps, 23 ps) found D's smallest passing setup at -0.243 ns at typical, -0.426 at slow, -0.174 at fast, -0.312 at sf and -0.403 at fs; in every probe that failed near the boundary, the write of ones over zeros failed and the write of zeros over ones held. D now has one setup, -0.05 ns, for every corner, and CI probes it at fast, where it comes closest, and at slow. A first cut of the row also probed D at typical; with three corners pin_timing took 1,106.5 CPU-s against about 484 before, which would have left CI within about 4 column_reads of its budget. The runs were pin_timing's D deck and its bisection as commit 7eb5aa9 has them, started outside signoff with the corner headers that signoff writes, the comparison's solver settings set by hand.
