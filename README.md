@@ -141,7 +141,8 @@ Our cell is drawn under ordinary logic rules, without the kit's SRAM rule set, a
 
 | Run | CPU | Wall time | Conditions |
 |---|---|---|---|
-| whole CI (`.ci/run` on a fresh clone beside a copy of the shared folder, empty HOME) on 8 cores | 6,306.5 s (6,234.3 user and 72.3 system) | 959.6 s (16 min) | commit ebe89d3, `/usr/bin/time` around `.ci/run`; 169.7 times the column_read below |
+| whole CI (`.ci/run` on a fresh clone beside a copy of the shared folder, empty HOME) on 8 cores | 9,605.5 s (9,389.5 user and 216.1 system) | 1,556.9 s (26 min) | commit cb33920, `/usr/bin/time` around `.ci/run`, on a machine whose column_read took 62.75 to 70.23 CPU-s in the same session (three runs): 153.1 times the smallest |
+| the same, an earlier run on a faster machine | 6,306.5 s (6,234.3 user and 72.3 system) | 959.6 s (16 min) | commit ebe89d3, `/usr/bin/time` around `.ci/run`; 169.7 times the column_read below |
 | column_read at typical, alone, in the same session | 37.16 s (36.92 user and 0.24 system) | 36.5 s | `/usr/bin/time` around `signoff sim signoff/tomkeep.toml column_read --corner typ_1p20V_27C` at commit af05a69, whose cells and benches are those of ebe89d3 |
 | `make pin-setup` (outside CI) for A, WE and CE, slow and fast, groups side by side | 2,594 s (2,588.1 user and 6.0 system) with D on two columns | 340 s | commit 97e4828, `JOBS=4`, seven steps |
 | pin_timing's bisection of D on the whole macro, one corner, eight steps | 1,906 to 2,126 s | 1,907 to 2,127 s | the D deck and bisection of commit 7eb5aa9, started outside signoff, the five corners side by side |
@@ -164,7 +165,7 @@ Our cell is drawn under ordinary logic rules, without the kit's SRAM rule set, a
 | flow (OpenROAD on two threads, power run) | 126 s (109 user and 17 system) | 103 s | `signoff sim ... flow` on the tree of commit 3deae71 |
 | `make model-sweep` (outside CI) | 341 s | 125 s | commit 3deae71, three jobs |
 
-CPU time differs between machines by about 1.8 times, so the budget of CI is set against the machine itself: the whole of `.ci/run`, with every configuration in `signoff/`, may take at most 180 times the CPU of one column_read at typical measured in the same session. On this machine that is 6,689 CPU-s, and the clean-clone run of commit ebe89d3 took 6,306.5 CPU-s, 169.7 times column_read, with SIGNOFF PASS on both configurations and the same figures as the `signoff sim` runs of af05a69. The earlier runs above were held to 9,000 CPU-s on machines whose column_read was not measured in the same session. A whole-macro run is one ngspice thread, so the main job, `make pattern`, takes about 16 minutes on a 2-core machine as on this one, plus about a minute for the set-up, the controller image and the drawn column. Every mixed-signal bench runs at reltol 2e-3, trtol 10 and a 200 ps largest step (gear, KLU), but for pin_timing's D probe at trtol 1; the design failures hold the comparisons. Sweeps and bisections (`make crossings`, `make model-sweep`, `make pin-setup`) stay outside CI, and their results are recorded in the documents.
+CPU time differs between machines by about 1.8 times, so the budget of CI is set against the machine itself: the whole of `.ci/run`, with every configuration in `signoff/`, may take at most 180 times the CPU of one column_read at typical measured in the same session. The clean-clone run of commit cb33920, whose pin_timing probes D on the whole macro, took 9,605.5 CPU-s, 153.1 times the smallest of three column_reads at typical in the same session (62.75 CPU-s; budget 11,295 CPU-s), with SIGNOFF PASS on both configurations; the run of commit ebe89d3 on a faster machine took 169.7 times its column_read. The earlier runs above were held to 9,000 CPU-s on machines whose column_read was not measured in the same session. A whole-macro run is one ngspice thread, so the main job, `make pattern`, takes about 16 minutes on a 2-core machine as on this one, plus about a minute for the set-up, the controller image and the drawn column. Every mixed-signal bench runs at reltol 2e-3, trtol 10 and a 200 ps largest step (gear, KLU), but for pin_timing's D probe at trtol 1; the design failures hold the comparisons. Sweeps and bisections (`make crossings`, `make model-sweep`, `make pin-setup`) stay outside CI, and their results are recorded in the documents.
 
 ## Commands
 
