@@ -139,9 +139,11 @@ quit
 """
 
 
-def includes(*cells):
-    lines = [".include $ROOT/benches/lib/tk_ctrl_bridge.spice"]
-    lines += [f".include $ROOT/cells/{cell}.spice" for cell in cells]
+def includes(*cells, root="$ROOT"):
+    """The controller's bridge, the cells and the kit's standard cells, under
+    root: $ROOT, which signoff fills in for a deck bench, or a path."""
+    lines = [f".include {root}/benches/lib/tk_ctrl_bridge.spice"]
+    lines += [f".include {root}/cells/{cell}.spice" for cell in cells]
     lines.append(f".include {STDCELL}")
     return "\n".join(lines)
 
@@ -178,7 +180,9 @@ XLREP repl rep_q vdd 0 sg13g2_inv_1
 {control(raw, stop, vectors, trtol)}"""
 
 
-def macro_pattern():
+def macro_vectors():
+    """What a whole-macro pattern saves: the controller's outputs, Q, every
+    wordline, and the array's latched address, data and write enable."""
     vectors = ["v(vdd)", "v(clk)", "v(xmacro.sense_le)", "v(ready)", "v(cal_fail)", "v(rd)", "v(wr)",
                "v(code0)", "v(code1)", "v(code2)"]
     vectors += [f"v(q{i})" for i in range(16)]
@@ -187,8 +191,12 @@ def macro_pattern():
     # The column is simulated extracted, whose flat netlist names the write
     # driver's latched data xwd_d; the latched write enable is tk_clock's WRL.
     vectors += [f"v(xmacro.xarr.xcol{c}.xwd_d)" for c in range(16)] + ["v(xmacro.xclk.wrl)"]
+    return vectors
+
+
+def macro_pattern():
     return macro_deck("tomkeep whole-macro checkerboard and inverse", schedule.macro_pattern(),
-                      "macro_pattern.raw", vectors)
+                      "macro_pattern.raw", macro_vectors())
 
 
 # ARRAY LOADS

@@ -20,8 +20,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from tomkeep import command, measure, schedule  # noqa: E402
 from tomkeep.post import calibration_errors, check_cosim, check_reads, clock_fall, report  # noqa: E402
-from decks import (COLUMN_OUTPUT_LOADS, STDCELL, clock_source, column_drivers, column_nets, control,  # noqa: E402
-                   controller, gate_loads, level, macro_deck, mos, ns, pin_values, pwl, static_loads,
+from decks import (COLUMN_OUTPUT_LOADS, clock_source, column_drivers, column_nets, control, controller,  # noqa: E402
+                   gate_loads, includes, level, macro_deck, macro_vectors, mos, ns, pin_values, pwl, static_loads,
                    timing_and_decoder, two_columns, wire_loads)
 
 GROUPS = {"a": [f"a{bit}" for bit in range(4)], "d": [f"d{bit}" for bit in range(16)], "we": ["we"], "ce": ["ce"]}
@@ -173,20 +173,11 @@ def macro_accesses():
 
 
 def macro_probe_deck(header, netlist, image, setup, raw):
-    cells = "\n".join(f".include {ROOT}/cells/{name}.spice" for name in MACRO_CELLS)
-    opening = f""".include {header}
-.include {netlist}
-.include {ROOT}/benches/lib/tk_ctrl_bridge.spice
-{cells}
-.include {STDCELL}"""
-    vectors = ["v(vdd)", "v(clk)", "v(xmacro.sense_le)", "v(ready)", "v(cal_fail)", "v(rd)", "v(wr)",
-               "v(xmacro.wck)", "v(xmacro.wen)"]
-    vectors += [f"v(q{bit})" for bit in range(16)]
-    vectors += [f"v(xmacro.{kind}wl{r})" for kind in "rw" for r in range(16)]
-    vectors += [f"v(xmacro.xarr.xcol{c}.xwd_d)" for c in range(16)]
+    opening = f".include {header}\n.include {netlist}\n{includes(*MACRO_CELLS, root=ROOT)}"
     late = {pin: {cycle: setup for cycle in D_PROBE_CYCLES} for pin in GROUPS["d"]}
     return macro_deck(f"* pin_timing, D {setup * 1e9:.4g} ns before the falling edge, whole macro",
-                      macro_accesses(), raw, vectors, opening=opening, image=image, late=late, trtol=D_TRTOL)
+                      macro_accesses(), raw, macro_vectors() + ["v(xmacro.wck)"], opening=opening, image=image,
+                      late=late, trtol=D_TRTOL)
 
 
 def wordline_faults(plot, vdd, sequence, prefix=""):
