@@ -232,3 +232,8 @@ The plan was reviewed for faults that could be shown with a concrete case before
      - setup too short
      - Whole-macro D probe, all bits, trtol 1; setup -0.05 ns.
      - pin_timing, commit 7eb5aa9.
+   * - R45
+     - The 0.86 uA standby is of the 256 cells alone, without the column periphery; the pin table lacked REP_WL, which held high commits code 7.
+     - misleads users
+     - Rows name the cells alone; REP_WL row, tied to VSS.
+     - column_code7 (REP_WL high).

@@ -41,7 +41,7 @@ Figures at the typical corner (tt, 1.2 V, 27 C) unless the row names another cor
 | write_trip_margin: worst of 40 at 1.0 V | at least 150 mV | 269.5 mV | schematic | write_trip, typ | 217.4 mV at slow, -20 C | met |
 | hold_snm: worst of 40 at 1.0 V | at least 180 mV | 344.1 mV | schematic | hold_snm, typ | 316.2 mV at fast, 85 C | met |
 | write_at_0v9 (stretch): every sample writes at 0.9 V | at least 0 mV | 209.4 mV | schematic | write_trip, typ | 157.3 mV at slow, -20 C | printed, gates nothing |
-| array_standby | 3 uA at fast | 0.86 uA at fast | schematic | array_standby, fast | | met |
+| array_standby: the 256 cells alone, without the column periphery (each column's keeper, sense latch and write driver) | 3 uA at fast | 0.86 uA at fast | schematic | array_standby, fast | | met |
 | active_current: alternating reads and writes at 100 MHz | 200 uA at typical | 142.6 uA, transistors only | extracted column | macro_power, typ | | met; with the controller see the goal below |
 | transistor_current (project): the same figure, with room for the controller and the periphery's drawn wire | at most 160 uA | 142.6 uA | extracted column | macro_power, typ | | met |
 | model_access: real-number model against the extracted column | 15% | 3.83% | model against extracted column | model_check, typ | 5.80% at sf | met |

@@ -18,6 +18,7 @@ The read column is drawn, and the read-path figures below come from its extracti
 | Q[15:0] | out | read data, settled within the access time after the falling edge and held until the next read's latch opens, so the host captures it on the next rising edge |
 | READY | out | low from reset until the first calibration commits a code; accesses are ignored only then |
 | CAL_FAIL | out | the last calibration could not add a margin code and committed code 7 |
+| REP_WL | in | the gates of the replica's sixteen access devices; tied to VSS in use. Held high, the replica discharges in every trial, so the search commits code 7 with CAL_FAIL and every read runs at code 7. Only the replica_cal and column_code7 benches raise it |
 | VDD, VSS | supply | one supply, 1.0 to 1.32 V |
 
 The host launches A, D, WE and CE on the rising edge and holds them until the next rising edge. They pass latches in the array that are transparent while PCHB is low, in the high half, and are sampled as PCHB rises after the falling edge, so their setup is to the falling edge and their hold is met by the host holding them to the next rising edge. The controller has no register on them: RD and WR are CE and WE gated by READY. A read has one cycle of latency, and the host's own setup margin on Q is the half period less the access time.
@@ -85,7 +86,7 @@ Figures from `signoff sim signoff/tomkeep.toml BENCH --corner CORNER`, each benc
 
 | Figure | Bench | From | Corner | Value | Limit |
 |---|---|---|---|---|---|
-| array standby current (uA) | array_standby | schematic | fast | 0.86 | 3 |
+| array standby current of the 256 cells alone, without the column periphery (each column's keeper, sense latch and write driver) (uA) | array_standby | schematic | fast | 0.86 | 3 |
 | supply current at 100 MHz, reads and writes alternating (uA) | macro_power | extracted column | typ | 142.6 | 200; 160 on the transistors (project) |
 | sense order under mismatch, mean and sigma of 40 samples, codes 1 and 7 (ps) | read_order | extracted column | slow | 926.4 and 92.5 | mean at least 650, sigma at most 130 (project) |
 | the same | read_order | extracted column | sf | 649.5 and 73.3 | mean at least 450, sigma at most 90 (project) |
