@@ -140,11 +140,11 @@ quit
 
 
 def includes(*cells, root="$ROOT"):
-    """The controller's bridge, the cells and the kit's standard cells, under
-    root: $ROOT, which signoff fills in for a deck bench, or a path."""
+    """The controller's bridge and the cells under root: $ROOT, which signoff
+    fills in for a deck bench, or a path. A command bench's netlist already
+    holds the kit's sg13g2_inv_1, so only deck benches add the kit's cells."""
     lines = [f".include {root}/benches/lib/tk_ctrl_bridge.spice"]
     lines += [f".include {root}/cells/{cell}.spice" for cell in cells]
-    lines.append(f".include {STDCELL}")
     return "\n".join(lines)
 
 
@@ -159,6 +159,7 @@ def macro_deck(title, accesses, raw, vectors, extra="", opening=None, image="$RO
     loads = "\n".join(f"XLQ{i} ql{i} q{i} vdd 0 sg13g2_inv_1" for i in range(16))
     if opening is None:
         opening = includes('tk_decoder', 'tk_clock', 'tk_sense_timer', 'tk_column', 'tk_array', 'tk_replica', 'tk_macro')
+        opening += f"\n.include {STDCELL}"
     return f"""{title}
 {BANNER}
 {opening}
@@ -359,6 +360,7 @@ XREP rep_wl pchb tkb2 tkb1 tkb0 le_rep rep_q vdd 0 tk_replica"""
 * hang their gates on every shared line. The host drives A and D straight
 * to the pin drivers, and CE and WE through the controller.
 {includes('tk_decoder', 'tk_clock', 'tk_sense_timer', 'tk_column', 'tk_replica')}
+.include {STDCELL}
 
 Vdd vdd 0 {{vdd}}
 

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from tomkeep import command, measure, schedule  # noqa: E402
 from tomkeep.post import calibration_errors, check_cosim, report  # noqa: E402
-from decks import STDCELL, macro_deck  # noqa: E402
+from decks import includes, macro_deck  # noqa: E402
 
 # BLOCKS OF THE EXTRACTED COLUMN
 # A device belongs to the first block whose rule its nets meet. The
@@ -146,16 +146,12 @@ def probe_cells(netlist, folder):
 
 
 def deck(header, image):
-    cells = "\n".join(f".include {ROOT}/cells/{name}.spice" for name in ("tk_decoder", "tk_sense_timer", "tk_array",
-                                                                          "tk_replica"))
     opening = f""".global {' '.join(node(block) for block in BLOCKS)}
 .include {header}
 .include netlist_probe.spice
 .include tk_clock_probe.spice
 .include tk_macro_probe.spice
-{cells}
-.include {ROOT}/benches/lib/tk_ctrl_bridge.spice
-.include {STDCELL}"""
+{includes("tk_decoder", "tk_sense_timer", "tk_array", "tk_replica", root=ROOT)}"""
     probes = "\n".join(f"Vp_{block} vdd {node(block)} 0" for block in BLOCKS)
     extra = f"""
 * SUPPLY PROBES

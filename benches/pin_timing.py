@@ -93,11 +93,7 @@ def deck(header, netlist, image, group, setup, raw):
     return f"""* pin_timing, {group.upper()} {setup * 1e9:.4g} ns before the falling edge
 .include {header}
 .include {netlist}
-.include {ROOT}/benches/lib/tk_ctrl_bridge.spice
-.include {ROOT}/cells/tk_decoder.spice
-.include {ROOT}/cells/tk_clock.spice
-.include {ROOT}/cells/tk_sense_timer.spice
-.include {ROOT}/cells/tk_replica.spice
+{includes("tk_decoder", "tk_clock", "tk_sense_timer", "tk_replica", root=ROOT)}
 
 Vdd vdd 0 {{vdd}}
 

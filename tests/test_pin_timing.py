@@ -76,6 +76,7 @@ def test_macro_deck_moves_every_data_pin_late_at_trtol_1():
             assert any(start == pytest.approx((schedule.fall(cycle) - setup) * 1e9) for start in starts)
     assert "set xtrtol=1\n" in text
     assert "tk_macro" in text
+    assert "sg13g2_stdcell" not in text  # the netlist holds sg13g2_inv_1
 
 
 # WORDLINE WATCH
