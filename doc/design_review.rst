@@ -196,7 +196,7 @@ The plan was reviewed for faults that could be shown with a concrete case before
      - The keeper's least unit is 75 times the leakage of fifteen stacks at fast and 85 C, and its unused SNS-gated legs cost 91 ps at slow; a much weaker unit would empty replica_cal's middle band.
      - costs margin; could hide a keeper slip
      - Fewer SNS-gated devices; the unit two to three times weaker at most; replica_cal fails on an empty band.
-     - not yet run (signoff/pending).
+     - The legs and unit: not yet run (signoff/pending). replica_cal stops when no REP_WL level gives a first no-flip code of 2 to 5.
    * - R38
      - DWL carried an 8 fF estimate against RWL's 23.4 fF and extraction, so a timer on it would not follow a slower wordline; PCHB reaches 90% only 90 ps after RWL reaches 10% at slow.
      - costs margin
